@@ -1,0 +1,98 @@
+Olite convert bench: whole circuit at three input times
+
+* ------------------------------------------------------------------------------
+* convert.sp   Whole converter on transistors, mean codes
+* ------------------------------------------------------------------------------
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/top/olite_core.spice
+.include $ROOT/benches/stimulus/convert_edges.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+
+Vsupply   vdd_source 0    {vdd}
+Rsupply   vdd_source vdd  0.2
+Vrefp     refp_source 0   0.85
+Rrefp     refp_source refp 50
+Vrefn     refn_source 0   0.75
+Rrefn     refn_source refn 50
+Vvcm      vcm_source 0    0.80
+Rvcm      vcm_source vcm  10
+Iref      vdd iref        10u
+Rref      vdd iref        10meg
+
+* ------------------------------------------------------------------------------
+* Clock, reset and inputs
+* ------------------------------------------------------------------------------
+* First rising edge of CLK at 5 ns; RST_N is released mid-period, so e0 of the
+* reset frame is the edge at 23.75 ns.
+
+Vclk      clk_source 0    pulse(0 {vdd} 4.95n 0.1n 0.1n 3.025n 6.25n)
+Rclk      clk_source clk  50
+Vrst      rst_n 0         pwl(0 0 20.45n 0 20.55n {vdd})
+Vtrimload trim_load 0     {vdd}
+Vlow      low 0           0
+Vhigh     high 0          {vdd}
+Rstart    start_source start 50
+Rstop     stop_source stop   50
+
+* ------------------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------------------
+
+Xcore vdd 0 iref refp vcm refn start stop clk
++ arm cal dac_en0 dac_en1 dac_en2 dac_en3 dac_en4 dac_en5 dac_en6 dac_en7 dac_en8 dac_en9 dac_en10 dac_en11 dac_en12 dac_en13 dac_en14 sink_en
++ trim0 trim1 trim2 trim3 trim4 bp0 bp1 bp2 bp3 bp4 top_rst comp_en
++ cmp up dn olite_core
+
+* ------------------------------------------------------------------------------
+* Controller
+* ------------------------------------------------------------------------------
+* Every input bridge carries the controller's clock-to-output delay of 0.4 ns,
+* so the RTL samples its inputs at the CLK edge and its outputs follow 0.4 ns
+* later. TRIM_IN is 16 and TRIM_LOAD holds it.
+
+Ainputs [clk rst_n low trim_load high low low low low cmp start stop up dn]
++ [d_clk d_rst_n d_cal_req d_trim_load d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0
++  d_cmp d_start d_stop d_up d_dn] input_bridge
+.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.4n fall_delay=0.4n
+
+Actrl [d_clk d_rst_n d_cal_req d_trim_load d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0
++  d_cmp d_start d_stop d_up d_dn]
++ [d_arm d_cal d_dac_en14 d_dac_en13 d_dac_en12 d_dac_en11 d_dac_en10 d_dac_en9 d_dac_en8 d_dac_en7 d_dac_en6 d_dac_en5 d_dac_en4 d_dac_en3 d_dac_en2 d_dac_en1 d_dac_en0 d_sink_en d_top_rst d_comp_en
++  d_bp4 d_bp3 d_bp2 d_bp1 d_bp0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++  d_code3 d_code2 d_code1 d_code0 d_valid d_frame d_cal_busy d_overload d_edge_fault] controller
+.model controller d_cosim simulation="$ROOT/build/rtl/olite_ctrl_cosim.so" delay=1e-12
+
+Aoutputs [d_arm d_cal d_dac_en14 d_dac_en13 d_dac_en12 d_dac_en11 d_dac_en10 d_dac_en9 d_dac_en8 d_dac_en7 d_dac_en6 d_dac_en5 d_dac_en4 d_dac_en3 d_dac_en2 d_dac_en1 d_dac_en0 d_sink_en d_top_rst d_comp_en
++  d_bp4 d_bp3 d_bp2 d_bp1 d_bp0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++  d_code3 d_code2 d_code1 d_code0 d_valid d_frame]
++ [arm cal dac_en14 dac_en13 dac_en12 dac_en11 dac_en10 dac_en9 dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0 sink_en top_rst comp_en
++  bp4 bp3 bp2 bp1 bp0 trim4 trim3 trim2 trim1 trim0
++  code3 code2 code1 code0 valid frame] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+* Frames 5 to 16, 21 to 32 and 37 to 48 are measured (-0.8, +0.3, +0.8 ns).
+
+* KLU solves this netlist about twice as fast as the default sparse solver,
+* and device bypass saves a further fifth.
+.options klu bypass=1
+
+.save v(clk) v(start) v(stop) v(xcore.top) v(frame) v(valid)
++ v(code3) v(code2) v(code1) v(code0) v(vdd) i(vsupply)
+
+.tran 1n 2485n
+
+.meas tran power_uw avg par('-v(vdd)*i(vsupply)*1e6') from=273.75n to=2473.75n
+
+.control
+run
+wrdata convert_record.txt v(clk) v(start) v(stop) v(xcore.top) v(frame) v(valid) v(code3) v(code2) v(code1) v(code0)
+.endc
+
+.end

@@ -1,0 +1,230 @@
+* edges: detector and retiming testbench
+* ------------------------------------------------------------------------------
+* edges.sp   Detector and retiming pulse widths
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Supply
+* ------------------------------------------------------------------------------
+vdd         vdd 0 {vdd}
+vss         vss 0 0
+
+* ------------------------------------------------------------------------------
+* Controller stimulus
+* ------------------------------------------------------------------------------
+* Frame 0 starts at e0 = 8.25 ns with code 8 in slot 0 and T_in = +0.8 ns in
+* slot 1. Four short windows follow, each with ARM high for one period from
+* e1 = 64.5, 77, 89.5 and 102 ns: T_in = -0.3 ns, calibration routing with STOP
+* 1 ns after START, coincident edges, and STOP missing. Controller outputs
+* change 0.4 ns after the rising CLK edge.
+vclk        clk_src 0 pulse(0 {vdd} 1.95n 100p 100p 3.025n 6.25n)
+rclk        clk_src clk 50
+
+varm        arm_src 0 pwl(0 0 14.850n 0 14.950n {vdd} 21.100n {vdd} 21.200n 0 64.850n 0 64.950n {vdd}
++                         71.100n {vdd} 71.200n 0 77.350n 0 77.450n {vdd} 83.600n {vdd} 83.700n 0 89.850n 0 89.950n {vdd}
++                         96.100n {vdd} 96.200n 0 102.350n 0 102.450n {vdd} 108.600n {vdd} 108.700n 0)
+rarm        arm_src arm 50
+
+vcal        cal_src 0 pwl(0 0 74.350n 0 74.450n {vdd} 87.100n {vdd} 87.200n 0)
+rcal        cal_src cal 50
+
+vstart      start_src 0 pwl(0 0 16.450n 0 16.550n {vdd} 33.600n {vdd} 33.700n 0 66.750n 0 66.850n {vdd}
++                           73.100n {vdd} 73.200n 0 78.950n 0 79.050n {vdd} 85.600n {vdd} 85.700n 0 91.950n 0 92.050n {vdd}
++                           98.100n {vdd} 98.200n 0 103.950n 0 104.050n {vdd} 110.600n {vdd} 110.700n 0)
+rstart      start_src start 50
+
+vstop       stop_src 0 pwl(0 0 17.250n 0 17.350n {vdd} 33.600n {vdd} 33.700n 0 66.450n 0 66.550n {vdd}
++                          73.100n {vdd} 73.200n 0 79.950n 0 80.050n {vdd} 85.600n {vdd} 85.700n 0 91.950n 0 92.050n {vdd}
++                          98.100n {vdd} 98.200n 0)
+rstop       stop_src stop 50
+
+* Units 0 to 7 and the sink are on in slot 0 of frame 0
+vmid        mid_src 0 pwl(0 0 2.350n 0 2.450n {vdd} 8.600n {vdd} 8.700n 0)
+voff        off_src 0 0
+
+ren0        mid_src dac_en0  50
+ren1        mid_src dac_en1  50
+ren2        mid_src dac_en2  50
+ren3        mid_src dac_en3  50
+ren4        mid_src dac_en4  50
+ren5        mid_src dac_en5  50
+ren6        mid_src dac_en6  50
+ren7        mid_src dac_en7  50
+ren8        off_src dac_en8  50
+ren9        off_src dac_en9  50
+ren10       off_src dac_en10 50
+ren11       off_src dac_en11 50
+ren12       off_src dac_en12 50
+ren13       off_src dac_en13 50
+ren14       off_src dac_en14 50
+rsink       mid_src sink_en  50
+
+* ------------------------------------------------------------------------------
+* Devices under test
+* ------------------------------------------------------------------------------
+xpfd        vdd vss start stop arm cal up upb dn dnb olite_pfd
+
+xretime     vdd vss clk
++           dac_en0 dac_en1 dac_en2 dac_en3 dac_en4 dac_en5 dac_en6 dac_en7
++           dac_en8 dac_en9 dac_en10 dac_en11 dac_en12 dac_en13 dac_en14 sink_en
++           den0 den1 den2 den3 den4 den5 den6 den7 den8 den9 den10 den11 den12 den13 den14
++           denb0 denb1 denb2 denb3 denb4 denb5 denb6 denb7 denb8 denb9 denb10 denb11 denb12 denb13 denb14
++           sen senb olite_retime
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+* wire-load estimate: pump steering-switch gate and its wire
+cup         up   0 10f
+cupb        upb  0 10f
+cdn         dn   0 10f
+cdnb        dnb  0 10f
+* wire-load estimate: route to the controller's sampling input
+csample_up  up   0 2f
+csample_dn  dn   0 2f
+
+* wire-load estimate: DAC and sink steering-switch gates
+cden0       den0  0 5f
+cden1       den1  0 5f
+cden2       den2  0 5f
+cden3       den3  0 5f
+cden4       den4  0 5f
+cden5       den5  0 5f
+cden6       den6  0 5f
+cden7       den7  0 5f
+cden8       den8  0 5f
+cden9       den9  0 5f
+cden10      den10 0 5f
+cden11      den11 0 5f
+cden12      den12 0 5f
+cden13      den13 0 5f
+cden14      den14 0 5f
+cdenb0      denb0  0 5f
+cdenb1      denb1  0 5f
+cdenb2      denb2  0 5f
+cdenb3      denb3  0 5f
+cdenb4      denb4  0 5f
+cdenb5      denb5  0 5f
+cdenb6      denb6  0 5f
+cdenb7      denb7  0 5f
+cdenb8      denb8  0 5f
+cdenb9      denb9  0 5f
+cdenb10     denb10 0 5f
+cdenb11     denb11 0 5f
+cdenb12     denb12 0 5f
+cdenb13     denb13 0 5f
+cdenb14     denb14 0 5f
+csen        sen  0 5f
+csenb       senb 0 5f
+
+* ------------------------------------------------------------------------------
+* Measurement check
+* ------------------------------------------------------------------------------
+* An 800 ps pulse with 100 ps edges into a light load, measured the same way
+* as the outputs.
+vknown      known_src 0 pwl(0 0 3.95n 0 4.05n {vdd} 4.75n {vdd} 4.85n 0)
+rknown      known_src known 50
+cknown      known 0 5f
+
+* Steps of 100 ps with reltol 1e-4 agree with 2 ps steps within about 2 ps on
+* skews and 6 ps on absolute widths, at a tenth of the run time.
+.option reltol=1e-4
+.tran 100p 109.5n
+
+.control
+save v(vdd) v(known) v(up) v(upb) v(dn) v(dnb) v(den0) v(denb0) v(sen) v(senb) i(vdd)
+run
+
+let half = 0.5*v(vdd)[0]
+let ps = 1e12
+
+* width measurement against a known pulse
+meas tran known_w trig v(known) val=$&half rise=1 targ v(known) val=$&half fall=1
+let known_error_ps = known_w*ps - 800
+echo "known_error_ps = $&known_error_ps"
+
+* frame 0, T_in = +0.8 ns
+meas tran dn0 trig v(dn) val=$&half td=14n rise=1 targ v(dn) val=$&half td=14n fall=1
+meas tran up0 trig v(up) val=$&half td=14n rise=1 targ v(up) val=$&half td=14n fall=1
+meas tran upb0 trig v(upb) val=$&half td=14n fall=1 targ v(upb) val=$&half td=14n rise=1
+meas tran dnb0 trig v(dnb) val=$&half td=14n fall=1 targ v(dnb) val=$&half td=14n rise=1
+meas tran up_lead trig v(up) val=$&half td=14n rise=1 targ v(upb) val=$&half td=14n fall=1
+meas tran up_lag trig v(up) val=$&half td=14n fall=1 targ v(upb) val=$&half td=14n rise=1
+meas tran up_e2 find v(up) at=20.75n
+meas tran dn_e2 find v(dn) at=20.75n
+let dn_width_ps = dn0*ps
+let up_width_ps = up0*ps
+let reset_overlap_ps = up_width_ps
+let tin_error_ps = (dn0 - up0)*ps - 800
+let upb_width_ps = upb0*ps
+let dnb_width_ps = dnb0*ps
+let upb_rise_skew_ps = up_lead*ps
+let upb_fall_skew_ps = up_lag*ps
+let sampled_mv = 1000*max(abs(up_e2), abs(dn_e2))
+echo "dn_width_ps = $&dn_width_ps"
+echo "up_width_ps = $&up_width_ps"
+echo "reset_overlap_ps = $&reset_overlap_ps"
+echo "tin_error_ps = $&tin_error_ps"
+echo "upb_width_ps = $&upb_width_ps"
+echo "dnb_width_ps = $&dnb_width_ps"
+echo "upb_rise_skew_ps = $&upb_rise_skew_ps"
+echo "upb_fall_skew_ps = $&upb_fall_skew_ps"
+echo "sampled_mv = $&sampled_mv"
+
+* window 1, T_in = -0.3 ns
+meas tran dn1 trig v(dn) val=$&half td=64n rise=1 targ v(dn) val=$&half td=64n fall=1
+meas tran up1 trig v(up) val=$&half td=64n rise=1 targ v(up) val=$&half td=64n fall=1
+let dn_width_neg_ps = dn1*ps
+let up_width_neg_ps = up1*ps
+let tin_error_neg_ps = (dn1 - up1)*ps + 300
+echo "dn_width_neg_ps = $&dn_width_neg_ps"
+echo "up_width_neg_ps = $&up_width_neg_ps"
+echo "tin_error_neg_ps = $&tin_error_neg_ps"
+
+* window 2, calibration routing
+meas tran dn2 trig v(dn) val=$&half td=76.5n rise=1 targ v(dn) val=$&half td=76.5n fall=1
+meas tran up2 trig v(up) val=$&half td=76.5n rise=1 targ v(up) val=$&half td=76.5n fall=1
+let cal_skew_ps = (dn2 - up2)*ps
+echo "cal_skew_ps = $&cal_skew_ps"
+
+* window 3, coincident edges
+meas tran dn3 trig v(dn) val=$&half td=89n rise=1 targ v(dn) val=$&half td=89n fall=1
+meas tran up3 trig v(up) val=$&half td=89n rise=1 targ v(up) val=$&half td=89n fall=1
+let pfd_skew_ps = (dn3 - up3)*ps
+echo "pfd_skew_ps = $&pfd_skew_ps"
+
+* window 4, STOP missing, so DN ends when ARM falls
+meas tran dn4 trig v(dn) val=$&half td=101.5n rise=1 targ v(dn) val=$&half td=101.5n fall=1
+let dn_missing_stop_ps = dn4*ps
+echo "dn_missing_stop_ps = $&dn_missing_stop_ps"
+
+* retimed pulses in slot 0 of frame 0
+meas tran den_w trig v(den0) val=$&half td=7n rise=1 targ v(den0) val=$&half td=7n fall=1
+meas tran denb_w trig v(denb0) val=$&half td=7n fall=1 targ v(denb0) val=$&half td=7n rise=1
+meas tran sen_w trig v(sen) val=$&half td=7n rise=1 targ v(sen) val=$&half td=7n fall=1
+meas tran senb_w trig v(senb) val=$&half td=7n fall=1 targ v(senb) val=$&half td=7n rise=1
+meas tran den_lead trig v(den0) val=$&half td=7n rise=1 targ v(denb0) val=$&half td=7n fall=1
+let den_width_ps = den_w*ps
+let denb_width_ps = denb_w*ps
+let sen_width_ps = sen_w*ps
+let senb_width_ps = senb_w*ps
+let width_error_ps = den_width_ps - 6250
+let den_sen_diff_ps = (den_w - sen_w)*ps
+let denb_sen_diff_ps = (denb_w - sen_w)*ps
+let denb_skew_ps = den_lead*ps
+echo "den_width_ps = $&den_width_ps"
+echo "denb_width_ps = $&denb_width_ps"
+echo "sen_width_ps = $&sen_width_ps"
+echo "senb_width_ps = $&senb_width_ps"
+echo "width_error_ps = $&width_error_ps"
+echo "den_sen_diff_ps = $&den_sen_diff_ps"
+echo "denb_sen_diff_ps = $&denb_sen_diff_ps"
+echo "denb_skew_ps = $&denb_skew_ps"
+
+* supply current over frame 0
+meas tran idd avg i(vdd) from=8.25n to=58.25n
+let idd_ua = -1e6*idd
+echo "idd_ua = $&idd_ua"
+.endc
+
+.end

@@ -1,0 +1,55 @@
+* ------------------------------------------------------------------------------
+* olite_pfd.spice   Phase-frequency detector with calibration routing
+* ------------------------------------------------------------------------------
+.subckt olite_pfd VDD VSS START STOP ARM CAL UP UPB DN DNB
+
+* ------------------------------------------------------------------------------
+* Calibration routing
+* ------------------------------------------------------------------------------
+* The unselected data pin of each mux is held low by gating. A data pin that
+* switches beside the selected one shares charge with the mux's inner node,
+* which moved the DN edge by 7 ps at ss_cold when both DN pins carried START.
+xgate_norm  CAL START VSS VSS VDD VDD start_normal    sky130_fd_sc_hd__and2b_1
+xgate_stop  CAL STOP  VSS VSS VDD VDD stop_normal     sky130_fd_sc_hd__and2b_1
+xgate_cal   CAL START VSS VSS VDD VDD start_cal       sky130_fd_sc_hd__and2_1
+
+xmux_dn     start_normal start_cal CAL VSS VSS VDD VDD clk_dn  sky130_fd_sc_hd__mux2_1
+xmux_up     stop_normal  start_cal CAL VSS VSS VDD VDD clk_up  sky130_fd_sc_hd__mux2_1
+
+* ------------------------------------------------------------------------------
+* Detector flip-flops and reset
+* ------------------------------------------------------------------------------
+xflop_dn    clk_dn VDD reset_b VSS VSS VDD VDD q_dn  sky130_fd_sc_hd__dfrtp_1
+xflop_up    clk_up VDD reset_b VSS VSS VDD VDD q_up  sky130_fd_sc_hd__dfrtp_1
+
+* The reset logic is fed through its own inverters because the second input
+* of a NAND to rise sees Miller charge, which slowed whichever drive fired
+* second by about 5 ps.
+xsense_dn   q_dn VSS VSS VDD VDD sense_dn              sky130_fd_sc_hd__inv_1
+xsense_up   q_up VSS VSS VDD VDD sense_up              sky130_fd_sc_hd__inv_1
+xboth       sense_dn sense_up VSS VSS VDD VDD both     sky130_fd_sc_hd__nor2_1
+
+* reset delay
+xdelay      both VSS VSS VDD VDD both_delayed          sky130_fd_sc_hd__buf_1
+
+* ARM low holds both flip-flops in reset
+xreset      both_delayed ARM VSS VSS VDD VDD reset_b   sky130_fd_sc_hd__nor2b_1
+
+* ------------------------------------------------------------------------------
+* Steering drives
+* ------------------------------------------------------------------------------
+xsplit_dn   q_dn     VSS VSS VDD VDD dn_early        sky130_fd_sc_hd__inv_2
+xlate_dn    dn_early VSS VSS VDD VDD dn_late         sky130_fd_sc_hd__inv_2
+xdrive_dn   dn_early VSS VSS VDD VDD DN              sky130_fd_sc_hd__inv_4
+xdrive_dnb  dn_late  VSS VSS VDD VDD DNB             sky130_fd_sc_hd__inv_4
+xalign_dn   DN       VSS VSS VDD VDD DNB             sky130_fd_sc_hd__inv_1
+xalign_dnb  DNB      VSS VSS VDD VDD DN              sky130_fd_sc_hd__inv_1
+
+xsplit_up   q_up     VSS VSS VDD VDD up_early        sky130_fd_sc_hd__inv_2
+xlate_up    up_early VSS VSS VDD VDD up_late         sky130_fd_sc_hd__inv_2
+xdrive_up   up_early VSS VSS VDD VDD UP              sky130_fd_sc_hd__inv_4
+xdrive_upb  up_late  VSS VSS VDD VDD UPB             sky130_fd_sc_hd__inv_4
+xalign_up   UP       VSS VSS VDD VDD UPB             sky130_fd_sc_hd__inv_1
+xalign_upb  UPB      VSS VSS VDD VDD UP              sky130_fd_sc_hd__inv_1
+
+.ends

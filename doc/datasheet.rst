@@ -1,0 +1,251 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   Olite time-to-digital converter datasheet
+.. ----------------------------------------------------------------------------
+
+====================================
+Olite delta-sigma time-to-digital IP
+====================================
+
+1. Description
+==============
+
+Olite converts the interval between a START and a STOP edge into a code
+stream, once per 50 ns frame. A 49 µA charge pump turns the interval into
+charge on the top plate of a 4-bit SAR capacitor array. The array is never
+reset, so it integrates that charge from frame to frame, and the same array
+quantizes the top plate. A current DAC of 15 PMOS units against a mid-scale
+sink returns the code's charge during the next frame. The loop is a
+first-order delta-sigma modulator whose 20 MHz codes, averaged over an
+oversampling ratio of 100, resolve ±1 ns in a 100 kHz band.
+
+At start-up the controller routes START to both detector inputs and
+binary-searches a 5-bit trim of the mid-scale sink until the sum of the codes
+is balanced. The loop architecture and its charge balance follow
+*Delta-Sigma Time to Digital Converter Using Charge Pump and SAR ADC*
+(Firdauzi, Xu, Miyahara, Matsuzawa), section 2.
+
+One code step is one quantum of charge, q = 1.067 µA × 6.25 ns = 6.67 fC,
+which the pump delivers in 136 ps. Full scale is 7.5 q. The trim step is
+25 nA × 6.25 ns, or 3.1 ps of input.
+
+2. Pins
+=======
+
+The IP's pins are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IREF
+     - input
+     - 10 µA reference current into the pin
+   * - REFP, VCM, REFN
+     - input
+     - 0.85 V, 0.80 V and 0.75 V references. VCM also sinks the DAC's
+       standing 8 µA.
+   * - START, STOP
+     - input
+     - one rising edge each per frame, 1 to 5 ns after e1, high until
+       after e2
+   * - CLK
+     - input
+     - 160 MHz bit clock
+   * - RST_N
+     - input
+     - asynchronous reset, active low. Calibration starts on release.
+   * - CAL_REQ
+     - input
+     - a one-clock pulse restarts calibration
+   * - TRIM_LOAD, TRIM_IN[4:0]
+     - input
+     - while TRIM_LOAD is high, TRIM_IN replaces the trim search
+   * - CODE[3:0], VALID
+     - output
+     - the frame's code and its one-clock strobe. CODE rises with
+       t(STOP) − t(START).
+   * - FRAME
+     - output
+     - high in slot 0, for aligning START
+   * - TRIM[4:0], CAL_BUSY
+     - output
+     - trim in use, search running
+   * - OVERLOAD, EDGE_FAULT
+     - output
+     - top plate beyond the quantizer's range, an edge missing or late
+
+3. Operation
+============
+
+3.1 Frame
+---------
+
+A frame is eight periods of CLK, with rising edges e0 to e7. Every action of
+the frame is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Slot
+     - Action
+   * - 0
+     - DAC units and sink steered into TOP for exactly one period, for the
+       previous code
+   * - 1
+     - detector armed. START and STOP rise between e1 + 1 ns and e1 + 5 ns.
+   * - 2
+     - START and STOP must be high and the detector reset, else EDGE_FAULT.
+       MSB trial, strobe at mid-slot.
+   * - 3 to 5
+     - previous decision read, next trial set
+   * - 6
+     - last decision read, CODE and VALID out, bottom plates back to REFN
+   * - 7
+     - range check for code 0 or code 15. TOP_RST closes after an edge fault
+       or four out-of-range frames in a row.
+
+A frame with an edge fault and the frame after it are marked invalid, and
+the top plate restarts from VCM.
+
+3.2 Calibration
+---------------
+
+After reset, or after a CAL_REQ pulse, one frame holds the top plate at VCM
+and the next frame settles it to the quantizer's centre. Neither is counted.
+The search then starts at trim code 16 and decides one bit every 24 frames
+on the sign of the sum of (code − 7.5). A positive sum clears the trial bit,
+and a zero or negative sum keeps it. The search ends after 120 frames, 6 µs
+after the settling frame. An edge fault restarts the current step.
+
+4. Blocks
+=========
+
+Each analog block is one subcircuit of sky130A devices, listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cell
+     - Contents
+   * - olite_bias
+     - cascoded NMOS input diode for IREF, unit-source copies setting VBP,
+       LVT diode for VCP, decoupled bias lines
+   * - olite_pfd
+     - gated mux2 routing for calibration, two dfrtp flip-flops reset
+       together after a fixed delay or while ARM is low, matched
+       complementary drives
+   * - olite_retime
+     - one dfxtp flip-flop and one buffer for each side of every steering
+       pair, clocked through four equal clock buffers
+   * - olite_pump_dac
+     - 15 PMOS unit sources (two 8/16 devices in series), a 46-unit pump
+       source and its replica, an NMOS cascode mirror for the pump sink,
+       the 7.125-unit mid-scale sink and the binary trim, LVT steering pairs,
+       2 pF on DUMP
+   * - olite_cdac
+     - 16 cap_mim_m3_1 units of 66.7 fF as 8C, 4C, 2C, C and C, bottom-plate
+       transmission gates with kit drivers, TOP_RST switch, 1 pF on REFP and
+       REFN
+   * - olite_comp
+     - StrongARM with an LVT input pair, kickback dummies, NOR latch,
+       strobe gated from CLK and EN
+   * - olite_ctrl
+     - SystemVerilog frame sequencer, SAR register, thermometer decoder,
+       edge and range checks, trim search
+
+5. Characteristics
+==================
+
+5.1 Blocks
+----------
+
+The figures below come from the block benches on the schematic, each run
+with ``signoff sim signoff/olite.toml BENCH --corner CORNER`` at the three
+corners of the limits file, with no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (bench)
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Pump source current (pump)
+     - µA
+     - 49.26
+     - 47.37
+     - 50.18
+   * - Pump sink over source, less 1 (pump)
+     - %
+     - −0.006
+     - −0.013
+     - −0.003
+   * - DAC unit current (pump)
+     - µA
+     - 1.071
+     - 1.030
+     - 1.091
+   * - Sink at trim 16 against 7.5 units (pump)
+     - %
+     - −0.008
+     - −0.020
+     - −0.004
+   * - Trim step (pump)
+     - nA
+     - 24.6
+     - 23.8
+     - 24.9
+   * - Comparator offset (quantizer)
+     - mV
+     - 0.21
+     - 0.21
+     - 0.21
+   * - Comparator delay, 1 mV (quantizer)
+     - ps
+     - 718
+     - 1090
+     - 540
+   * - Quantizer step at TOP (quantizer)
+     - mV
+     - 5.59
+     - 5.66
+     - 5.50
+   * - TOP_RST leakage (quantizer)
+     - nA
+     - 0.0001
+     - 0.0003
+     - 0.0023
+   * - Detector reset overlap (edges)
+     - ps
+     - 320
+     - 516
+     - not run
+   * - DEN pulse width less one period (edges)
+     - ps
+     - 2.0
+     - 7.3
+     - not run
+
+5.2 Whole circuit
+-----------------
+
+The whole circuit is simulated on transistors by the convert bench, with the
+controller's RTL in d_cosim and TRIM_IN held at 16. It runs 4 settling
+frames and 12 measured frames at each of −0.8, +0.3 and +0.8 ns.
+
+6. Status
+=========
+
+Every row and part that is not met or not built yet is listed in
+``signoff/pending``.

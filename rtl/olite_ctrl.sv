@@ -1,0 +1,280 @@
+// -----------------------------------------------------------------------------
+// olite_ctrl.sv   Olite frame sequencer, SAR and trim search
+// -----------------------------------------------------------------------------
+
+module olite_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cal_req,
+    input  logic        trim_load,
+    input  logic [4:0]  trim_in,
+    input  logic        cmp,
+    input  logic        start,
+    input  logic        stop,
+    input  logic        up,
+    input  logic        dn,
+
+    output logic        arm,
+    output logic        cal,
+    output logic [14:0] dac_en,
+    output logic        sink_en,
+    output logic [4:0]  bp,
+    output logic        top_rst,
+    output logic        comp_en,
+    output logic [4:0]  trim,
+    output logic [3:0]  code,
+    output logic        valid,
+    output logic        frame,
+    output logic        cal_busy,
+    output logic        overload,
+    output logic        edge_fault
+);
+
+    // -------------------------------------------------------------------------
+    // Constants
+    // -------------------------------------------------------------------------
+
+    localparam int          STEP_FRAMES  = 24;
+    localparam int          RANGE_FRAMES = 4;
+    localparam logic [4:0]  TRIM_CENTRE  = 5'd16;
+
+    // -------------------------------------------------------------------------
+    // State
+    // -------------------------------------------------------------------------
+
+    logic [2:0]        slot;
+    logic [3:0]        sar;
+    logic              reset_frame;      // top plate held at VCM for a whole frame
+    logic              restart_pending;  // reset frame begins at the next e0
+    logic              settle_frame;     // first frame after a reset, not counted
+    logic              searching;
+    logic              range_trip;       // fourth out-of-range frame in a row
+    logic              frame_bad;        // this frame's code is not valid
+    logic              next_bad;
+    logic              check_high;       // slot 7 range check for code 0
+    logic              check_low;        // slot 7 range check for code 15
+    logic [2:0]        range_count;
+    logic [2:0]        bit_index;
+    logic [4:0]        step_count;
+    logic signed [9:0] code_sum;         // sum of 2*code - 15
+
+    logic [2:0]        next_slot;
+    logic [3:0]        decided;
+    logic              edges_ok;
+    logic              out_of_range;
+    logic signed [9:0] sum_next;
+
+    assign next_slot = slot + 3'd1;
+
+    // SAR decision: a trial is kept while TOP stays below REFP
+    always_comb begin
+        decided = sar;
+        case (slot)
+            3'd2: decided[3] = ~cmp;
+            3'd3: decided[2] = ~cmp;
+            3'd4: decided[1] = ~cmp;
+            3'd5: decided[0] = ~cmp;
+            default: ;
+        endcase
+    end
+
+    assign edges_ok     = start & stop & ~up & ~dn;
+    assign out_of_range = (check_high & cmp) | (check_low & ~cmp);
+    assign sum_next     = code_sum + $signed({5'd0, decided, 1'b0}) - 10'sd15;
+
+    function automatic logic [14:0] thermometer(input logic [3:0] value);
+        thermometer = 15'((32'd1 << value) - 32'd1);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Sequencer
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            slot            <= 3'd7;
+            sar             <= 4'd0;
+            reset_frame     <= 1'b0;
+            restart_pending <= 1'b1;
+            settle_frame    <= 1'b0;
+            searching       <= 1'b0;
+            range_trip      <= 1'b0;
+            frame_bad       <= 1'b1;
+            next_bad        <= 1'b1;
+            check_high      <= 1'b0;
+            check_low       <= 1'b0;
+            range_count     <= 3'd0;
+            bit_index       <= 3'd4;
+            step_count      <= 5'd0;
+            code_sum        <= 10'sd0;
+            arm             <= 1'b0;
+            cal             <= 1'b0;
+            dac_en          <= 15'd0;
+            sink_en         <= 1'b0;
+            bp              <= 5'd0;
+            top_rst         <= 1'b0;
+            comp_en         <= 1'b0;
+            trim            <= TRIM_CENTRE;
+            code            <= 4'd0;
+            valid           <= 1'b0;
+            frame           <= 1'b0;
+            cal_busy        <= 1'b0;
+            overload        <= 1'b0;
+            edge_fault      <= 1'b0;
+        end else begin
+            slot <= next_slot;
+
+            if (cal_req)
+                restart_pending <= 1'b1;
+
+            // Test trim
+            if (trim_load) begin
+                trim      <= trim_in;
+                searching <= 1'b0;
+                cal       <= 1'b0;
+                cal_busy  <= 1'b0;
+            end
+
+            case (next_slot)
+
+                // DAC slot, range decision of the previous frame
+                3'd0: begin
+                    frame      <= 1'b1;
+                    dac_en     <= 15'd0;
+                    sink_en    <= 1'b0;
+                    bp         <= 5'd0;
+                    comp_en    <= 1'b0;
+                    check_high <= 1'b0;
+                    check_low  <= 1'b0;
+                    frame_bad  <= next_bad;
+                    next_bad   <= 1'b0;
+
+                    overload <= out_of_range;
+                    if (out_of_range && range_count == 3'(RANGE_FRAMES - 1)) begin
+                        range_trip  <= 1'b1;
+                        range_count <= 3'd0;
+                    end else begin
+                        range_count <= out_of_range ? range_count + 3'd1 : 3'd0;
+                    end
+
+                    if (restart_pending || cal_req) begin
+                        restart_pending <= 1'b0;
+                        reset_frame     <= 1'b1;
+                        top_rst         <= 1'b1;
+                        frame_bad       <= 1'b1;
+                        next_bad        <= 1'b1;
+                        range_count     <= 3'd0;
+                        range_trip      <= 1'b0;
+                        overload        <= 1'b0;
+                        edge_fault      <= 1'b0;
+                        if (!trim_load) begin
+                            searching  <= 1'b1;
+                            cal        <= 1'b1;
+                            cal_busy   <= 1'b1;
+                            trim       <= TRIM_CENTRE;
+                            bit_index  <= 3'd4;
+                            step_count <= 5'd0;
+                            code_sum   <= 10'sd0;
+                        end
+                    end else begin
+                        top_rst      <= 1'b0;
+                        settle_frame <= reset_frame;
+                        reset_frame  <= 1'b0;
+                    end
+                end
+
+                // Detector armed
+                3'd1: begin
+                    frame <= 1'b0;
+                    arm   <= ~reset_frame;
+                end
+
+                // Edge check, MSB trial
+                3'd2: begin
+                    arm <= 1'b0;
+                    if (!reset_frame) begin
+                        edge_fault <= ~edges_ok;
+                        if (!edges_ok) begin
+                            frame_bad <= 1'b1;
+                            next_bad  <= 1'b1;
+                            if (searching) begin
+                                step_count <= 5'd0;
+                                code_sum   <= 10'sd0;
+                            end
+                        end
+                        sar     <= 4'b1000;
+                        bp      <= 5'b10000;
+                        comp_en <= 1'b1;
+                    end
+                end
+
+                // Binary trials
+                3'd3, 3'd4, 3'd5: begin
+                    if (!reset_frame) begin
+                        sar <= decided | (4'b1000 >> (next_slot - 3'd2));
+                        bp  <= {decided | (4'b1000 >> (next_slot - 3'd2)), 1'b0};
+                    end
+                end
+
+                // Last decision, code out
+                3'd6: begin
+                    bp      <= 5'd0;
+                    comp_en <= 1'b0;
+                    if (!reset_frame) begin
+                        sar   <= decided;
+                        code  <= decided;
+                        valid <= ~frame_bad & ~searching & ~settle_frame;
+
+                        // Trim search step
+                        if (searching && !trim_load && !frame_bad && !settle_frame) begin
+                            if (step_count == 5'(STEP_FRAMES - 1)) begin
+                                step_count <= 5'd0;
+                                code_sum   <= 10'sd0;
+                                if (sum_next > 0)
+                                    trim[bit_index] <= 1'b0;
+                                if (bit_index == 3'd0) begin
+                                    searching <= 1'b0;
+                                    cal       <= 1'b0;
+                                    cal_busy  <= 1'b0;
+                                end else begin
+                                    bit_index                <= bit_index - 3'd1;
+                                    trim[bit_index - 3'd1]   <= 1'b1;
+                                end
+                            end else begin
+                                step_count <= step_count + 5'd1;
+                                code_sum   <= sum_next;
+                            end
+                        end
+                    end
+                end
+
+                // DAC set-up, range check, top-plate reset
+                3'd7: begin
+                    valid <= 1'b0;
+                    if (!reset_frame) begin
+                        // A reset top plate takes no DAC charge
+                        if (edge_fault || range_trip) begin
+                            top_rst    <= 1'b1;
+                            next_bad   <= 1'b1;
+                            range_trip <= 1'b0;
+                        end else begin
+                            dac_en  <= thermometer(code);
+                            sink_en <= 1'b1;
+                        end
+                        if (code == 4'd0) begin
+                            check_high <= 1'b1;
+                            comp_en    <= 1'b1;
+                        end else if (code == 4'd15) begin
+                            check_low <= 1'b1;
+                            bp        <= 5'b11111;
+                            comp_en   <= 1'b1;
+                        end
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,76 @@
+# ------------------------------------------------------------------------------
+# synthetic.py   Ideal modulator records for the measurement tests
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+PERIOD = 6.25
+FRAME = 8 * PERIOD
+VDD = 1.8
+LSB_V = 6.25e-3
+VCM = 0.80
+
+
+def modulator(intervals, gain=1.0, offset_ns=0.0):
+    """First-order loop in units of q: codes, and the top plate's charge at rest and after the pump."""
+    rest, pumped, codes = [], [], []
+    charge = 0.0
+    for interval in intervals:
+        rest.append(charge)
+        charge -= 7.5 * gain * (interval + offset_ns)
+        pumped.append(charge)
+        code = int(np.clip(np.floor(8.0 - charge), 0, 15))
+        codes.append(code)
+        charge += code - 7.5
+    return codes, rest, pumped
+
+
+def frame_record(intervals, gain=1.0, offset_ns=0.0, swap_edges=False, step=0.02):
+    """Waveforms of an ideal converter, one frame per interval, reset frame first.
+
+    With swap_edges the START and STOP sources are exchanged, so the converter
+    sees each interval with its sign reversed.
+    """
+    sign = -1.0 if swap_edges else 1.0
+    codes, rest, pumped = modulator([sign * t for t in intervals], gain, offset_ns)
+    frames = len(intervals) + 1
+    time = np.arange(0, (frames + 1) * FRAME + 5, step)
+    signals = {name: np.zeros_like(time) for name in
+               ["clk", "start", "stop", "top", "frame", "valid", "code3", "code2", "code1", "code0"]}
+
+    phase = np.mod(time - 5.0, PERIOD)
+    signals["clk"] = np.where((time >= 5.0) & (phase < PERIOD / 2), VDD, 0.0)
+
+    def pulse(name, begin, end, level=VDD):
+        signals[name][(time >= begin) & (time < end)] = level
+
+    signals["top"][:] = VCM
+    for index in range(frames):
+        e0 = 5.0 + index * FRAME
+        e1, e2, e6 = e0 + PERIOD, e0 + 2 * PERIOD, e0 + 6 * PERIOD
+        pulse("frame", e0 + 0.45, e1 + 0.45)
+        if index == 0:
+            continue
+        n = index - 1
+        first, second = e1 + 3.0 - intervals[n] / 2, e1 + 3.0 + intervals[n] / 2
+        if swap_edges:
+            first, second = second, first
+        pulse("start", first, e1 + 14)
+        pulse("stop", second, e1 + 14)
+        pulse("valid", e6 + 0.45, e6 + PERIOD + 0.45)
+        for bit in range(4):
+            if codes[n] >> bit & 1:
+                pulse(f"code{bit}", e6 + 0.45, e6 + FRAME + 0.45)
+
+        pulse("top", e0 + 0.5, e1 + 2.0, VCM + rest[n] * LSB_V)
+        pulse("top", e1 + 2.0, e2 + 0.3, VCM + pumped[n] * LSB_V)
+        pulse("top", e2 + 0.3, e2 + 5.0, VCM + (pumped[n] + 8) * LSB_V)
+        pulse("top", e2 + 5.0, e0 + FRAME + 0.5, VCM + pumped[n] * LSB_V)
+    return time, signals, codes
+
+
+def write_wrdata(path, time, signals, names):
+    columns = []
+    for name in names:
+        columns += [time * 1e-9, signals[name]]
+    np.savetxt(path, np.column_stack(columns))
