@@ -77,7 +77,8 @@ Aoutputs [d_arm d_cal d_dac_en14 d_dac_en13 d_dac_en12 d_dac_en11 d_dac_en10 d_d
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* Frames 5 to 16, 21 to 32 and 37 to 48 are measured (-0.8, +0.3, +0.8 ns).
+* Frames 5 to 16, 21 to 32 and 37 to 48 are measured (-0.8, +0.3, +0.8 ns), and
+* frame 49 gives the last window its closing residue.
 
 * KLU solves this netlist about twice as fast as the default sparse solver,
 * and device bypass saves a further fifth.
@@ -86,12 +87,12 @@ Aoutputs [d_arm d_cal d_dac_en14 d_dac_en13 d_dac_en12 d_dac_en11 d_dac_en10 d_d
 .save v(clk) v(start) v(stop) v(xcore.top) v(frame) v(valid)
 + v(code3) v(code2) v(code1) v(code0) v(vdd) i(vsupply)
 
-.tran 1n 2485n
-
-.meas tran power_uw avg par('-v(vdd)*i(vsupply)*1e6') from=273.75n to=2473.75n
-
 .control
-run
+tran 1n 2495n
+meas tran vdd_average avg v(vdd) from=273.75n to=2473.75n
+meas tran idd_average avg i(vsupply) from=273.75n to=2473.75n
+let power_uw = -1e6 * vdd_average * idd_average
+echo "power_uw = $&power_uw"
 wrdata convert_record.txt v(clk) v(start) v(stop) v(xcore.top) v(frame) v(valid) v(code3) v(code2) v(code1) v(code0)
 .endc
 

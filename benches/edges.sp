@@ -129,11 +129,10 @@ cknown      known 0 5f
 * Steps of 100 ps with reltol 1e-4 agree with 2 ps steps within about 2 ps on
 * skews and 6 ps on absolute widths, at a tenth of the run time.
 .option reltol=1e-4
-.tran 100p 109.5n
 
 .control
 save v(vdd) v(known) v(up) v(upb) v(dn) v(dnb) v(den0) v(denb0) v(sen) v(senb) i(vdd)
-run
+tran 100p 109.5n
 
 let half = 0.5*v(vdd)[0]
 let ps = 1e12

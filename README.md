@@ -45,6 +45,6 @@ of what is not met or not built yet.
 | `rtl/` | the controller `olite_ctrl` |
 | `benches/` | ngspice decks, the co-simulation adapter and generated stimulus |
 | `olite/` | measurement code in Python |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement code and the controller testbench |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review and failure notes |
