@@ -142,23 +142,23 @@ meas tran known_w trig v(known) val=$&half rise=1 targ v(known) val=$&half fall=
 let known_error_ps = known_w*ps - 800
 echo "known_error_ps = $&known_error_ps"
 
+* A steering pair's window is the mean of its two drive widths at half supply.
+* The drives are staggered so that one switch is always on, and the current
+* of a matched pair divides equally halfway between their edges.
+
 * frame 0, T_in = +0.8 ns
 meas tran dn0 trig v(dn) val=$&half td=14n rise=1 targ v(dn) val=$&half td=14n fall=1
 meas tran up0 trig v(up) val=$&half td=14n rise=1 targ v(up) val=$&half td=14n fall=1
 meas tran upb0 trig v(upb) val=$&half td=14n fall=1 targ v(upb) val=$&half td=14n rise=1
 meas tran dnb0 trig v(dnb) val=$&half td=14n fall=1 targ v(dnb) val=$&half td=14n rise=1
-meas tran up_lead trig v(up) val=$&half td=14n rise=1 targ v(upb) val=$&half td=14n fall=1
-meas tran up_lag trig v(up) val=$&half td=14n fall=1 targ v(upb) val=$&half td=14n rise=1
 meas tran up_e2 find v(up) at=20.75n
 meas tran dn_e2 find v(dn) at=20.75n
-let dn_width_ps = dn0*ps
-let up_width_ps = up0*ps
+let dn_width_ps = 0.5*(dn0 + dnb0)*ps
+let up_width_ps = 0.5*(up0 + upb0)*ps
 let reset_overlap_ps = up_width_ps
-let tin_error_ps = (dn0 - up0)*ps - 800
+let tin_error_ps = dn_width_ps - up_width_ps - 800
 let upb_width_ps = upb0*ps
 let dnb_width_ps = dnb0*ps
-let upb_rise_skew_ps = up_lead*ps
-let upb_fall_skew_ps = up_lag*ps
 let sampled_mv = 1000*max(abs(up_e2), abs(dn_e2))
 echo "dn_width_ps = $&dn_width_ps"
 echo "up_width_ps = $&up_width_ps"
@@ -166,16 +166,26 @@ echo "reset_overlap_ps = $&reset_overlap_ps"
 echo "tin_error_ps = $&tin_error_ps"
 echo "upb_width_ps = $&upb_width_ps"
 echo "dnb_width_ps = $&dnb_width_ps"
-echo "upb_rise_skew_ps = $&upb_rise_skew_ps"
-echo "upb_fall_skew_ps = $&upb_fall_skew_ps"
 echo "sampled_mv = $&sampled_mv"
+
+* drive levels where each pair crosses
+meas tran up_on find v(up) when v(up)=v(upb) td=14n cross=1
+meas tran up_off find v(up) when v(up)=v(upb) td=14n cross=2
+meas tran dn_on find v(dn) when v(dn)=v(dnb) td=14n cross=1
+meas tran dn_off find v(dn) when v(dn)=v(dnb) td=14n cross=2
+echo "up_cross_on_v = $&up_on"
+echo "up_cross_off_v = $&up_off"
+echo "dn_cross_on_v = $&dn_on"
+echo "dn_cross_off_v = $&dn_off"
 
 * window 1, T_in = -0.3 ns
 meas tran dn1 trig v(dn) val=$&half td=64n rise=1 targ v(dn) val=$&half td=64n fall=1
 meas tran up1 trig v(up) val=$&half td=64n rise=1 targ v(up) val=$&half td=64n fall=1
-let dn_width_neg_ps = dn1*ps
-let up_width_neg_ps = up1*ps
-let tin_error_neg_ps = (dn1 - up1)*ps + 300
+meas tran dnb1 trig v(dnb) val=$&half td=64n fall=1 targ v(dnb) val=$&half td=64n rise=1
+meas tran upb1 trig v(upb) val=$&half td=64n fall=1 targ v(upb) val=$&half td=64n rise=1
+let dn_width_neg_ps = 0.5*(dn1 + dnb1)*ps
+let up_width_neg_ps = 0.5*(up1 + upb1)*ps
+let tin_error_neg_ps = dn_width_neg_ps - up_width_neg_ps + 300
 echo "dn_width_neg_ps = $&dn_width_neg_ps"
 echo "up_width_neg_ps = $&up_width_neg_ps"
 echo "tin_error_neg_ps = $&tin_error_neg_ps"
@@ -183,13 +193,17 @@ echo "tin_error_neg_ps = $&tin_error_neg_ps"
 * window 2, calibration routing
 meas tran dn2 trig v(dn) val=$&half td=76.5n rise=1 targ v(dn) val=$&half td=76.5n fall=1
 meas tran up2 trig v(up) val=$&half td=76.5n rise=1 targ v(up) val=$&half td=76.5n fall=1
-let cal_skew_ps = (dn2 - up2)*ps
+meas tran dnb2 trig v(dnb) val=$&half td=76.5n fall=1 targ v(dnb) val=$&half td=76.5n rise=1
+meas tran upb2 trig v(upb) val=$&half td=76.5n fall=1 targ v(upb) val=$&half td=76.5n rise=1
+let cal_skew_ps = 0.5*(dn2 + dnb2 - up2 - upb2)*ps
 echo "cal_skew_ps = $&cal_skew_ps"
 
 * window 3, coincident edges
 meas tran dn3 trig v(dn) val=$&half td=89n rise=1 targ v(dn) val=$&half td=89n fall=1
 meas tran up3 trig v(up) val=$&half td=89n rise=1 targ v(up) val=$&half td=89n fall=1
-let pfd_skew_ps = (dn3 - up3)*ps
+meas tran dnb3 trig v(dnb) val=$&half td=89n fall=1 targ v(dnb) val=$&half td=89n rise=1
+meas tran upb3 trig v(upb) val=$&half td=89n fall=1 targ v(upb) val=$&half td=89n rise=1
+let pfd_skew_ps = 0.5*(dn3 + dnb3 - up3 - upb3)*ps
 echo "pfd_skew_ps = $&pfd_skew_ps"
 
 * window 4, STOP missing, so DN ends when ARM falls
@@ -202,23 +216,27 @@ meas tran den_w trig v(den0) val=$&half td=7n rise=1 targ v(den0) val=$&half td=
 meas tran denb_w trig v(denb0) val=$&half td=7n fall=1 targ v(denb0) val=$&half td=7n rise=1
 meas tran sen_w trig v(sen) val=$&half td=7n rise=1 targ v(sen) val=$&half td=7n fall=1
 meas tran senb_w trig v(senb) val=$&half td=7n fall=1 targ v(senb) val=$&half td=7n rise=1
-meas tran den_lead trig v(den0) val=$&half td=7n rise=1 targ v(denb0) val=$&half td=7n fall=1
-let den_width_ps = den_w*ps
+let den_width_ps = 0.5*(den_w + denb_w)*ps
 let denb_width_ps = denb_w*ps
-let sen_width_ps = sen_w*ps
+let sen_width_ps = 0.5*(sen_w + senb_w)*ps
 let senb_width_ps = senb_w*ps
 let width_error_ps = den_width_ps - 6250
-let den_sen_diff_ps = (den_w - sen_w)*ps
-let denb_sen_diff_ps = (denb_w - sen_w)*ps
-let denb_skew_ps = den_lead*ps
+let den_sen_diff_ps = den_width_ps - sen_width_ps
 echo "den_width_ps = $&den_width_ps"
 echo "denb_width_ps = $&denb_width_ps"
 echo "sen_width_ps = $&sen_width_ps"
 echo "senb_width_ps = $&senb_width_ps"
 echo "width_error_ps = $&width_error_ps"
 echo "den_sen_diff_ps = $&den_sen_diff_ps"
-echo "denb_sen_diff_ps = $&denb_sen_diff_ps"
-echo "denb_skew_ps = $&denb_skew_ps"
+
+meas tran den_on find v(den0) when v(den0)=v(denb0) td=7n cross=1
+meas tran den_off find v(den0) when v(den0)=v(denb0) td=7n cross=2
+meas tran sen_on find v(sen) when v(sen)=v(senb) td=7n cross=1
+meas tran sen_off find v(sen) when v(sen)=v(senb) td=7n cross=2
+echo "den_cross_on_v = $&den_on"
+echo "den_cross_off_v = $&den_off"
+echo "sen_cross_on_v = $&sen_on"
+echo "sen_cross_off_v = $&sen_off"
 
 * supply current over frame 0
 meas tran idd avg i(vdd) from=8.25n to=58.25n

@@ -38,18 +38,23 @@ xreset      both_delayed ARM VSS VSS VDD VDD reset_b   sky130_fd_sc_hd__nor2b_1
 * ------------------------------------------------------------------------------
 * Steering drives
 * ------------------------------------------------------------------------------
-xsplit_dn   q_dn     VSS VSS VDD VDD dn_early        sky130_fd_sc_hd__inv_2
-xlate_dn    dn_early VSS VSS VDD VDD dn_late         sky130_fd_sc_hd__inv_2
-xdrive_dn   dn_early VSS VSS VDD VDD DN              sky130_fd_sc_hd__inv_4
-xdrive_dnb  dn_late  VSS VSS VDD VDD DNB             sky130_fd_sc_hd__inv_4
-xalign_dn   DN       VSS VSS VDD VDD DNB             sky130_fd_sc_hd__inv_1
-xalign_dnb  DNB      VSS VSS VDD VDD DN              sky130_fd_sc_hd__inv_1
+* Each side sets a NAND latch, so one switch of a pair is on before the other
+* turns off. Both latches are set by falling inputs at both edges, and UP and
+* DN lose the same split-inverter delay, which cancels in the net charge. DN
+* buffers the latch outputs, which are never low together, as the NMOS sink
+* needs. UP inverts them, so its outputs are never high together. The DN
+* buffers keep the controller's sampling load off the latch, because 2 fF on
+* one latch output alone shifted the DN window by 11 ps at ss_cold.
+xsplit_dn   q_dn     VSS VSS VDD VDD dn_split              sky130_fd_sc_hd__inv_1
+xlatch_dn   dn_split dn_low VSS VSS VDD VDD dn_high        sky130_fd_sc_hd__nand2_2
+xlatch_dnb  q_dn     dn_high VSS VSS VDD VDD dn_low        sky130_fd_sc_hd__nand2_2
+xdrive_dn   dn_high  VSS VSS VDD VDD DN                    sky130_fd_sc_hd__buf_4
+xdrive_dnb  dn_low   VSS VSS VDD VDD DNB                   sky130_fd_sc_hd__buf_4
 
-xsplit_up   q_up     VSS VSS VDD VDD up_early        sky130_fd_sc_hd__inv_2
-xlate_up    up_early VSS VSS VDD VDD up_late         sky130_fd_sc_hd__inv_2
-xdrive_up   up_early VSS VSS VDD VDD UP              sky130_fd_sc_hd__inv_4
-xdrive_upb  up_late  VSS VSS VDD VDD UPB             sky130_fd_sc_hd__inv_4
-xalign_up   UP       VSS VSS VDD VDD UPB             sky130_fd_sc_hd__inv_1
-xalign_upb  UPB      VSS VSS VDD VDD UP              sky130_fd_sc_hd__inv_1
+xsplit_up   q_up     VSS VSS VDD VDD up_split              sky130_fd_sc_hd__inv_1
+xlatch_up   up_split up_low VSS VSS VDD VDD up_high        sky130_fd_sc_hd__nand2_2
+xlatch_upb  q_up     up_high VSS VSS VDD VDD up_low        sky130_fd_sc_hd__nand2_2
+xdrive_up   up_low   VSS VSS VDD VDD UP                    sky130_fd_sc_hd__inv_4
+xdrive_upb  up_high  VSS VSS VDD VDD UPB                   sky130_fd_sc_hd__inv_4
 
 .ends

@@ -121,42 +121,45 @@ xunit_off14        DUMP            DEN14       unit_steer14    VDD  sky130_fd_pr
 * Pump source and replica
 * ------------------------------------------------------------------------------
 * m and mult are set together, so each composite draws the mismatch of 46
-* separate unit sources.
+* separate unit sources. The cascode and switches are single devices, because
+* the steering node's capacitance shares the pump's charge with TOP.
 xpump_upper        pump_stack      VBP         VDD             VDD  sky130_fd_pr__pfet_01v8      w=8     l=16   ad=2.32   as=2.32   pd=16.58  ps=16.58  m=46  mult=46  $ 46 units, 1.5 % below balance
 xpump_lower        pump_mid        VBP         pump_stack      VDD  sky130_fd_pr__pfet_01v8      w=8     l=16   ad=2.32   as=2.32   pd=16.58  ps=16.58  m=46  mult=46  $ 46 units, 1.5 % below balance
-xpump_cascode      pump_steer      VCP         pump_mid        VDD  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=46  mult=46  $ unit cascode density
-xpump_on           TOP             UPB         pump_steer      VDD  sky130_fd_pr__pfet_01v8_lvt  w=12    l=0.35 ad=3.48   as=3.48   pd=24.58  ps=24.58                   $ keeps the cascode saturated at ss_cold
-xpump_off          DUMP            UP          pump_steer      VDD  sky130_fd_pr__pfet_01v8_lvt  w=12    l=0.35 ad=3.48   as=3.48   pd=24.58  ps=24.58                   $ matches the on switch
+xpump_cascode      pump_steer      VCP         pump_mid        VDD  sky130_fd_pr__pfet_01v8_lvt  w=24    l=0.5  ad=3.48   as=5.22   pd=1.16   ps=14.3   nf=4          $ one device, small drain on the steering node
+xpump_on           TOP             UPB         pump_steer      VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 ad=2.32   as=1.16   pd=16.58  ps=0.58   nf=2          $ keeps the cascode saturated at ss_cold
+xpump_off          DUMP            UP          pump_steer      VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 ad=2.32   as=1.16   pd=16.58  ps=0.58   nf=2          $ matches the on switch
 
 * replica
 xreplica_upper     replica_stack   VBP         VDD             VDD  sky130_fd_pr__pfet_01v8      w=8     l=16   ad=2.32   as=2.32   pd=16.58  ps=16.58  m=46  mult=46  $ copy of the pump source
 xreplica_lower     replica_mid     VBP         replica_stack   VDD  sky130_fd_pr__pfet_01v8      w=8     l=16   ad=2.32   as=2.32   pd=16.58  ps=16.58  m=46  mult=46  $ copy of the pump source
-xreplica_cascode   replica_steer   VCP         replica_mid     VDD  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=46  mult=46  $ copy of the pump cascode
-xreplica_switch    ngate           VSS         replica_steer   VDD  sky130_fd_pr__pfet_01v8_lvt  w=12    l=0.35 ad=3.48   as=3.48   pd=24.58  ps=24.58                   $ closed copy of the pump switch
+xreplica_cascode   replica_steer   VCP         replica_mid     VDD  sky130_fd_pr__pfet_01v8_lvt  w=24    l=0.5  ad=3.48   as=5.22   pd=1.16   ps=14.3   nf=4          $ copy of the pump cascode
+xreplica_switch    ngate           VSS         replica_steer   VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 ad=2.32   as=1.16   pd=16.58  ps=0.58   nf=2          $ closed copy of the pump switch
 
 * ------------------------------------------------------------------------------
 * NMOS mirror
 * ------------------------------------------------------------------------------
 * A finger is two 0.5/20 devices in series and carries 1/8 unit. The diode and
-* the pump sink hold 368 fingers and the 7.125-unit mid-scale sink 57. Every
-* cascode finger carries the same current, so each mirror drain sits at the
-* diode's own drain voltage.
+* the pump sink hold 368 fingers and the 7.125-unit mid-scale sink 57. Each
+* branch has one cascode at the same current density, so every mirror drain
+* sits at the diode's own drain voltage. A cascode of 368 fingers put about
+* 250 fF on the sink's steering node, which follows TOP while steered there
+* and took about 15% of the pump's charge in the closed loop.
 * diode
-xdiode_cascode     ngate           VCN         diode_mid       VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=368 mult=368 $ cascode finger
+xdiode_cascode     ngate           VCN         diode_mid       VSS  sky130_fd_pr__nfet_01v8      w=24    l=0.5  ad=3.48   as=5.22   pd=1.16   ps=14.3   nf=4          $ copy of the sink cascode
 xdiode_upper       diode_mid       ngate       diode_stack     VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58   m=368 mult=368 $ finger, 3-sigma slope match
 xdiode_lower       diode_stack     ngate       VSS             VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58   m=368 mult=368 $ finger, 3-sigma slope match
 
 * pump sink
 xsink_upper        sink_mid        ngate       sink_stack      VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58   m=368 mult=368 $ 1:1 with the diode
 xsink_lower        sink_stack      ngate       VSS             VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58   m=368 mult=368 $ 1:1 with the diode
-xsink_cascode      sink_steer      VCN         sink_mid        VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=368 mult=368 $ cascode finger
+xsink_cascode      sink_steer      VCN         sink_mid        VSS  sky130_fd_pr__nfet_01v8      w=24    l=0.5  ad=3.48   as=5.22   pd=1.16   ps=14.3   nf=4          $ one device, small drain on the steering node
 xsink_on           TOP             DN          sink_steer      VSS  sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58                    $ LVT, conducts at ss_cold with TOP = 0.7 V
 xsink_off          DUMP            DNB         sink_steer      VSS  sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58                    $ matches the on switch
 
 * mid-scale sink
 xmidscale_upper    midscale_mid    ngate       midscale_stack  VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58   m=57  mult=57  $ 57 fingers, 7.125 units
 xmidscale_lower    midscale_stack  ngate       VSS             VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58   m=57  mult=57  $ 57 fingers, 7.125 units
-xmidscale_cascode  sum             VCN         midscale_mid    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=57  mult=57  $ cascode finger
+xmidscale_cascode  sum             VCN         midscale_mid    VSS  sky130_fd_pr__nfet_01v8      w=3.72  l=0.5  ad=1.08   as=1.08   pd=8.02   ps=8.02                  $ sink cascode density, 57/368 of its width
 xmidscale_on       TOP             SEN         sum             VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58                    $ small charge injection
 xmidscale_off      DUMP            SENB        sum             VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58                    $ matches the on switch
 

@@ -123,3 +123,29 @@ The whole convert bench (2.5 µs) took about 34 minutes per corner with three
 corners running side by side. The budget is missed by a factor of about 7.
 It stays open in ``signoff/pending`` until fewer kit cells or a shorter bench
 bring it in.
+
+12. Steering pairs open at their edges
+======================================
+
+In the first whole-circuit run the gain was about 0.875 and the offset about
+-80 ps at tt. The complementary drives of every steering pair crossed near
+mid-rail (UP and DN at 0.2 to 1.07 V, DEN and SEN at 0.9 V), so each pair was
+fully off for a moment at one or both edges. With TOP held at 0.8 V the pump
+then had +3.4 fC of offset at tt and +8.3 fC at ss_cold, and the net DAC
+charge at code 8 was about one quantum low. The detector now drives each pair
+from a NAND latch (DN through buf_4, UP through inv_4), and the retiming bank
+sets a NOR latch for each unit and a NAND latch for the sink from its two
+flip-flops, so one switch of every pair is always on. The transfer bench then
+gave slopes within 0.4% of each other and an offset under 0.05 fC at tt.
+
+13. Charge sharing on the pump's steering nodes
+===============================================
+
+With the drives mended, the whole circuit still had a gain of about 0.85 at
+tt, although the transfer bench with TOP held at 0.8 V gave the right slope.
+The pump's cascodes were built of 46 PMOS and 368 NMOS fingers, which put
+about 100 fF and 250 fF on the steering nodes. While a pump side is steered
+into TOP its node follows the top plate, and the charge it takes returns to
+DUMP when the pair switches back, so the pump lost about 15% of its charge in
+the closed loop and none with TOP held. Each pump, replica and sink cascode is
+now one device at the same current density, with small shared drains.
