@@ -173,8 +173,10 @@ let level = v(xdut.ngate)
 set ngate_dc = "$&level"
 echo "i_pump_dc_ua = $pump_dc"
 
+* The floating case (mode 1) reads only part of the charge, because the
+* meter misses what the cell's own TOP capacitance holds, so it is left out.
 set mode = 0
-repeat 2
+repeat 1
 
   * held, then floating TOP
   if $mode = 0
