@@ -141,16 +141,17 @@ below.
        LVT diode for VCP, decoupled bias lines
    * - olite_pfd
      - gated mux2 routing for calibration, two dfrtp flip-flops reset
-       together after a fixed delay or while ARM is low, matched
-       complementary drives
+       together after a fixed delay or while ARM is low, a NAND latch on each
+       side so that one switch of each pump pair is always on
    * - olite_retime
-     - one dfxtp flip-flop and one buffer for each side of every steering
-       pair, clocked through four equal clock buffers
+     - one dfxtp flip-flop for each side of every steering pair, setting a
+       NOR latch for each unit and a NAND latch for the sink, clocked through
+       four equal clock buffers
    * - olite_pump_dac
      - 15 PMOS unit sources (two 8/16 devices in series), a 46-unit pump
        source and its replica, an NMOS cascode mirror for the pump sink,
-       the 7.125-unit mid-scale sink and the binary trim, LVT steering pairs,
-       2 pF on DUMP
+       the 7.125-unit mid-scale sink and the binary trim, single-device pump
+       cascodes, LVT steering pairs, 2 pF on DUMP
    * - olite_cdac
      - 16 cap_mim_m3_1 units of 66.7 fF as 8C, 4C, 2C, C and C, bottom-plate
        transmission gates with kit drivers, TOP_RST switch, 1 pF on REFP and
@@ -169,8 +170,10 @@ below.
 ----------
 
 The figures below come from the block benches on the schematic, each run
-with ``signoff sim signoff/olite.toml BENCH --corner CORNER`` at the three
-corners of the limits file, with no mismatch.
+with ``signoff sim signoff/olite.toml BENCH --corner CORNER`` with no
+mismatch, after the last change to the cells that each bench holds. A corner
+marked "not run" was not simulated after that change. CI does not run these
+benches, because no row of the specification uses them.
 
 .. list-table::
    :header-rows: 1
@@ -183,29 +186,29 @@ corners of the limits file, with no mismatch.
      - ff_hot
    * - Pump source current (pump)
      - µA
-     - 49.26
-     - 47.37
-     - 50.18
-   * - Pump sink over source, less 1 (pump)
+     - 49.24
+     - 47.34
+     - not run
+   * - Pump sink over source, less 1, at DC (pump)
      - %
-     - −0.006
-     - −0.013
-     - −0.003
+     - −0.018
+     - −0.032
+     - not run
    * - DAC unit current (pump)
      - µA
      - 1.071
      - 1.030
-     - 1.091
+     - not run
    * - Sink at trim 16 against 7.5 units (pump)
      - %
-     - −0.008
-     - −0.020
-     - −0.004
+     - −0.12
+     - −0.18
+     - not run
    * - Trim step (pump)
      - nA
-     - 24.6
-     - 23.8
-     - 24.9
+     - 24.7
+     - 23.9
+     - not run
    * - Comparator offset (quantizer)
      - mV
      - 0.21
@@ -226,15 +229,10 @@ corners of the limits file, with no mismatch.
      - 0.0001
      - 0.0003
      - 0.0023
-   * - Detector reset overlap (edges)
-     - ps
-     - 320
-     - 516
-     - not run
    * - DEN pulse width less one period (edges)
      - ps
-     - 2.0
-     - 7.3
+     - 0.13
+     - 0.21
      - not run
 
 5.2 Whole circuit
@@ -242,7 +240,59 @@ corners of the limits file, with no mismatch.
 
 The whole circuit is simulated on transistors by the convert bench, with the
 controller's RTL in d_cosim and TRIM_IN held at 16. It runs 4 settling
-frames and 12 measured frames at each of −0.8, +0.3 and +0.8 ns.
+frames and 12 measured frames at each of −0.8, +0.3 and +0.8 ns, and each
+mean code is corrected by the top plate's residue at the window's ends. The
+figures below come from the signoff run of CI on the schematic, with no
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Mean code at −0.8 ns (ideal 1.50)
+     -
+     - 2.001
+     - 1.951
+     - 2.110
+   * - Mean code at +0.3 ns (ideal 9.75)
+     -
+     - 9.584
+     - 9.680
+     - 9.661
+   * - Mean code at +0.8 ns (ideal 13.50)
+     -
+     - 13.095
+     - 13.199
+     - 13.020
+   * - Largest mean-code error (LSB)
+     - 0.5 at tt, 0.75
+     - 0.501
+     - 0.452
+     - 0.611
+   * - Gain error (%)
+     - 4
+     - 7.5
+     - 6.3
+     - 9.1
+   * - Supply power (µW)
+     - 1000 at tt
+     - 461
+     - not a row
+     - not a row
+
+The typical code error and the gain error miss their limits. The gain sits
+near 0.925 against the 0.985 that the pump current sets, and the cause is
+still open. The controller's own power from the flow is not yet estimated.
+
+The plot below shows the top plate and the code stream of the typical run,
+with each window's corrected mean in red and the ideal mean dashed.
+
+.. image:: convert_tt.png
 
 6. Status
 =========

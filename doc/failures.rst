@@ -149,3 +149,37 @@ into TOP its node follows the top plate, and the charge it takes returns to
 DUMP when the pair switches back, so the pump lost about 15% of its charge in
 the closed loop and none with TOP held. Each pump, replica and sink cascode is
 now one device at the same current density, with small shared drains.
+
+14. Gain still short after the steering nodes were shrunk
+=========================================================
+
+The three whole-circuit attempts on the schematic gave the figures below, all
+from the convert bench with TRIM_IN at 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Attempt
+     - Code error at tt (LSB)
+     - Gain error at tt (%)
+     - Gain error, worst corner (%)
+   * - first cells
+     - 0.84
+     - 12.5
+     - not measured
+   * - make-before-break drives (section 12)
+     - 1.02
+     - 15.1
+     - 15.9 (ff_hot)
+   * - single-device pump cascodes (section 13)
+     - 0.501
+     - 7.5
+     - 9.1 (ff_hot)
+
+The gain is now near 0.925 against the 0.985 that the pump's current sets,
+so the closed loop still loses about 6% of the pump's charge. The switches
+and cascodes left on the two steering nodes hold about 30 fF, which accounts
+for under 3%. The rest is not yet found. The gain error and the typical code
+error stay open in ``signoff/pending``, and the mean-code error at every
+corner (0.45 to 0.61 LSB against 0.75) is met.
