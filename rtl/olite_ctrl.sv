@@ -46,7 +46,7 @@ module olite_ctrl (
     logic [3:0]        sar;
     logic              reset_frame;      // top plate held at VCM for a whole frame
     logic              restart_pending;  // reset frame begins at the next e0
-    logic              settle_frame;     // first frame after a reset, not counted
+    logic [1:0]        settle_count;     // frames after a top-plate reset, not counted
     logic              searching;
     logic              range_trip;       // fourth out-of-range frame in a row
     logic              frame_bad;        // this frame's code is not valid
@@ -96,7 +96,7 @@ module olite_ctrl (
             sar             <= 4'd0;
             reset_frame     <= 1'b0;
             restart_pending <= 1'b1;
-            settle_frame    <= 1'b0;
+            settle_count    <= 2'd0;
             searching       <= 1'b0;
             range_trip      <= 1'b0;
             frame_bad       <= 1'b1;
@@ -140,8 +140,6 @@ module olite_ctrl (
                 // DAC slot, range decision of the previous frame
                 3'd0: begin
                     frame      <= 1'b1;
-                    dac_en     <= 15'd0;
-                    sink_en    <= 1'b0;
                     bp         <= 5'd0;
                     comp_en    <= 1'b0;
                     check_high <= 1'b0;
@@ -177,16 +175,21 @@ module olite_ctrl (
                             code_sum   <= 10'sd0;
                         end
                     end else begin
-                        top_rst      <= 1'b0;
-                        settle_frame <= reset_frame;
-                        reset_frame  <= 1'b0;
+                        top_rst     <= 1'b0;
+                        reset_frame <= 1'b0;
+                        if (top_rst)
+                            settle_count <= 2'd2;
+                        else if (settle_count != 2'd0)
+                            settle_count <= settle_count - 2'd1;
                     end
                 end
 
-                // Detector armed
+                // Detector armed; the retiming has taken the DAC slot by now
                 3'd1: begin
-                    frame <= 1'b0;
-                    arm   <= ~reset_frame;
+                    frame   <= 1'b0;
+                    arm     <= ~reset_frame;
+                    dac_en  <= 15'd0;
+                    sink_en <= 1'b0;
                 end
 
                 // Edge check, MSB trial
@@ -223,10 +226,10 @@ module olite_ctrl (
                     if (!reset_frame) begin
                         sar   <= decided;
                         code  <= decided;
-                        valid <= ~frame_bad & ~searching & ~settle_frame;
+                        valid <= ~frame_bad & ~searching;
 
                         // Trim search step
-                        if (searching && !trim_load && !frame_bad && !settle_frame) begin
+                        if (searching && !trim_load && !frame_bad && settle_count == 2'd0) begin
                             if (step_count == 5'(STEP_FRAMES - 1)) begin
                                 step_count <= 5'd0;
                                 code_sum   <= 10'sd0;
@@ -252,7 +255,9 @@ module olite_ctrl (
                 3'd7: begin
                     valid <= 1'b0;
                     if (!reset_frame) begin
-                        // A reset top plate takes no DAC charge
+                        // A reset top plate takes no DAC charge and no range
+                        // check. Plates raised for the check would drop the
+                        // clamped plate by 16 steps when they fall.
                         if (edge_fault || range_trip) begin
                             top_rst    <= 1'b1;
                             next_bad   <= 1'b1;
@@ -260,14 +265,14 @@ module olite_ctrl (
                         end else begin
                             dac_en  <= thermometer(code);
                             sink_en <= 1'b1;
-                        end
-                        if (code == 4'd0) begin
-                            check_high <= 1'b1;
-                            comp_en    <= 1'b1;
-                        end else if (code == 4'd15) begin
-                            check_low <= 1'b1;
-                            bp        <= 5'b11111;
-                            comp_en   <= 1'b1;
+                            if (code == 4'd0) begin
+                                check_high <= 1'b1;
+                                comp_en    <= 1'b1;
+                            end else if (code == 4'd15) begin
+                                check_low <= 1'b1;
+                                bp        <= 5'b11111;
+                                comp_en   <= 1'b1;
+                            end
                         end
                     end
                 end

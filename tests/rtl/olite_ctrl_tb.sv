@@ -49,12 +49,13 @@ module olite_ctrl_tb;
             cmp <= (8.0 - charge - trial_level(bp)) < 0.0;
     end
 
-    // DAC in slot 0, pump in slot 1, reset through TOP_RST
+    // DAC in slot 0, pump in slot 1, reset through TOP_RST. The retiming
+    // takes the DAC slot from SINK_EN at e0, where FRAME rises.
     always @(posedge clk) begin
         #1;
         if (top_rst)
             charge = 0.0;
-        if (sink_en)
+        if (sink_en && frame)
             charge = charge + ones(dac_en) - 7.5 - offset_q + (real'(trim) - 16.0) * -trim_step_q;
         if (arm && !missing_stop)
             charge = charge - input_q;
@@ -91,7 +92,7 @@ module olite_ctrl_tb;
         repeat (count) @(posedge frame);
     endtask
 
-    integer frame_cycles, cycles, valid_count, trim_expected;
+    integer frame_cycles, cycles, valid_count, plates_up, trim_expected;
     real    code_sum;
     integer code_count;
 
@@ -137,7 +138,7 @@ module olite_ctrl_tb;
             frame_cycles++;
         end
         check(cal_busy === 1'b0, "calibration does not finish");
-        check(frame_cycles / 8 == 121, $sformatf("calibration took %0d frames, expected 121", frame_cycles / 8));
+        check(frame_cycles / 8 == 122, $sformatf("calibration took %0d frames, expected 122", frame_cycles / 8));
         check(trim >= trim_expected - 1 && trim <= trim_expected + 1,
               $sformatf("trim %0d after calibration, expected %0d within one step", trim, trim_expected));
 
@@ -164,13 +165,16 @@ module olite_ctrl_tb;
         check(edge_fault === 1'b1, "EDGE_FAULT not raised for a missing STOP");
         valid_count = 0;
         cycles      = 0;
+        plates_up   = 0;
         repeat (18) begin
             @(posedge clk);
             #1;
             if (valid === 1'b1) valid_count++;
             if (top_rst === 1'b1) cycles++;
+            if (top_rst === 1'b1 && bp !== 5'd0) plates_up++;
         end
         check(valid_count == 0, "the faulty frame or the next one was marked valid");
+        check(plates_up == 0, "a bottom plate was raised while TOP_RST was closed");
         check(cycles == 1, $sformatf("TOP_RST closed for %0d periods after an edge fault, expected 1", cycles));
 
         // Trim held by TRIM_LOAD
