@@ -8,36 +8,39 @@
 * Unit capacitors
 * ------------------------------------------------------------------------------
 * The kit model is 2 fF/um2 over (W + 0.15 um) x (L + 0.15 um) with no
-* perimeter term, so W = L = 5.625 um gives C_u = 66.70 fF. Terminal c0 is the
+* perimeter term, so W = L = 6.33 um gives C_u = 83.98 fF. The step C_u x 0.1 V
+* is then 1.26 q at tt and at least 1.05 q with res high and cap low, so a
+* legal full-scale input never carries the top plate past the range check's
+* threshold. Terminal c0 is the
 * capm plate, which sits farther from the substrate than the metal3 plate, so
 * c0 goes to TOP. Every unit is its own instance so that each draws its own
 * mismatch.
 
 * 8C on BP4
-xc40  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
-xc41  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
-xc42  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
-xc43  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
-xc44  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
-xc45  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
-xc46  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
-xc47  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
+xc40  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
+xc41  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
+xc42  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
+xc43  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
+xc44  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
+xc45  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
+xc46  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
+xc47  TOP bot4 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
 
 * 4C on BP3
-xc30  TOP bot3 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
-xc31  TOP bot3 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
-xc32  TOP bot3 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
-xc33  TOP bot3 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
+xc30  TOP bot3 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
+xc31  TOP bot3 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
+xc32  TOP bot3 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
+xc33  TOP bot3 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
 
 * 2C on BP2
-xc20  TOP bot2 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
-xc21  TOP bot2 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
+xc20  TOP bot2 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
+xc21  TOP bot2 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
 
 * C on BP1
-xc10  TOP bot1 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
+xc10  TOP bot1 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
 
 * terminating C on BP0
-xc00  TOP bot0 sky130_fd_pr__cap_mim_m3_1 w=5.625 l=5.625  $ C_u x 0.1 V = q
+xc00  TOP bot0 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33    $ step 1.26 q at tt, 1.05 q at cap low
 
 * ------------------------------------------------------------------------------
 * Reference decoupling
@@ -107,11 +110,12 @@ xmn0p  bot0  b0p   REFN VDD  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  
 * ------------------------------------------------------------------------------
 * Open, both devices have their gates at least 0.67 V beyond their sources, so
 * short low-threshold devices leak only picoamperes even at ff_hot. They are
-* sized for a 2 ns time constant at ss_cold; wider would add release charge.
+* sized for a 2 ns time constant at ss_cold with the 84 fF unit; wider would add
+* release charge.
 
 xir0   TOP_RST VSS VSS VDD VDD rstn sky130_fd_sc_hd__inv_1
 xir1   rstn    VSS VSS VDD VDD rstp sky130_fd_sc_hd__inv_1
-xmrn   TOP   rstp  VCM  VSS  sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 2 ns at ss_cold, -2.4 mV release at tt
-xmrp   TOP   rstn  VCM  VDD  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ partly cancels the NMOS release charge
+xmrn   TOP   rstp  VCM  VSS  sky130_fd_pr__nfet_01v8_lvt w=7.5  l=0.15 ad=2.175 as=2.175 pd=15.58  ps=15.58  $ 2 ns at ss_cold into 1.37 pF
+xmrp   TOP   rstn  VCM  VDD  sky130_fd_pr__pfet_01v8_lvt w=7.5  l=0.35 ad=2.175 as=2.175 pd=15.58  ps=15.58  $ partly cancels the NMOS release charge
 
 .ends olite_cdac

@@ -7,6 +7,10 @@ The record holds CLK, START, STOP, TOP, FRAME, VALID and CODE[3:0]. Frames are
 found from FRAME, the input time of each frame from its own START and STOP
 edges, and each mean over a window is corrected by the change of the top plate
 between the window's ends, so that it is not held to a grid of 1/N step.
+
+The correction converts the top plate's change to charge with the plate's own
+volts per quantum, fitted to the DAC slot's step against the previous code.
+The quantizer's step is larger than q by design, so it can't serve.
 """
 
 import argparse
@@ -27,6 +31,7 @@ MEASURED_FRAMES = 12
 SAME_INTERVAL_NS = 0.005
 
 # Sample points after the frame's edges, ns
+BEFORE_DAC_AFTER_E0_NS = -6.05
 REST_AFTER_E1_NS = 1.0
 TRIAL_BEFORE_E2_NS = -0.1
 TRIAL_AFTER_E2_NS = 2.9
@@ -40,6 +45,7 @@ class Frame:
     e2: float
     interval: float | None
     code: int | None
+    top_before_dac: float
     top_rest: float
     msb_step: float
 
@@ -94,10 +100,27 @@ def find_frames(record):
             bits = [record.at(f"code{k}", when) > level for k in range(4)]
             code = sum(int(bit) << k for k, bit in enumerate(bits))
 
+        top_before_dac = float(record.at("top", e0 + BEFORE_DAC_AFTER_E0_NS))
         top_rest = float(record.at("top", e1 + REST_AFTER_E1_NS))
         msb_step = float(record.at("top", e2 + TRIAL_AFTER_E2_NS) - record.at("top", e2 + TRIAL_BEFORE_E2_NS))
-        frames.append(Frame(e0, e1, e2, interval, code, top_rest, msb_step))
+        frames.append(Frame(e0, e1, e2, interval, code, top_before_dac, top_rest, msb_step))
     return frames
+
+
+def volts_per_quantum(frames):
+    """Slope of the top plate's step over the DAC slot against (previous code - 7.5)."""
+    returned, steps = [], []
+    for previous, frame in zip(frames[:-1], frames[1:]):
+        if previous.code is None or frame.code is None:
+            continue
+        returned.append(previous.code - MID_CODE)
+        steps.append(frame.top_rest - frame.top_before_dac)
+    if len(returned) < 8 or np.ptp(returned) < 4:
+        raise RecordError("too few frames or codes to fit the top plate's volts per quantum")
+    slope, _ = np.polyfit(returned, steps, 1)
+    if not slope > 0:
+        raise RecordError("the DAC's return does not raise the top plate with the code")
+    return float(slope)
 
 
 def group_by_interval(frames):
@@ -115,6 +138,7 @@ def group_by_interval(frames):
 
 def measure_windows(frames, settle=SETTLE_FRAMES, measured=MEASURED_FRAMES):
     """One corrected mean code for every run of frames at one input time."""
+    scale = volts_per_quantum(frames)
     windows = []
     for group in group_by_interval(frames):
         if len(group) < settle + measured:
@@ -127,11 +151,10 @@ def measure_windows(frames, settle=SETTLE_FRAMES, measured=MEASURED_FRAMES):
         if any(frame.code is None for frame in window):
             raise RecordError(f"a frame at {window[0].interval:.3f} ns has no valid code")
 
-        lsb = np.mean([frame.msb_step for frame in window]) / 8
-        if not lsb > 0:
+        if not np.mean([frame.msb_step for frame in window]) > 0:
             raise RecordError("the MSB trial does not raise the top plate")
         raw = float(np.mean([frame.code for frame in window]))
-        residue = (frames[end].top_rest - window[0].top_rest) / lsb
+        residue = (frames[end].top_rest - window[0].top_rest) / scale
         interval = float(np.mean([frame.interval for frame in window]))
         windows.append(Window(interval, raw - residue / measured, raw, ideal_code(interval)))
     return windows
@@ -167,9 +190,13 @@ def main(argv=None):
         frames = find_frames(record)
         windows = measure_windows(frames)
         result = figures(windows)
+        scale = volts_per_quantum(frames)
     except (OSError, RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    step = np.mean([frame.msb_step for frame in frames]) / 8
+    print(f"# top plate {1e3 * scale:.3f} mV per quantum, quantizer step {step / scale:.3f} q")
 
     for window in windows:
         print(f"# input {window.interval:+.3f} ns  mean code {window.mean_code:.4f} "

@@ -11,28 +11,32 @@ LSB_V = 6.25e-3
 VCM = 0.80
 
 
-def modulator(intervals, gain=1.0, offset_ns=0.0):
-    """First-order loop in units of q: codes, and the top plate's charge at rest and after the pump."""
+def modulator(intervals, gain=1.0, offset_ns=0.0, step_q=1.0):
+    """First-order loop in units of q: codes, and the top plate's charge at rest and after the pump.
+
+    The quantizer's step is step_q charges q, and its thresholds lie at whole
+    steps from the centre, as the array's trials place them.
+    """
     rest, pumped, codes = [], [], []
     charge = 0.0
     for interval in intervals:
         rest.append(charge)
         charge -= 7.5 * gain * (interval + offset_ns)
         pumped.append(charge)
-        code = int(np.clip(np.floor(8.0 - charge), 0, 15))
+        code = int(np.clip(np.floor(8.0 - charge / step_q), 0, 15))
         codes.append(code)
         charge += code - 7.5
     return codes, rest, pumped
 
 
-def frame_record(intervals, gain=1.0, offset_ns=0.0, swap_edges=False, step=0.02):
+def frame_record(intervals, gain=1.0, offset_ns=0.0, swap_edges=False, step=0.02, step_q=1.0):
     """Waveforms of an ideal converter, one frame per interval, reset frame first.
 
     With swap_edges the START and STOP sources are exchanged, so the converter
     sees each interval with its sign reversed.
     """
     sign = -1.0 if swap_edges else 1.0
-    codes, rest, pumped = modulator([sign * t for t in intervals], gain, offset_ns)
+    codes, rest, pumped = modulator([sign * t for t in intervals], gain, offset_ns, step_q)
     frames = len(intervals) + 1
     time = np.arange(0, (frames + 1) * FRAME + 5, step)
     signals = {name: np.zeros_like(time) for name in
@@ -64,7 +68,7 @@ def frame_record(intervals, gain=1.0, offset_ns=0.0, swap_edges=False, step=0.02
 
         pulse("top", e0 + 0.5, e1 + 2.0, VCM + rest[n] * LSB_V)
         pulse("top", e1 + 2.0, e2 + 0.3, VCM + pumped[n] * LSB_V)
-        pulse("top", e2 + 0.3, e2 + 5.0, VCM + (pumped[n] + 8) * LSB_V)
+        pulse("top", e2 + 0.3, e2 + 5.0, VCM + (pumped[n] + 8 * step_q) * LSB_V)
         pulse("top", e2 + 5.0, e0 + FRAME + 0.5, VCM + pumped[n] * LSB_V)
     return time, signals, codes
 

@@ -41,6 +41,12 @@ def test_residue_correction_beats_the_code_grid():
     assert any(abs(w.raw_mean - w.mean_code) > 1e-3 for w in windows)
 
 
+def test_residue_is_counted_in_quanta_not_steps():
+    windows, _ = measure(SCHEDULE, offset_ns=0.0137, step_q=1.26)
+    for window in windows:
+        assert window.error == pytest.approx(7.5 * 0.0137, abs=1e-6)
+
+
 def test_reversed_edges_flip_the_mean_code():
     forward, _ = measure(SCHEDULE)
     reverse, _ = measure(SCHEDULE, swap_edges=True)
