@@ -84,3 +84,102 @@ covers it. A cover that is not yet built is named as pending in
      - The allowance is 1.6 ps, and the SNDR budget was recomputed with it.
      - sndr row with noise estimated from .noise of the pump and DAC
        (pending).
+
+2. Revision after the first circuit
+===================================
+
+The first circuit converted with a gain of about 0.925 and simulated seven
+times slower than planned. The plan was reviewed a second time, the first
+circuit was read with a pump bench at three top-plate levels and timed runs
+of the whole loop, and the revised architecture was reviewed once more by a
+reviewer who had no part in it. The findings and their fixes are listed in
+the table below. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The gain budget added to 1.6%, so a gain of 1.0 was allowed, and a
+       +1 ns input with the calibrated residue of 10 ps then overfills the
+       DAC's 7.5 q and trips the overload reset.
+     - medium
+     - The gain is centred at 0.975 and held within ±1.0%.
+     - gain_error row at every corner, range run (pending).
+   * - At the low MIM corner the quantizer's step falls to 0.86 q, and a
+       legal full-scale input carries the top plate past the range check
+       every few frames.
+     - medium
+     - C_u = 84 fF (6.33 µm square), a step of at least 1.05 q with res high
+       and cap low and 1.26 q at tt.
+     - ``olite_cdac``, range run at every corner and with res high and cap
+       low (pending).
+   * - The range check and TOP_RST shared slot 7, so after a missing STOP the
+       raised plates dropped the clamped top plate by 16 steps.
+     - medium
+     - A frame that closes TOP_RST has no range check, and every bottom
+       plate stays at REFN until TOP_RST opens.
+     - ``olite_ctrl``, a case in the controller's testbench.
+   * - A STOP at e1 + 5 ns plus the detector's delay at ss_cold left UP and DN
+       high after e2, so a good frame raised EDGE_FAULT.
+     - medium
+     - The input window is e1 + 2 ns to e1 + 4 ns, and the benches' bridges
+       carry the controller's clock-to-output delay.
+     - range run's window cases at ss_cold (pending).
+   * - The pump's and DAC's steering nodes followed the top plate while a
+       pulse lasted, a leak of 4.6% (pump) and 5.1% (DAC at full code), which
+       gave a gain of 0.925 and froze the code.
+     - high
+     - Every steering pair switches below a cascode that stands between the
+       switch and TOP. The charge slope against TOP is held to 0.3% of C_T
+       for the pump and for the DAC at full code, and the turn-off charges
+       of UP and DN are balanced.
+     - leak rows of the pump bench at every corner, gain_error row, trim
+       bench's offset, dithering codes in the convert bench.
+   * - The whole loop took 400 s of one core per simulated µs against 60 s,
+       and the planned trim bench on the whole loop would have taken about
+       five core-hours.
+     - high
+     - The DAC's edges come from two shared flip-flops, and the trim bench
+       runs the pump, DAC, detector and retiming without the loop.
+     - recorded speed of the convert bench and CI's wall time.
+   * - The revised gain budget had no margin once pulse width and leak were
+       taken at ss_cold, where a leak costs λ / k_q of gain.
+     - high
+     - Pulse width within 10 ps of 6.25 ns, one leak line for pump and DAC
+       together, and the nominal leak taken into the pump's size.
+     - gain_error row, pulse-width rows of the retime bench, leak rows.
+   * - A 6.1 µm unit still gave a step of 0.974 q with res high and cap low,
+       and OVERLOAD rose in the first frame of a step to −1 ns.
+     - medium
+     - C_u = 84 fF, as above.
+     - range run with res high and cap low (pending).
+   * - With a quantizer gain below 1, one settling frame after TOP_RST left
+       the first counted sum up to 0.85 q off, and a residual of 9.3 ps.
+     - medium
+     - Two uncounted settling frames follow TOP_RST, the second with the DAC
+       active, also when an edge fault restarts a step.
+     - frame count of the search in the controller's testbench,
+       offset_calibrated row (pending).
+   * - Gated latches in the retiming pass the opening edge rising and the
+       closing edge falling, so every pulse ends about 0.4 ns short, and a
+       latch that powers up set keeps a unit on TOP.
+     - high
+     - One pair of flip-flops shared by all steering pairs, opening at e0 and
+       closing at e1, sets and resets a symmetric latch per pair. RST_N
+       clears every latch.
+     - pulse-width and power-up rows of the retime bench.
+   * - The trim bench held TOP at VCM, where the loop does not, so a steering
+       leak could hide 0.65 trim step of the spare range.
+     - low
+     - The trim bench also holds TOP at VCM ± 15.6 mV and reports the worst
+       of the three levels.
+     - trim_cover row.
+   * - A quantizer gain of 0.69 cost 7.4 dB of in-band noise in a behavioural
+       loop, and unit sigma 0.2% then left 57.8 dB in the worst of 40 draws.
+     - medium
+     - The unit sigma target is 0.14%, twice the gate area of a 0.2% unit.
+     - sndr row and the dac_unit bench (pending).
