@@ -31,7 +31,8 @@ Rref      vdd iref        10meg
 
 Vclk      clk_source 0    pulse(0 {vdd} 4.95n 0.1n 0.1n 3.025n 6.25n)
 Rclk      clk_source clk  50
-Vrst      rst_n 0         pwl(0 0 20.45n 0 20.55n {vdd})
+Vrst      rst_source 0    pwl(0 0 20.45n 0 20.55n {vdd})
+Rrst      rst_source rst_n 50
 Vtrimload trim_load 0     {vdd}
 Vlow      low 0           0
 Vhigh     high 0          {vdd}
@@ -42,7 +43,7 @@ Rstop     stop_source stop   50
 * Core
 * ------------------------------------------------------------------------------
 
-Xcore vdd 0 iref refp vcm refn start stop clk
+Xcore vdd 0 iref refp vcm refn start stop clk rst_n
 + arm cal dac_en0 dac_en1 dac_en2 dac_en3 dac_en4 dac_en5 dac_en6 dac_en7 dac_en8 dac_en9 dac_en10 dac_en11 dac_en12 dac_en13 dac_en14 sink_en
 + trim0 trim1 trim2 trim3 trim4 bp0 bp1 bp2 bp3 bp4 top_rst comp_en
 + cmp up dn olite_core

@@ -34,11 +34,14 @@ xreset         top          reset        hold         vss  sky130_fd_pr__nfet_01
 * ------------------------------------------------------------------------------
 * CLK rises at 2 ns and every 6.25 ns after, so e0 of frame f is at
 * 8.25 + 50 f ns. Controller outputs change 0.4 ns after a rising edge. Units
-* 0 to 7 and the sink are on in slot 0 (k = 8) and ARM is high in slot 1.
+* 0 to 7 and the sink are selected from e7 to e1, so they act in slot 0
+* (k = 8), and ARM is high in slot 1.
 vclk           clk_src      0 pulse(0 {vdd} 1.95n 100p 100p 3.025n 6.25n)
 rclk           clk_src      clk          50
 varm           arm_src      0 pulse(0 {vdd} 14.85n 100p 100p 6.15n 50n)
 rarm           arm_src      arm          50
+vreset_n       reset_n_src  0 pwl(0 0 4.95n 0 5.05n {vdd})
+rreset_n       reset_n_src  rst_n        50
 vcal           cal_src      0 dc 0
 rcal           cal_src      cal          50
 
@@ -58,7 +61,7 @@ vstop          stop_src     0 pwl(0 0 17.05n 0 17.15n {vdd} 24.2n {vdd} 24.3n 0
 +                                 217.45n 0 217.55n {vdd} 224.2n {vdd} 224.3n 0 250n 0) r=0
 rstop          stop_src     stop         50
 
-vmid           mid_src      0 pulse(0 {vdd} 2.35n 100p 100p 6.15n 50n)
+vmid           mid_src      0 pulse(0 {vdd} 2.35n 100p 100p 12.4n 50n)
 voff           off_src      0 dc 0
 ren0           mid_src      dac_en0      50
 ren1           mid_src      dac_en1      50
@@ -92,7 +95,7 @@ xbias          vdd vss iref vbp vcp vbn vcn olite_bias
 
 xpfd           vdd vss start stop arm cal up upb dn dnb olite_pfd
 
-xretime        vdd vss clk
+xretime        vdd vss clk rst_n
 +              dac_en0 dac_en1 dac_en2 dac_en3 dac_en4 dac_en5 dac_en6 dac_en7
 +              dac_en8 dac_en9 dac_en10 dac_en11 dac_en12 dac_en13 dac_en14 sink_en
 +              den0 den1 den2 den3 den4 den5 den6 den7 den8 den9 den10 den11 den12 den13 den14

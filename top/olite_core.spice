@@ -2,7 +2,7 @@
 * olite_core.spice   Olite analog core with estimated wire loads
 * ------------------------------------------------------------------------------
 
-.subckt olite_core VDD VSS IREF REFP VCM REFN START STOP CLK
+.subckt olite_core VDD VSS IREF REFP VCM REFN START STOP CLK RST_N
 + ARM CAL DAC_EN0 DAC_EN1 DAC_EN2 DAC_EN3 DAC_EN4 DAC_EN5 DAC_EN6 DAC_EN7 DAC_EN8 DAC_EN9 DAC_EN10 DAC_EN11 DAC_EN12 DAC_EN13 DAC_EN14 SINK_EN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BP0 BP1 BP2 BP3 BP4 TOP_RST EN
 + CMP UP DN
@@ -15,7 +15,7 @@ Xbias   VDD VSS IREF VBP VCP VBN VCN olite_bias
 
 Xpfd    VDD VSS START STOP ARM CAL UP UPB DN DNB olite_pfd
 
-Xretime VDD VSS CLK DAC_EN0 DAC_EN1 DAC_EN2 DAC_EN3 DAC_EN4 DAC_EN5 DAC_EN6 DAC_EN7 DAC_EN8 DAC_EN9 DAC_EN10 DAC_EN11 DAC_EN12 DAC_EN13 DAC_EN14 SINK_EN
+Xretime VDD VSS CLK RST_N DAC_EN0 DAC_EN1 DAC_EN2 DAC_EN3 DAC_EN4 DAC_EN5 DAC_EN6 DAC_EN7 DAC_EN8 DAC_EN9 DAC_EN10 DAC_EN11 DAC_EN12 DAC_EN13 DAC_EN14 SINK_EN
 + DEN0 DEN1 DEN2 DEN3 DEN4 DEN5 DEN6 DEN7 DEN8 DEN9 DEN10 DEN11 DEN12 DEN13 DEN14
 + DENB0 DENB1 DENB2 DENB3 DENB4 DENB5 DENB6 DENB7 DENB8 DENB9 DENB10 DENB11 DENB12 DENB13 DENB14 SEN SENB olite_retime
 

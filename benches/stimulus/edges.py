@@ -5,7 +5,7 @@
 """Write PWL sources for START and STOP, one edge pair per frame.
 
 Each bench lists its input times as segments of frames. The edges are centred
-3 ns after e1, inside the 1 to 5 ns window, and fall 14 ns after e1.
+3 ns after e1, inside the 2 to 4 ns window, and fall 14 ns after e1.
 """
 
 import argparse
