@@ -1,140 +1,109 @@
 * ------------------------------------------------------------------------------
-* olite_retime.spice   Retiming flip-flops and steering drives
+* olite_retime.spice   Shared DAC edges and steering latches
 * ------------------------------------------------------------------------------
-.subckt olite_retime VDD VSS CLK DAC_EN0 DAC_EN1 DAC_EN2 DAC_EN3 DAC_EN4 DAC_EN5 DAC_EN6 DAC_EN7 DAC_EN8 DAC_EN9 DAC_EN10 DAC_EN11 DAC_EN12 DAC_EN13 DAC_EN14 SINK_EN DEN0 DEN1 DEN2 DEN3 DEN4 DEN5 DEN6 DEN7 DEN8 DEN9 DEN10 DEN11 DEN12 DEN13 DEN14 DENB0 DENB1 DENB2 DENB3 DENB4 DENB5 DENB6 DENB7 DENB8 DENB9 DENB10 DENB11 DENB12 DENB13 DENB14 SEN SENB
-
-* ------------------------------------------------------------------------------
-* Clock tree
-* ------------------------------------------------------------------------------
-* One level of four equal buffers, each loaded by eight flip-flops, keeps the
-* insertion delay short against the controller's 0.4 ns clock-to-output.
-xclock0         CLK VSS VSS VDD VDD clk0                            sky130_fd_sc_hd__clkbuf_4
-xclock1         CLK VSS VSS VDD VDD clk1                            sky130_fd_sc_hd__clkbuf_4
-xclock2         CLK VSS VSS VDD VDD clk2                            sky130_fd_sc_hd__clkbuf_4
-xclock3         CLK VSS VSS VDD VDD clk3                            sky130_fd_sc_hd__clkbuf_4
 
 * ------------------------------------------------------------------------------
-* Flip-flops and steering drives
+* Unit steering latch
 * ------------------------------------------------------------------------------
-* Each side of a steering pair has its own flip-flop, and the inversion sits
-* in the data path, which has a whole period of slack. The two flip-flops set
-* a cross-coupled latch, so one switch of the pair is always on. A unit's
-* PMOS pair takes a NOR latch, whose outputs are never high together, set by
-* rising Q at both edges. The sink's NMOS pair takes a NAND latch, whose
-* outputs are never low together, set by falling Q at both edges. Both edges
-* of a pulse thus pass through the same flip-flop transition and the same
-* latch gate, so the period is kept.
+* The set and reset halves are mirror images, so both edges of a pulse pass
+* through the same nor2, nor2b and nor2 transitions. The input nor2 gates are
+* the only load on the shared window lines and switch whether or not the unit
+* is selected, so the lines' delay does not depend on the code. A NOR latch
+* never drives both PMOS gates high, so one switch of the pair is always on.
+* RESET enters at the input stage, which keeps the latch a two-input NOR and
+* its crossings clear of the rail.
+.subckt olite_retime_unit VDD VSS OPEN_WINDOW CLOSE_WINDOW ENABLE RESET DEN DENB
+xopen_input     OPEN_WINDOW  VSS   VSS VSS VDD VDD open_b         sky130_fd_sc_hd__nor2_1
+xclose_input    CLOSE_WINDOW RESET VSS VSS VDD VDD close_b        sky130_fd_sc_hd__nor2_1
+xset            open_b  ENABLE VSS VSS VDD VDD set                sky130_fd_sc_hd__nor2b_1
+xreset          close_b VDD    VSS VSS VDD VDD clear              sky130_fd_sc_hd__nor2b_1
+xlatch_top      set   DEN  VSS VSS VDD VDD DENB                   sky130_fd_sc_hd__nor2_1
+xlatch_dump     clear DENB VSS VSS VDD VDD DEN                    sky130_fd_sc_hd__nor2_1
+.ends olite_retime_unit
 
-* unit 0
-xinvert_unit0   DAC_EN0 VSS VSS VDD VDD dac_en0_b                   sky130_fd_sc_hd__inv_1
-xflop_unit0     clk0 DAC_EN0 VSS VSS VDD VDD q_unit0                sky130_fd_sc_hd__dfxtp_1
-xflopb_unit0    clk0 dac_en0_b VSS VSS VDD VDD qb_unit0             sky130_fd_sc_hd__dfxtp_1
-xlatch_unit0    qb_unit0 DENB0 VSS VSS VDD VDD DEN0                 sky130_fd_sc_hd__nor2_1
-xlatchb_unit0   q_unit0 DEN0 VSS VSS VDD VDD DENB0                  sky130_fd_sc_hd__nor2_1
+* ------------------------------------------------------------------------------
+* Sink steering latch
+* ------------------------------------------------------------------------------
+* The sink's NMOS pair takes a NAND latch, which never drives both gates low.
+* Its nand2 inputs switch in every DAC frame, as the units' inverters do.
+.subckt olite_retime_sink VDD VSS OPEN_WINDOW CLOSE_WINDOW ENABLE RESET_B SEN SENB
+xset            OPEN_WINDOW  ENABLE VSS VSS VDD VDD set_b         sky130_fd_sc_hd__nand2_1
+xreset          CLOSE_WINDOW VDD    VSS VSS VDD VDD clear_b       sky130_fd_sc_hd__nand2_1
+xlatch_top      set_b   SENB VDD     VSS VSS VDD VDD SEN          sky130_fd_sc_hd__nand3_1
+xlatch_dump     clear_b SEN  RESET_B VSS VSS VDD VDD SENB         sky130_fd_sc_hd__nand3_1
+.ends olite_retime_sink
 
-* unit 1
-xinvert_unit1   DAC_EN1 VSS VSS VDD VDD dac_en1_b                   sky130_fd_sc_hd__inv_1
-xflop_unit1     clk0 DAC_EN1 VSS VSS VDD VDD q_unit1                sky130_fd_sc_hd__dfxtp_1
-xflopb_unit1    clk0 dac_en1_b VSS VSS VDD VDD qb_unit1             sky130_fd_sc_hd__dfxtp_1
-xlatch_unit1    qb_unit1 DENB1 VSS VSS VDD VDD DEN1                 sky130_fd_sc_hd__nor2_1
-xlatchb_unit1   q_unit1 DEN1 VSS VSS VDD VDD DENB1                  sky130_fd_sc_hd__nor2_1
+* ------------------------------------------------------------------------------
+* Retiming block
+* ------------------------------------------------------------------------------
+.subckt olite_retime VDD VSS CLK RST_N
++ DAC_EN0 DAC_EN1 DAC_EN2 DAC_EN3 DAC_EN4 DAC_EN5 DAC_EN6 DAC_EN7 DAC_EN8 DAC_EN9 DAC_EN10 DAC_EN11 DAC_EN12 DAC_EN13 DAC_EN14 SINK_EN
++ DEN0 DEN1 DEN2 DEN3 DEN4 DEN5 DEN6 DEN7 DEN8 DEN9 DEN10 DEN11 DEN12 DEN13 DEN14
++ DENB0 DENB1 DENB2 DENB3 DENB4 DENB5 DENB6 DENB7 DENB8 DENB9 DENB10 DENB11 DENB12 DENB13 DENB14
++ SEN SENB
 
-* unit 2
-xinvert_unit2   DAC_EN2 VSS VSS VDD VDD dac_en2_b                   sky130_fd_sc_hd__inv_1
-xflop_unit2     clk0 DAC_EN2 VSS VSS VDD VDD q_unit2                sky130_fd_sc_hd__dfxtp_1
-xflopb_unit2    clk0 dac_en2_b VSS VSS VDD VDD qb_unit2             sky130_fd_sc_hd__dfxtp_1
-xlatch_unit2    qb_unit2 DENB2 VSS VSS VDD VDD DEN2                 sky130_fd_sc_hd__nor2_1
-xlatchb_unit2   q_unit2 DEN2 VSS VSS VDD VDD DENB2                  sky130_fd_sc_hd__nor2_1
+* ------------------------------------------------------------------------------
+* Clock and reset
+* ------------------------------------------------------------------------------
+xclock          CLK   VSS VSS VDD VDD clock                       sky130_fd_sc_hd__clkbuf_1  $ two clock pins only
+xreset_invert   RST_N VSS VSS VDD VDD reset                       sky130_fd_sc_hd__inv_2     $ fans out to 15 latches
+xreset_buffer   reset VSS VSS VDD VDD reset_b                     sky130_fd_sc_hd__inv_1
 
-* unit 3
-xinvert_unit3   DAC_EN3 VSS VSS VDD VDD dac_en3_b                   sky130_fd_sc_hd__inv_1
-xflop_unit3     clk0 DAC_EN3 VSS VSS VDD VDD q_unit3                sky130_fd_sc_hd__dfxtp_1
-xflopb_unit3    clk0 dac_en3_b VSS VSS VDD VDD qb_unit3             sky130_fd_sc_hd__dfxtp_1
-xlatch_unit3    qb_unit3 DENB3 VSS VSS VDD VDD DEN3                 sky130_fd_sc_hd__nor2_1
-xlatchb_unit3   q_unit3 DEN3 VSS VSS VDD VDD DENB3                  sky130_fd_sc_hd__nor2_1
+* ------------------------------------------------------------------------------
+* Open and close flip-flops
+* ------------------------------------------------------------------------------
+* The open flip-flop is high from e0 to e1 when SINK_EN is high at e0, and the
+* close flip-flop follows it one period later. Their Q_N outputs carry the
+* edges. Q leads Q_N by one inverter, so the close flip-flop's Q ends the open
+* window at e1 before its Q_N can start the close window.
+xopen_flop      clock open_next  reset_b VSS VSS VDD VDD open_state  open_state_b    sky130_fd_sc_hd__dfrbp_2
+xclose_flop     clock close_next reset_b VSS VSS VDD VDD close_state close_state_b   sky130_fd_sc_hd__dfrbp_2
 
-* unit 4
-xinvert_unit4   DAC_EN4 VSS VSS VDD VDD dac_en4_b                   sky130_fd_sc_hd__inv_1
-xflop_unit4     clk1 DAC_EN4 VSS VSS VDD VDD q_unit4                sky130_fd_sc_hd__dfxtp_1
-xflopb_unit4    clk1 dac_en4_b VSS VSS VDD VDD qb_unit4             sky130_fd_sc_hd__dfxtp_1
-xlatch_unit4    qb_unit4 DENB4 VSS VSS VDD VDD DEN4                 sky130_fd_sc_hd__nor2_1
-xlatchb_unit4   q_unit4 DEN4 VSS VSS VDD VDD DENB4                  sky130_fd_sc_hd__nor2_1
+* next state
+xopen_next      open_state  SINK_EN    VSS VSS VDD VDD open_next  sky130_fd_sc_hd__nor2b_1
+xclose_next     close_state open_state VSS VSS VDD VDD close_next sky130_fd_sc_hd__nor2b_1
 
-* unit 5
-xinvert_unit5   DAC_EN5 VSS VSS VDD VDD dac_en5_b                   sky130_fd_sc_hd__inv_1
-xflop_unit5     clk1 DAC_EN5 VSS VSS VDD VDD q_unit5                sky130_fd_sc_hd__dfxtp_1
-xflopb_unit5    clk1 dac_en5_b VSS VSS VDD VDD qb_unit5             sky130_fd_sc_hd__dfxtp_1
-xlatch_unit5    qb_unit5 DENB5 VSS VSS VDD VDD DEN5                 sky130_fd_sc_hd__nor2_1
-xlatchb_unit5   q_unit5 DEN5 VSS VSS VDD VDD DENB5                  sky130_fd_sc_hd__nor2_1
+* Q load balance
+* Each dummy copies a pin that the other flip-flop's Q drives, because a load
+* on Q moves the Q_N edge through the shared internal node.
+xopen_dummy     open_state  VSS VSS VDD VDD open_dummy            sky130_fd_sc_hd__inv_2     $ same gates as a nor2_2 B pin
+xclose_dummy    VDD close_state VSS VSS VDD VDD close_dummy       sky130_fd_sc_hd__nor2b_1   $ copies the B_N pin of xclose_next
 
-* unit 6
-xinvert_unit6   DAC_EN6 VSS VSS VDD VDD dac_en6_b                   sky130_fd_sc_hd__inv_1
-xflop_unit6     clk1 DAC_EN6 VSS VSS VDD VDD q_unit6                sky130_fd_sc_hd__dfxtp_1
-xflopb_unit6    clk1 dac_en6_b VSS VSS VDD VDD qb_unit6             sky130_fd_sc_hd__dfxtp_1
-xlatch_unit6    qb_unit6 DENB6 VSS VSS VDD VDD DEN6                 sky130_fd_sc_hd__nor2_1
-xlatchb_unit6   q_unit6 DEN6 VSS VSS VDD VDD DENB6                  sky130_fd_sc_hd__nor2_1
+* ------------------------------------------------------------------------------
+* Shared windows
+* ------------------------------------------------------------------------------
+* The open window falls through a parallel NMOS as soon as the close Q rises,
+* while the close window rises later through the series PMOS, so set and reset
+* never overlap at e1. The open window's B input is held low by the close
+* flip-flop's Q stage, which its own rising output kicks. The close window's
+* B input is held by a copy of that stage, so both windows see the same kick.
+xquiet          VDD VSS VSS VDD VDD quiet                         sky130_fd_sc_hd__inv_2     $ copies the dfrbp_2 Q stage
+xopen_gate      open_state_b  close_state VSS VSS VDD VDD open_gate   sky130_fd_sc_hd__nor2_2
+xclose_gate     close_state_b quiet       VSS VSS VDD VDD close_gate  sky130_fd_sc_hd__nor2_2
 
-* unit 7
-xinvert_unit7   DAC_EN7 VSS VSS VDD VDD dac_en7_b                   sky130_fd_sc_hd__inv_1
-xflop_unit7     clk1 DAC_EN7 VSS VSS VDD VDD q_unit7                sky130_fd_sc_hd__dfxtp_1
-xflopb_unit7    clk1 dac_en7_b VSS VSS VDD VDD qb_unit7             sky130_fd_sc_hd__dfxtp_1
-xlatch_unit7    qb_unit7 DENB7 VSS VSS VDD VDD DEN7                 sky130_fd_sc_hd__nor2_1
-xlatchb_unit7   q_unit7 DEN7 VSS VSS VDD VDD DENB7                  sky130_fd_sc_hd__nor2_1
+* Each pair's input gate switches at its own threshold, so the buffers keep
+* the window edges steep to hold mismatch to a few ps.
+xopen_buffer    open_gate  VSS VSS VDD VDD open_window            sky130_fd_sc_hd__buf_6     $ drives 16 inputs
+xclose_buffer   close_gate VSS VSS VDD VDD close_window           sky130_fd_sc_hd__buf_6     $ drives 16 inputs
 
-* unit 8
-xinvert_unit8   DAC_EN8 VSS VSS VDD VDD dac_en8_b                   sky130_fd_sc_hd__inv_1
-xflop_unit8     clk2 DAC_EN8 VSS VSS VDD VDD q_unit8                sky130_fd_sc_hd__dfxtp_1
-xflopb_unit8    clk2 dac_en8_b VSS VSS VDD VDD qb_unit8             sky130_fd_sc_hd__dfxtp_1
-xlatch_unit8    qb_unit8 DENB8 VSS VSS VDD VDD DEN8                 sky130_fd_sc_hd__nor2_1
-xlatchb_unit8   q_unit8 DEN8 VSS VSS VDD VDD DENB8                  sky130_fd_sc_hd__nor2_1
+* ------------------------------------------------------------------------------
+* Steering latches
+* ------------------------------------------------------------------------------
+xunit0          VDD VSS open_window close_window DAC_EN0  reset DEN0  DENB0  olite_retime_unit
+xunit1          VDD VSS open_window close_window DAC_EN1  reset DEN1  DENB1  olite_retime_unit
+xunit2          VDD VSS open_window close_window DAC_EN2  reset DEN2  DENB2  olite_retime_unit
+xunit3          VDD VSS open_window close_window DAC_EN3  reset DEN3  DENB3  olite_retime_unit
+xunit4          VDD VSS open_window close_window DAC_EN4  reset DEN4  DENB4  olite_retime_unit
+xunit5          VDD VSS open_window close_window DAC_EN5  reset DEN5  DENB5  olite_retime_unit
+xunit6          VDD VSS open_window close_window DAC_EN6  reset DEN6  DENB6  olite_retime_unit
+xunit7          VDD VSS open_window close_window DAC_EN7  reset DEN7  DENB7  olite_retime_unit
+xunit8          VDD VSS open_window close_window DAC_EN8  reset DEN8  DENB8  olite_retime_unit
+xunit9          VDD VSS open_window close_window DAC_EN9  reset DEN9  DENB9  olite_retime_unit
+xunit10         VDD VSS open_window close_window DAC_EN10 reset DEN10 DENB10 olite_retime_unit
+xunit11         VDD VSS open_window close_window DAC_EN11 reset DEN11 DENB11 olite_retime_unit
+xunit12         VDD VSS open_window close_window DAC_EN12 reset DEN12 DENB12 olite_retime_unit
+xunit13         VDD VSS open_window close_window DAC_EN13 reset DEN13 DENB13 olite_retime_unit
+xunit14         VDD VSS open_window close_window DAC_EN14 reset DEN14 DENB14 olite_retime_unit
+xsink           VDD VSS open_window close_window SINK_EN  reset_b SEN SENB    olite_retime_sink
 
-* unit 9
-xinvert_unit9   DAC_EN9 VSS VSS VDD VDD dac_en9_b                   sky130_fd_sc_hd__inv_1
-xflop_unit9     clk2 DAC_EN9 VSS VSS VDD VDD q_unit9                sky130_fd_sc_hd__dfxtp_1
-xflopb_unit9    clk2 dac_en9_b VSS VSS VDD VDD qb_unit9             sky130_fd_sc_hd__dfxtp_1
-xlatch_unit9    qb_unit9 DENB9 VSS VSS VDD VDD DEN9                 sky130_fd_sc_hd__nor2_1
-xlatchb_unit9   q_unit9 DEN9 VSS VSS VDD VDD DENB9                  sky130_fd_sc_hd__nor2_1
-
-* unit 10
-xinvert_unit10  DAC_EN10 VSS VSS VDD VDD dac_en10_b                 sky130_fd_sc_hd__inv_1
-xflop_unit10    clk2 DAC_EN10 VSS VSS VDD VDD q_unit10              sky130_fd_sc_hd__dfxtp_1
-xflopb_unit10   clk2 dac_en10_b VSS VSS VDD VDD qb_unit10           sky130_fd_sc_hd__dfxtp_1
-xlatch_unit10   qb_unit10 DENB10 VSS VSS VDD VDD DEN10              sky130_fd_sc_hd__nor2_1
-xlatchb_unit10  q_unit10 DEN10 VSS VSS VDD VDD DENB10               sky130_fd_sc_hd__nor2_1
-
-* unit 11
-xinvert_unit11  DAC_EN11 VSS VSS VDD VDD dac_en11_b                 sky130_fd_sc_hd__inv_1
-xflop_unit11    clk2 DAC_EN11 VSS VSS VDD VDD q_unit11              sky130_fd_sc_hd__dfxtp_1
-xflopb_unit11   clk2 dac_en11_b VSS VSS VDD VDD qb_unit11           sky130_fd_sc_hd__dfxtp_1
-xlatch_unit11   qb_unit11 DENB11 VSS VSS VDD VDD DEN11              sky130_fd_sc_hd__nor2_1
-xlatchb_unit11  q_unit11 DEN11 VSS VSS VDD VDD DENB11               sky130_fd_sc_hd__nor2_1
-
-* unit 12
-xinvert_unit12  DAC_EN12 VSS VSS VDD VDD dac_en12_b                 sky130_fd_sc_hd__inv_1
-xflop_unit12    clk3 DAC_EN12 VSS VSS VDD VDD q_unit12              sky130_fd_sc_hd__dfxtp_1
-xflopb_unit12   clk3 dac_en12_b VSS VSS VDD VDD qb_unit12           sky130_fd_sc_hd__dfxtp_1
-xlatch_unit12   qb_unit12 DENB12 VSS VSS VDD VDD DEN12              sky130_fd_sc_hd__nor2_1
-xlatchb_unit12  q_unit12 DEN12 VSS VSS VDD VDD DENB12               sky130_fd_sc_hd__nor2_1
-
-* unit 13
-xinvert_unit13  DAC_EN13 VSS VSS VDD VDD dac_en13_b                 sky130_fd_sc_hd__inv_1
-xflop_unit13    clk3 DAC_EN13 VSS VSS VDD VDD q_unit13              sky130_fd_sc_hd__dfxtp_1
-xflopb_unit13   clk3 dac_en13_b VSS VSS VDD VDD qb_unit13           sky130_fd_sc_hd__dfxtp_1
-xlatch_unit13   qb_unit13 DENB13 VSS VSS VDD VDD DEN13              sky130_fd_sc_hd__nor2_1
-xlatchb_unit13  q_unit13 DEN13 VSS VSS VDD VDD DENB13               sky130_fd_sc_hd__nor2_1
-
-* unit 14
-xinvert_unit14  DAC_EN14 VSS VSS VDD VDD dac_en14_b                 sky130_fd_sc_hd__inv_1
-xflop_unit14    clk3 DAC_EN14 VSS VSS VDD VDD q_unit14              sky130_fd_sc_hd__dfxtp_1
-xflopb_unit14   clk3 dac_en14_b VSS VSS VDD VDD qb_unit14           sky130_fd_sc_hd__dfxtp_1
-xlatch_unit14   qb_unit14 DENB14 VSS VSS VDD VDD DEN14              sky130_fd_sc_hd__nor2_1
-xlatchb_unit14  q_unit14 DEN14 VSS VSS VDD VDD DENB14               sky130_fd_sc_hd__nor2_1
-
-* sink
-xinvert_sink    SINK_EN VSS VSS VDD VDD sink_en_b                   sky130_fd_sc_hd__inv_1
-xflop_sink      clk3 SINK_EN VSS VSS VDD VDD q_sink                 sky130_fd_sc_hd__dfxtp_1
-xflopb_sink     clk3 sink_en_b VSS VSS VDD VDD qb_sink              sky130_fd_sc_hd__dfxtp_1
-xlatch_sink     qb_sink SENB VSS VSS VDD VDD SEN                    sky130_fd_sc_hd__nand2_1
-xlatchb_sink    q_sink SEN VSS VSS VDD VDD SENB                     sky130_fd_sc_hd__nand2_1
-
-.ends
+.ends olite_retime

@@ -144,9 +144,10 @@ below.
        together after a fixed delay or while ARM is low, a NAND latch on each
        side so that one switch of each pump pair is always on
    * - olite_retime
-     - one dfxtp flip-flop for each side of every steering pair, setting a
-       NOR latch for each unit and a NAND latch for the sink, clocked through
-       four equal clock buffers
+     - an open and a close dfrbp flip-flop on one clock buffer, shared by
+       every steering pair, a NOR latch for each unit and a NAND latch for
+       the sink, set by the open window gated with DAC_EN or SINK_EN and
+       reset by the close window, all cleared by RST_N
    * - olite_pump_dac
      - 15 PMOS unit sources (two 8/16 devices in series), a 46-unit pump
        source and its replica, an NMOS cascode mirror for the pump sink,

@@ -183,3 +183,47 @@ and cascodes left on the two steering nodes hold about 30 fF, which accounts
 for under 3%. The rest is not yet found. The gain error and the typical code
 error stay open in ``signoff/pending``, and the mean-code error at every
 corner (0.45 to 0.61 LSB against 0.75) is met.
+
+15. Retiming bench frames shifted by one
+========================================
+
+The first run of the retime bench reported eight stray pulses and no sink
+pulse in the code 0 frame. The frame codes were entered as
+``compose codes values 15 8 0 -1 15 8``, which ngspice reads as an expression
+list, so ``0 -1`` became a single value of -1 and every later frame took the
+next frame's code. The SINK_EN-low entry is now written ``(-1)``.
+
+16. Retime bench time step
+==========================
+
+With a 20 ps maximum step the retime bench took 396 s at tt against a budget
+of about two minutes. With 1 ns steps and the default trtol of 7 it ran in
+82 s, but the unit widths moved by up to 6 ps. The unit drives cross within
+a few tens of millivolts of ground, where linear interpolation between
+widely spaced points misplaces the crossing. The bench now runs with KLU,
+reltol of 1e-4 and trtol of 1, which takes about 130 s at tt. On the first
+version of the cell its widths agreed with a run at a 5 ps maximum step
+within 0.2 ps.
+
+17. Unit crossings on the rail
+==============================
+
+The first shared-edge cell cleared each unit through a third input of its
+NOR latch. The three series PMOS made the rising drive so slow that the
+drives crossed at 5 mV at ss_cold, where the crossing time follows
+millivolt-level kicks from the set request and from DAC_EN. The unit widths
+were 6.2 to 8.1 ps short at ss_cold and changed by 1.5 ps with the code and
+2.5 ps with the DAC_EN timing. RESET now enters the close side's input gate,
+and the latch is a pair of nor2 gates. The unit widths then came within
+1.2 ps of 6.25 ns at tt, with no visible dependence on code or timing.
+
+18. Window gates kicked by the close flip-flop
+==============================================
+
+Driving the two shared windows directly from nor2_8 gates, for steep edges,
+made every pulse 3.5 to 5 ps short at tt and up to 8.6 ps short at ss_cold.
+The open window's B input is the close flip-flop's Q, which the rising open
+window kicks through the large B pins, while the close window's B input was
+tied to VSS. The windows are now formed by nor2_2 gates, the close window's
+B input is held by an inv_2 that copies the flip-flop's Q stage, and a buf_6
+drives each window. The widths at ss_cold then came within 1.8 ps.
