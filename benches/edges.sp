@@ -1,6 +1,6 @@
-* edges: detector and retiming testbench
+* edges: detector testbench
 * ------------------------------------------------------------------------------
-* edges.sp   Detector and retiming pulse widths
+* edges.sp   Detector pulse widths, skews and reset overlap
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
@@ -12,7 +12,7 @@ vss         vss 0 0
 * ------------------------------------------------------------------------------
 * Controller stimulus
 * ------------------------------------------------------------------------------
-* Frame 0 starts at e0 = 8.25 ns with code 8 in slot 0 and T_in = +0.8 ns in
+* Frame 0 starts at e0 = 8.25 ns with T_in = +0.8 ns in
 * slot 1. Four short windows follow, each with ARM high for one period from
 * e1 = 64.5, 77, 89.5 and 102 ns: T_in = -0.3 ns, calibration routing with STOP
 * 1 ns after START, coincident edges, and STOP missing. Controller outputs
@@ -38,38 +38,10 @@ vstop       stop_src 0 pwl(0 0 17.250n 0 17.350n {vdd} 33.600n {vdd} 33.700n 0 6
 +                          98.100n {vdd} 98.200n 0)
 rstop       stop_src stop 50
 
-* Units 0 to 7 and the sink are on in slot 0 of frame 0
-vmid        mid_src 0 pwl(0 0 2.350n 0 2.450n {vdd} 8.600n {vdd} 8.700n 0)
-voff        off_src 0 0
-
-ren0        mid_src dac_en0  50
-ren1        mid_src dac_en1  50
-ren2        mid_src dac_en2  50
-ren3        mid_src dac_en3  50
-ren4        mid_src dac_en4  50
-ren5        mid_src dac_en5  50
-ren6        mid_src dac_en6  50
-ren7        mid_src dac_en7  50
-ren8        off_src dac_en8  50
-ren9        off_src dac_en9  50
-ren10       off_src dac_en10 50
-ren11       off_src dac_en11 50
-ren12       off_src dac_en12 50
-ren13       off_src dac_en13 50
-ren14       off_src dac_en14 50
-rsink       mid_src sink_en  50
-
 * ------------------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------------------
 xpfd        vdd vss start stop arm cal up upb dn dnb olite_pfd
-
-xretime     vdd vss clk
-+           dac_en0 dac_en1 dac_en2 dac_en3 dac_en4 dac_en5 dac_en6 dac_en7
-+           dac_en8 dac_en9 dac_en10 dac_en11 dac_en12 dac_en13 dac_en14 sink_en
-+           den0 den1 den2 den3 den4 den5 den6 den7 den8 den9 den10 den11 den12 den13 den14
-+           denb0 denb1 denb2 denb3 denb4 denb5 denb6 denb7 denb8 denb9 denb10 denb11 denb12 denb13 denb14
-+           sen senb olite_retime
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -82,40 +54,6 @@ cdnb        dnb  0 10f
 * wire-load estimate: route to the controller's sampling input
 csample_up  up   0 2f
 csample_dn  dn   0 2f
-
-* wire-load estimate: DAC and sink steering-switch gates
-cden0       den0  0 5f
-cden1       den1  0 5f
-cden2       den2  0 5f
-cden3       den3  0 5f
-cden4       den4  0 5f
-cden5       den5  0 5f
-cden6       den6  0 5f
-cden7       den7  0 5f
-cden8       den8  0 5f
-cden9       den9  0 5f
-cden10      den10 0 5f
-cden11      den11 0 5f
-cden12      den12 0 5f
-cden13      den13 0 5f
-cden14      den14 0 5f
-cdenb0      denb0  0 5f
-cdenb1      denb1  0 5f
-cdenb2      denb2  0 5f
-cdenb3      denb3  0 5f
-cdenb4      denb4  0 5f
-cdenb5      denb5  0 5f
-cdenb6      denb6  0 5f
-cdenb7      denb7  0 5f
-cdenb8      denb8  0 5f
-cdenb9      denb9  0 5f
-cdenb10     denb10 0 5f
-cdenb11     denb11 0 5f
-cdenb12     denb12 0 5f
-cdenb13     denb13 0 5f
-cdenb14     denb14 0 5f
-csen        sen  0 5f
-csenb       senb 0 5f
 
 * ------------------------------------------------------------------------------
 * Measurement check
@@ -131,7 +69,7 @@ cknown      known 0 5f
 .option reltol=1e-4
 
 .control
-save v(vdd) v(known) v(up) v(upb) v(dn) v(dnb) v(den0) v(denb0) v(sen) v(senb) i(vdd)
+save v(vdd) v(known) v(up) v(upb) v(dn) v(dnb) i(vdd)
 tran 100p 109.5n
 
 let half = 0.5*v(vdd)[0]
@@ -210,33 +148,6 @@ echo "pfd_skew_ps = $&pfd_skew_ps"
 meas tran dn4 trig v(dn) val=$&half td=101.5n rise=1 targ v(dn) val=$&half td=101.5n fall=1
 let dn_missing_stop_ps = dn4*ps
 echo "dn_missing_stop_ps = $&dn_missing_stop_ps"
-
-* retimed pulses in slot 0 of frame 0
-meas tran den_w trig v(den0) val=$&half td=7n rise=1 targ v(den0) val=$&half td=7n fall=1
-meas tran denb_w trig v(denb0) val=$&half td=7n fall=1 targ v(denb0) val=$&half td=7n rise=1
-meas tran sen_w trig v(sen) val=$&half td=7n rise=1 targ v(sen) val=$&half td=7n fall=1
-meas tran senb_w trig v(senb) val=$&half td=7n fall=1 targ v(senb) val=$&half td=7n rise=1
-let den_width_ps = 0.5*(den_w + denb_w)*ps
-let denb_width_ps = denb_w*ps
-let sen_width_ps = 0.5*(sen_w + senb_w)*ps
-let senb_width_ps = senb_w*ps
-let width_error_ps = den_width_ps - 6250
-let den_sen_diff_ps = den_width_ps - sen_width_ps
-echo "den_width_ps = $&den_width_ps"
-echo "denb_width_ps = $&denb_width_ps"
-echo "sen_width_ps = $&sen_width_ps"
-echo "senb_width_ps = $&senb_width_ps"
-echo "width_error_ps = $&width_error_ps"
-echo "den_sen_diff_ps = $&den_sen_diff_ps"
-
-meas tran den_on find v(den0) when v(den0)=v(denb0) td=7n cross=1
-meas tran den_off find v(den0) when v(den0)=v(denb0) td=7n cross=2
-meas tran sen_on find v(sen) when v(sen)=v(senb) td=7n cross=1
-meas tran sen_off find v(sen) when v(sen)=v(senb) td=7n cross=2
-echo "den_cross_on_v = $&den_on"
-echo "den_cross_off_v = $&den_off"
-echo "sen_cross_on_v = $&sen_on"
-echo "sen_cross_off_v = $&sen_off"
 
 * supply current over frame 0
 meas tran idd avg i(vdd) from=8.25n to=58.25n
