@@ -16,10 +16,10 @@ rdump          dump         vcm          10
 * ------------------------------------------------------------------------------
 * Top plate
 * ------------------------------------------------------------------------------
-* The meter holds TOP at VCM, then at VCM + 15.6 mV and VCM - 15.6 mV (2.5
-* quantizer steps), where a steering leak would move the loop's offset. Each
-* level change falls 10 ns before a measured pair of frames.
-vtop           top          0 pwl(0 0.8 398.25n 0.8 398.35n 0.8156 698.25n 0.8156 698.35n 0.7844)
+* The meter holds TOP at VCM for the three trim codes, then at VCM + 15.6 mV
+* and VCM - 15.6 mV (2.5 quantizer steps), where a steering leak would move
+* the loop's offset. Each change falls 10 ns before a measured pair of frames.
+vtop           top          0 pwl(0 0.8 398.25n 0.8 398.35n 0.8156 498.25n 0.8156 498.35n 0.7844)
 
 * ------------------------------------------------------------------------------
 * Controller stimulus
@@ -62,14 +62,9 @@ ren13          off_src      dac_en13     50
 ren14          off_src      dac_en14     50
 rsink          every_src    sink_en      50
 
-* Trim codes 16, 0 and 31 in turn at each level, changed 10 ns before the
-* first frame of each pair
-vtrim_msb      msb_src      0 pwl(0 {vdd} 198.25n {vdd} 198.35n 0 298.25n 0 298.35n {vdd}
-+                                 498.25n {vdd} 498.35n 0 598.25n 0 598.35n {vdd}
-+                                 798.25n {vdd} 798.35n 0 898.25n 0 898.35n {vdd})
-vtrim_low      low_src      0 pwl(0 0 298.25n 0 298.35n {vdd} 398.25n {vdd} 398.35n 0
-+                                 598.25n 0 598.35n {vdd} 698.25n {vdd} 698.35n 0
-+                                 898.25n 0 898.35n {vdd})
+* Trim codes 16, 0 and 31 in turn at VCM, then 16 at both other levels
+vtrim_msb      msb_src      0 pwl(0 {vdd} 198.25n {vdd} 198.35n 0 298.25n 0 298.35n {vdd})
+vtrim_low      low_src      0 pwl(0 0 298.25n 0 298.35n {vdd} 398.25n {vdd} 398.35n 0)
 rtrim0         low_src      trim0        50
 rtrim1         low_src      trim1        50
 rtrim2         low_src      trim2        50
@@ -141,21 +136,22 @@ csenb          senb         0 4f
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-* Frames 0 and 1 settle the bias and the latches. Pair j = 0 to 8 takes frames
-* 2 + 2j (code 7) and 3 + 2j (code 8), at level j / 3 and trim code 16, 0, 31
-* for j mod 3. A frame's charge is the meter's integral over its active part,
-* e0 - 2 ns to e0 + 25 ns, plus the standing current of e0 + 26 to e0 + 38 ns
-* over the rest of the 50 ns. Level and trim changes fall outside both. The
-* charges go to trim_charges.txt, from which olite.trim takes the figures.
+* Frames 0 and 1 settle the bias and the latches. Pair j = 0 to 4 takes
+* frames 2 + 2j (code 7) and 3 + 2j (code 8): trim codes 16, 0 and 31 at VCM,
+* then trim code 16 at VCM + 15.6 mV and VCM - 15.6 mV. A frame's charge is
+* the meter's integral over its active part, e0 - 2 ns to e0 + 25 ns, plus
+* the standing current of e0 + 25 to e0 + 38 ns over the rest of the 50 ns.
+* Level and trim changes fall outside both. The charges go to
+* trim_charges.txt, from which olite.trim takes the figures.
 .options klu
 .control
 save i(vtop)
 
-tran 100p 1010n
+tran 100p 610n
 
 echo "# frame charge_fc" > trim_charges.txt
 let index = 2
-while index < 20
+while index < 12
   let e0 = 8.25e-9 + 50e-9 * index
   let active_from = e0 - 2e-9
   let active_to = e0 + 25e-9

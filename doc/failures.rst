@@ -227,3 +227,16 @@ window kicks through the large B pins, while the close window's B input was
 tied to VSS. The windows are now formed by nor2_2 gates, the close window's
 B input is held by an inv_2 that copies the flip-flop's Q stage, and a buf_6
 drives each window. The widths at ss_cold then came within 1.8 ps.
+
+19. A smaller latch followed the select's timing
+================================================
+
+To cut the whole loop's simulation time, each unit's latch was tried as two
+a21oi gates, the select gating the set half and RST_N reaching the latches
+through the close window. The cell fell from 596 to about 350 transistors,
+but at tt the widths moved from 6243.9 ps at code 15 to 6249.1 ps at code 8
+and 6254.7 ps with DAC_EN cleared 1.2 ns after e1 instead of 0.4 ns, and
+the sink's was 15 ps short. The select drives one of the set half's parallel
+PMOS, so the pull-up that ends each pulse depends on whether DAC_EN has
+already fallen when the close window rises. The 150 ns profile of the whole
+loop ran only 11% faster. The two-stage latch of note 17 was kept.

@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------------------
 """Offset and spare trim steps of the trim bench.
 
-The bench holds TOP at three levels and runs trim codes 16, 0 and 31 at each,
-one pair of zero-input frames per setting, the DAC at code 7 and then 8. A
-frame's charge is Q(k) = (k - 7.5) q + Q_e, so the loop settles at a mean code
-of 7.5 - Q_e / q, an input offset of -133.3 ps x Q_e / q.
+The bench runs one pair of zero-input frames per setting, the DAC at code 7
+and then 8: trim codes 16, 0 and 31 with TOP at VCM, then trim code 16 with
+TOP 2.5 quantizer steps above and below. A frame's charge is
+Q(k) = (k - 7.5) q + Q_e, so the loop settles at a mean code of
+7.5 - Q_e / q, an input offset of -133.3 ps x Q_e / q. The trim's reach is
+taken at VCM and set against the offset at each level.
 """
 
 import argparse
@@ -18,10 +20,10 @@ import numpy as np
 from olite.record import RecordError
 
 PS_PER_CODE = 1000.0 / 7.5
+SETTINGS = (("mid", 16), ("mid", 0), ("mid", 31), ("high", 16), ("low", 16))
 LEVELS = ("mid", "high", "low")
-TRIM_CODES = (16, 0, 31)
 FIRST_FRAME = 2
-FRAMES = 2 * len(LEVELS) * len(TRIM_CODES)
+FRAMES = 2 * len(SETTINGS)
 
 
 def read_charges(path):
@@ -58,41 +60,42 @@ def pair_offset(charge_code7, charge_code8):
     return -PS_PER_CODE * 0.5 * (charge_code7 + charge_code8) / quantum, quantum
 
 
-def spare_steps(offset16, offset0, offset31):
-    """Trim steps left beyond the offset at code 16, on the side that cancels it, and the step."""
-    delta0, delta31 = offset0 - offset16, offset31 - offset16
+def spare_steps(offset, delta0, delta31):
+    """Trim steps left beyond an offset at code 16, on the side that cancels it, and the step.
+
+    delta0 and delta31 are the changes of offset from code 16 to codes 0 and 31.
+    """
     step = abs(delta31 - delta0) / 31
     if not step > 0:
         raise RecordError("the trim does not move the offset")
-    if offset16 == 0:
+    if offset == 0:
         reach = min(abs(delta0), abs(delta31))
     else:
-        opposite = [delta for delta in (delta0, delta31) if delta * offset16 < 0]
+        opposite = [delta for delta in (delta0, delta31) if delta * offset < 0]
         reach = max((abs(delta) for delta in opposite), default=0.0)
-    return (reach - abs(offset16)) / step, step
+    return (reach - abs(offset)) / step, step
 
 
 def figures(charges):
     if len(charges) != FRAMES:
         raise RecordError(f"{len(charges)} frame charges, expected {FRAMES}")
-    offsets, quanta = [], []
-    for pair in range(FRAMES // 2):
-        offset, quantum = pair_offset(charges[2 * pair], charges[2 * pair + 1])
-        offsets.append(offset)
-        quanta.append(quantum)
+    offsets, quanta = {}, {}
+    for pair, setting in enumerate(SETTINGS):
+        offsets[setting], quanta[setting] = pair_offset(charges[2 * pair], charges[2 * pair + 1])
 
+    delta0 = offsets[("mid", 0)] - offsets[("mid", 16)]
+    delta31 = offsets[("mid", 31)] - offsets[("mid", 16)]
     result = {}
-    spares, steps = [], []
-    for index, level in enumerate(LEVELS):
-        offset16, offset0, offset31 = offsets[3 * index:3 * index + 3]
-        spare, step = spare_steps(offset16, offset0, offset31)
+    spares = []
+    for level in LEVELS:
+        offset = offsets[(level, 16)]
+        spare, step = spare_steps(offset, delta0, delta31)
         spares.append(spare)
-        steps.append(step)
-        result[f"offset_{level}_ps"] = offset16
+        result[f"offset_{level}_ps"] = offset
     result["offset_ps"] = result["offset_mid_ps"]
-    result["offset_worst_ps"] = max(abs(offsets[3 * index]) for index in range(len(LEVELS)))
-    result["trim_step_ps"] = steps[0]
-    result["quantum_fc"] = quanta[0]
+    result["offset_worst_ps"] = max(abs(offsets[(level, 16)]) for level in LEVELS)
+    result["trim_step_ps"] = step
+    result["quantum_fc"] = quanta[("mid", 16)]
     result["trim_spare_steps"] = min(spares)
     return result
 

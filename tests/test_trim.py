@@ -12,13 +12,13 @@ STEP_PS = 3.125
 
 
 def frame_charges(offsets16, step_ps=STEP_PS, quantum=QUANTUM):
-    """Charges of the bench's 18 frames for an offset at code 16 at each level."""
+    """Charges of the bench's 10 frames for an offset at code 16 at each level (mid, high, low)."""
+    by_level = dict(zip(trim.LEVELS, offsets16))
     charges = []
-    for offset16 in offsets16:
-        for code in trim.TRIM_CODES:
-            offset = offset16 + (code - 16) * step_ps
-            standing = -offset / trim.PS_PER_CODE * quantum
-            charges += [-0.5 * quantum + standing, 0.5 * quantum + standing]
+    for level, code in trim.SETTINGS:
+        offset = by_level[level] + (code - 16) * step_ps
+        standing = -offset / trim.PS_PER_CODE * quantum
+        charges += [-0.5 * quantum + standing, 0.5 * quantum + standing]
     return charges
 
 
@@ -73,6 +73,12 @@ def test_worst_level_is_chosen_wherever_it_lies(worst):
     result = trim.figures(frame_charges(offsets))
     assert result["trim_spare_steps"] == pytest.approx((16 * STEP_PS - 30.0) / STEP_PS)
     assert result["offset_worst_ps"] == pytest.approx(30.0)
+
+
+def test_each_level_uses_the_side_that_cancels_its_own_offset():
+    result = trim.figures(frame_charges([5.0, -30.0, 5.0]))
+    assert result["trim_spare_steps"] == pytest.approx((15 * STEP_PS - 30.0) / STEP_PS)
+    assert result["offset_high_ps"] == pytest.approx(-30.0)
 
 
 # Missing and garbled input
