@@ -52,7 +52,7 @@ The IP's pins are listed in the table below.
        standing 8 µA.
    * - START, STOP
      - input
-     - one rising edge each per frame, 1 to 5 ns after e1, high until
+     - one rising edge each per frame, 2 to 4 ns after e1, high until
        after e2
    * - CLK
      - input
@@ -99,7 +99,7 @@ the frame is listed in the table below.
      - DAC units and sink steered into TOP for exactly one period, for the
        previous code
    * - 1
-     - detector armed. START and STOP rise between e1 + 1 ns and e1 + 5 ns.
+     - detector armed. START and STOP rise between e1 + 2 ns and e1 + 4 ns.
    * - 2
      - START and STOP must be high and the detector reset, else EDGE_FAULT.
        MSB trial, strobe at mid-slot.
@@ -108,21 +108,26 @@ the frame is listed in the table below.
    * - 6
      - last decision read, CODE and VALID out, bottom plates back to REFN
    * - 7
-     - range check for code 0 or code 15. TOP_RST closes after an edge fault
-       or four out-of-range frames in a row.
+     - DAC selects set for the next frame. Range check for code 0 or code 15.
+       TOP_RST closes instead after an edge fault or four out-of-range frames
+       in a row.
 
 A frame with an edge fault and the frame after it are marked invalid, and
-the top plate restarts from VCM.
+the top plate restarts from VCM. A frame that closes TOP_RST has no range
+check and no DAC slot in the next frame, and every bottom plate stays at
+REFN until TOP_RST opens.
 
 3.2 Calibration
 ---------------
 
 After reset, or after a CAL_REQ pulse, one frame holds the top plate at VCM
-and the next frame settles it to the quantizer's centre. Neither is counted.
-The search then starts at trim code 16 and decides one bit every 24 frames
-on the sign of the sum of (code − 7.5). A positive sum clears the trial bit,
-and a zero or negative sum keeps it. The search ends after 120 frames, 6 µs
-after the settling frame. An edge fault restarts the current step.
+and the next two frames settle it to the quantizer's centre, the second with
+the DAC active. None of them is counted. The search then starts at trim code
+16 and decides one bit every 24 frames on the sign of the sum of
+(code − 7.5). A positive sum clears the trial bit, and a zero or negative sum
+keeps it. The search ends after 120 frames, 6 µs after the settling frames.
+An edge fault restarts the current step after the same two settling
+frames.
 
 4. Blocks
 =========
@@ -154,7 +159,7 @@ below.
        the 7.125-unit mid-scale sink and the binary trim, single-device pump
        cascodes, LVT steering pairs, 2 pF on DUMP
    * - olite_cdac
-     - 16 cap_mim_m3_1 units of 66.7 fF as 8C, 4C, 2C, C and C, bottom-plate
+     - 16 cap_mim_m3_1 units of 84 fF as 8C, 4C, 2C, C and C, bottom-plate
        transmission gates with kit drivers, TOP_RST switch, 1 pF on REFP and
        REFN
    * - olite_comp

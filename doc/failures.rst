@@ -240,3 +240,12 @@ the sink's was 15 ps short. The select drives one of the set half's parallel
 PMOS, so the pull-up that ends each pulse depends on whether DAC_EN has
 already fallen when the close window rises. The 150 ns profile of the whole
 loop ran only 11% faster. The two-stage latch of note 17 was kept.
+
+20. A relaxed time-step tolerance moved the mean codes
+======================================================
+
+With ``set xtrtol=7`` the convert bench ran at tt in 14.8 minutes instead of
+25.9 (both beside other jobs), but its mean codes moved from 2.035, 9.572 and
+13.004 to 1.785, 9.857 and 13.282, up to 0.29 code against the 0.05 code
+that a relaxed tolerance may cost. Both runs held the first pump. The convert
+bench keeps the tolerance that XSPICE sets (trtol of 1).
