@@ -183,3 +183,45 @@ and cascodes left on the two steering nodes hold about 30 fF, which accounts
 for under 3%. The rest is not yet found. The gain error and the typical code
 error stay open in ``signoff/pending``, and the mean-code error at every
 corner (0.45 to 0.61 LSB against 0.75) is met.
+
+15. Leak through the drain capacitance of the long sources
+==========================================================
+
+With every steering pair moved below its cascodes, the pump bench still gave
+a leak of -36 fF for one UP and one DN pulse of 1 ns at tt (2.7% of C_T),
+-26 fF of it on the sink. The steering node between a source and its switch
+pair is the drain of the long mirror devices. The NMOS finger stacks sat at
+0.33 V, at the edge of saturation, where their drain capacitance is about
+3 pF for the pump sink. The node moves with TOP by the inverse of the
+cascode's gain, but with that capacitance it settles over several
+nanoseconds, so during a 1 ns pulse the pump shows the output conductance of
+the bare cascode. VCN now holds the finger drains at 0.42 to 0.53 V, which
+cuts the sink's share to -5 to -8 fF. The PMOS sources cannot be raised in
+the same way, because the stack has only 0.72 V at ss_cold with TOP at
+0.9 V, and the pump source alone still leaks -11 to -17 fF. The remaining
+fix is a cascode between each long source and its switch pair, which needs
+its own bias lines.
+
+16. Extra charge from the switched-off cascode source
+=====================================================
+
+Each UP pulse carried up to 5.7 fC more than its DC current over its width,
+and the excess fell with the width (5.7, 4.1 and 1.4 fC for 0.5, 1 and 2 ns
+at tt). While a branch is off, the source of its TOP cascode keeps feeding
+TOP and decays by about 0.35 V within a frame. At turn-on that charge is
+taken from the steering node, which refills from the source current over
+about 1 ns, and the part still missing at turn-off is refilled from the
+current that would have gone to DUMP. The cascodes were shortened (16/0.5
+for the pump source and 12/0.5 for the sink, from 24/0.5) to shrink that
+node. The excess is still +4 to +5 fC on UP at tt and ff_hot and under
+0.5 fC at ss_cold, so the offset and the pump's gain depend on the pulse
+width. The fix of section 15 also isolates the steering node from this
+charge.
+
+17. Pump bench time step
+========================
+
+With a 1 ns step the meter's integral over a 6.25 ns sink pulse came out
+0.8 fC lower than with a 50 ps step. The bench now runs with a 0.5 ns step,
+which agrees with a 50 ps run within 0.03 fC on the unit and sink pulses at
+tt and keeps the run near two minutes.
