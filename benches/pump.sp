@@ -35,23 +35,55 @@ rdump          dump         vcm          10
 *   4, 5   203 ns  DEN0 to DEN14 and SEN, 6.25 ns
 *   6, 7   303 ns  SEN, 6.25 ns
 *   8, 9   403 ns  DEN0, 6.25 ns
+*   10, 11 503 ns  UP, 0.5 ns
+*   12, 13 603 ns  UP, 2 ns
+*   14, 15 703 ns  DN, 0.5 ns
+*   16, 17 803 ns  DN, 2 ns
 
 * up
-vup            up_src       0 dc 0 pulse(0 {vdd} 2.95n 100p 100p 0.9n 50n 2)
+vup            up_src       0 dc 0
++              pwl(0 0 2.95n 0 3.05n {vdd} 3.95n {vdd}
++                  4.05n 0 52.95n 0 53.05n {vdd} 53.95n {vdd}
++                  54.05n 0 502.95n 0 503.05n {vdd} 503.45n {vdd}
++                  503.55n 0 552.95n 0 553.05n {vdd} 553.45n {vdd}
++                  553.55n 0 602.95n 0 603.05n {vdd} 604.95n {vdd}
++                  605.05n 0 652.95n 0 653.05n {vdd} 654.95n {vdd}
++                  655.05n 0)
 rup            up_src       up_in        50
 xup_first      up_in        vss vss vdd vdd up_mid       sky130_fd_sc_hd__inv_1
 xup_drive      up_mid       vss vss vdd vdd up           sky130_fd_sc_hd__inv_2
-vupb           upb_src      0 dc {vdd} pulse({vdd} 0 2.95n 100p 100p 0.9n 50n 2)
+vupb           upb_src      0 dc {vdd}
++              pwl(0 {vdd} 2.95n {vdd} 3.05n 0 3.95n 0
++                  4.05n {vdd} 52.95n {vdd} 53.05n 0 53.95n 0
++                  54.05n {vdd} 502.95n {vdd} 503.05n 0 503.45n 0
++                  503.55n {vdd} 552.95n {vdd} 553.05n 0 553.45n 0
++                  553.55n {vdd} 602.95n {vdd} 603.05n 0 604.95n 0
++                  605.05n {vdd} 652.95n {vdd} 653.05n 0 654.95n 0
++                  655.05n {vdd})
 rupb           upb_src      upb_in       50
 xupb_first     upb_in       vss vss vdd vdd upb_mid      sky130_fd_sc_hd__inv_1
 xupb_drive     upb_mid      vss vss vdd vdd upb          sky130_fd_sc_hd__inv_2
 
 * dn
-vdn            dn_src       0 dc 0 pulse(0 {vdd} 102.95n 100p 100p 0.9n 50n 2)
+vdn            dn_src       0 dc 0
++              pwl(0 0 102.95n 0 103.05n {vdd} 103.95n {vdd}
++                  104.05n 0 152.95n 0 153.05n {vdd} 153.95n {vdd}
++                  154.05n 0 702.95n 0 703.05n {vdd} 703.45n {vdd}
++                  703.55n 0 752.95n 0 753.05n {vdd} 753.45n {vdd}
++                  753.55n 0 802.95n 0 803.05n {vdd} 804.95n {vdd}
++                  805.05n 0 852.95n 0 853.05n {vdd} 854.95n {vdd}
++                  855.05n 0)
 rdn            dn_src       dn_in        50
 xdn_first      dn_in        vss vss vdd vdd dn_mid       sky130_fd_sc_hd__inv_1
 xdn_drive      dn_mid       vss vss vdd vdd dn           sky130_fd_sc_hd__inv_2
-vdnb           dnb_src      0 dc {vdd} pulse({vdd} 0 102.95n 100p 100p 0.9n 50n 2)
+vdnb           dnb_src      0 dc {vdd}
++              pwl(0 {vdd} 102.95n {vdd} 103.05n 0 103.95n 0
++                  104.05n {vdd} 152.95n {vdd} 153.05n 0 153.95n 0
++                  154.05n {vdd} 702.95n {vdd} 703.05n 0 703.45n 0
++                  703.55n {vdd} 752.95n {vdd} 753.05n 0 753.45n 0
++                  753.55n {vdd} 802.95n {vdd} 803.05n 0 804.95n 0
++                  805.05n {vdd} 852.95n {vdd} 853.05n 0 854.95n 0
++                  855.05n {vdd})
 rdnb           dnb_src      dnb_in       50
 xdnb_first     dnb_in       vss vss vdd vdd dnb_mid      sky130_fd_sc_hd__inv_1
 xdnb_drive     dnb_mid      vss vss vdd vdd dnb          sky130_fd_sc_hd__inv_2
@@ -237,8 +269,8 @@ rtrim4         trim4_src    trim4        50
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xbias          vdd vss iref vbp vcp vbn vcn olite_bias
-xdut           vdd vss vbp vcp vbn vcn up upb dn dnb
+xbias          vdd vss iref vbp vcp vcp2 vbn vcn vcn2 olite_bias
+xdut           vdd vss vbp vcp vcp2 vbn vcn vcn2 up upb dn dnb
 +              den0 den1 den2 den3 den4 den5 den6 den7 den8 den9 den10 den11 den12 den13 den14
 +              denb0 denb1 denb2 denb3 denb4 denb5 denb6 denb7 denb8 denb9 denb10 denb11 denb12 denb13 denb14
 +              sen senb trim0 trim1 trim2 trim3 trim4 top dump olite_pump_dac
@@ -544,33 +576,69 @@ set i_unit0 = "$&unit_first"
 * the charge into TOP beyond the DC current over the pulse's width at the
 * cell's pin, so UP and DN extras of the same sign add to the offset. Trim
 * code 16. The integral is taken on the simulator's own points and linearize
-* then puts it on the 0.5 ns step, so index 100 is 50 ns.
+* then puts it on the 0.5 ns step, so index 100 is 50 ns. The extra charges of
+* UP and DN pulses of 0.5, 1 and 2 ns give the width bend, the spread of the
+* extra charge over the three widths.
 alter vtrim4 dc=$supply
 option reltol=1e-4 abstol=1e-13 chgtol=1e-18
 
 * TOP at 0.8 V, every phase
 alter vtop dc=0.8
-tran 0.5n 500n
+tran 0.5n 900n
 meas tran w_up trig v(upb) val=$half fall=2 targ v(upb) val=$half rise=2
+meas tran w_up_short trig v(upb) val=$half fall=4 targ v(upb) val=$half rise=4
+meas tran w_up_long trig v(upb) val=$half fall=6 targ v(upb) val=$half rise=6
 meas tran w_dn trig v(dn) val=$half rise=2 targ v(dn) val=$half fall=2
+meas tran w_dn_short trig v(dn) val=$half rise=4 targ v(dn) val=$half fall=4
+meas tran w_dn_long trig v(dn) val=$half rise=6 targ v(dn) val=$half fall=6
 meas tran w_unit trig v(den0) val=$half rise=4 targ v(den0) val=$half fall=4
+
+* linearize starts a new plot without the measures, so they are kept as
+* variables first
 set w_up = "$&w_up"
 set w_dn = "$&w_dn"
 set w_unit = "$&w_unit"
+set w_up_short = "$&w_up_short"
+set w_up_long = "$&w_up_long"
+set w_dn_short = "$&w_dn_short"
+set w_dn_long = "$&w_dn_long"
 let charge = integ(i(vtop))
 linearize charge
-let q_up = charge[200] - charge[100]
-let q_dn = charge[400] - charge[300]
-let q_sink = charge[800] - charge[700]
-let q_unit = charge[1000] - charge[900]
-let q_up_mid = q_up - $idle_mid * 50n
-let q_dn_mid = q_dn - $idle_mid * 50n
-let q_unit = q_unit - $idle_mid * 50n
-let q_sink = -(q_sink - $idle_mid * 50n)
-let q_up_extra = q_up_mid - $i_up * $w_up
-let q_dn_extra = q_dn_mid + $i_dn * $w_dn
+let idle_frame = $idle_mid * 50n
+let q_up = charge[200] - charge[100] - idle_frame
+let q_dn = charge[400] - charge[300] - idle_frame
+let q_sink = -(charge[800] - charge[700] - idle_frame)
+let q_unit = charge[1000] - charge[900] - idle_frame
+let q_up_short = charge[1200] - charge[1100] - idle_frame
+let q_up_long = charge[1400] - charge[1300] - idle_frame
+let q_dn_short = charge[1600] - charge[1500] - idle_frame
+let q_dn_long = charge[1800] - charge[1700] - idle_frame
+
+* extra charge against the DC current over each width
+let q_up_extra = q_up - $i_up * $w_up
+let q_dn_extra = q_dn + $i_dn * $w_dn
+let up_extras = vector(3)
+let up_extras[0] = q_up_short - $i_up * $w_up_short
+let up_extras[1] = q_up_extra
+let up_extras[2] = q_up_long - $i_up * $w_up_long
+let dn_extras = vector(3)
+let dn_extras[0] = q_dn_short + $i_dn * $w_dn_short
+let dn_extras[1] = q_dn_extra
+let dn_extras[2] = q_dn_long + $i_dn * $w_dn_long
 let q_up_extra_fc = 1e15 * q_up_extra
 let q_dn_extra_fc = 1e15 * q_dn_extra
+let q_up_extra_0p5_fc = 1e15 * up_extras[0]
+let q_up_extra_1_fc = 1e15 * up_extras[1]
+let q_up_extra_2_fc = 1e15 * up_extras[2]
+let q_dn_extra_0p5_fc = 1e15 * dn_extras[0]
+let q_dn_extra_1_fc = 1e15 * dn_extras[1]
+let q_dn_extra_2_fc = 1e15 * dn_extras[2]
+let up_width_bend_fc = 1e15 * (vecmax(up_extras) - vecmin(up_extras))
+let dn_width_bend_fc = 1e15 * (vecmax(dn_extras) - vecmin(dn_extras))
+let bends = vector(2)
+let bends[0] = up_width_bend_fc
+let bends[1] = dn_width_bend_fc
+let width_bend_fc = vecmax(bends)
 let offset_injection_ps = 1e12 * (q_up_extra + q_dn_extra) / 50u
 let q_unit_fc = 1e15 * q_unit
 let q_sink_fc = 1e15 * q_sink
@@ -583,6 +651,15 @@ echo "up_width_ps = $&up_width_ps"
 echo "dn_width_ps = $&dn_width_ps"
 echo "q_up_extra_fc = $&q_up_extra_fc"
 echo "q_dn_extra_fc = $&q_dn_extra_fc"
+echo "q_up_extra_0p5_fc = $&q_up_extra_0p5_fc"
+echo "q_up_extra_1_fc = $&q_up_extra_1_fc"
+echo "q_up_extra_2_fc = $&q_up_extra_2_fc"
+echo "q_dn_extra_0p5_fc = $&q_dn_extra_0p5_fc"
+echo "q_dn_extra_1_fc = $&q_dn_extra_1_fc"
+echo "q_dn_extra_2_fc = $&q_dn_extra_2_fc"
+echo "up_width_bend_fc = $&up_width_bend_fc"
+echo "dn_width_bend_fc = $&dn_width_bend_fc"
+echo "width_bend_fc = $&width_bend_fc"
 echo "offset_injection_ps = $&offset_injection_ps"
 echo "q_unit_fc = $&q_unit_fc"
 echo "q_sink_fc = $&q_sink_fc"

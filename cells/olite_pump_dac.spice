@@ -7,19 +7,22 @@
 * ------------------------------------------------------------------------------
 * Every PMOS source is three of these 11.3/15 devices in series, twice the gate
 * area of an 8/32 unit at the same W/L, so the mismatch falls by sqrt(2) with
-* the overdrive and the headroom unchanged. EN high steers the unit into TOP
-* through the switch and the cascode of that branch.
-.subckt olite_pump_dac_unit VDD VBP VCP EN ENB TOP DUMP
+* the overdrive and the headroom unchanged. EN high steers the unit into TOP.
+* The source cascode holds the large drain node of the long devices away from
+* the steering node, and the branch cascodes hold the steering node away from
+* TOP, so TOP reaches the long drains only through both gains.
+.subckt olite_pump_dac_unit VDD VBP VCP VCP2 EN ENB TOP DUMP
 xsource_upper          source_stack1    VBP          VDD              VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18                     $ sigma near 0.14 %
 xsource_middle         source_stack2    VBP          source_stack1    VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18                     $ sigma near 0.14 %
-xsource_lower          steer            VBP          source_stack2    VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18                     $ sigma near 0.14 %
+xsource_lower          source_drain     VBP          source_stack2    VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18                     $ sigma near 0.14 %
+xsource_cascode        steer            VCP          source_drain     VDD  sky130_fd_pr__pfet_01v8_lvt  w=1      l=1     ad=0.29    as=0.29    pd=2.58    ps=2.58                      $ pump cascode density, shields the long drains
 xswitch_top            top_side         ENB          steer            VDD  sky130_fd_pr__pfet_01v8      w=1      l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58                      $ 10 mV, small gate charge
 xswitch_dump           dump_side        EN           steer            VDD  sky130_fd_pr__pfet_01v8      w=1      l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58                      $ matches the top switch
-xcascode_top           TOP              VCP          top_side         VDD  sky130_fd_pr__pfet_01v8_lvt  w=1      l=1     ad=0.29    as=0.29    pd=2.58    ps=2.58                      $ gain near 50, 6 fF on its source
-xcascode_dump          DUMP             VCP          dump_side        VDD  sky130_fd_pr__pfet_01v8_lvt  w=1      l=1     ad=0.29    as=0.29    pd=2.58    ps=2.58                      $ matches the top cascode
+xcascode_top           TOP              VCP2         top_side         VDD  sky130_fd_pr__pfet_01v8_lvt  w=2      l=1     ad=0.58    as=0.58    pd=4.58    ps=4.58                      $ refills its source within 3 ns
+xcascode_dump          DUMP             VCP2         dump_side        VDD  sky130_fd_pr__pfet_01v8_lvt  w=2      l=1     ad=0.58    as=0.58    pd=4.58    ps=4.58                      $ matches the top cascode
 .ends olite_pump_dac_unit
 
-.subckt olite_pump_dac VDD VSS VBP VCP VBN VCN UP UPB DN DNB
+.subckt olite_pump_dac VDD VSS VBP VCP VCP2 VBN VCN VCN2 UP UPB DN DNB
 + DEN0 DEN1 DEN2 DEN3 DEN4 DEN5 DEN6 DEN7 DEN8 DEN9 DEN10 DEN11 DEN12 DEN13 DEN14
 + DENB0 DENB1 DENB2 DENB3 DENB4 DENB5 DENB6 DENB7 DENB8 DENB9 DENB10 DENB11 DENB12 DENB13 DENB14
 + SEN SENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TOP DUMP
@@ -27,80 +30,84 @@ xcascode_dump          DUMP             VCP          dump_side        VDD  sky13
 * ------------------------------------------------------------------------------
 * Feedback DAC units
 * ------------------------------------------------------------------------------
-xunit0     VDD VBP VCP DEN0  DENB0  TOP DUMP olite_pump_dac_unit
-xunit1     VDD VBP VCP DEN1  DENB1  TOP DUMP olite_pump_dac_unit
-xunit2     VDD VBP VCP DEN2  DENB2  TOP DUMP olite_pump_dac_unit
-xunit3     VDD VBP VCP DEN3  DENB3  TOP DUMP olite_pump_dac_unit
-xunit4     VDD VBP VCP DEN4  DENB4  TOP DUMP olite_pump_dac_unit
-xunit5     VDD VBP VCP DEN5  DENB5  TOP DUMP olite_pump_dac_unit
-xunit6     VDD VBP VCP DEN6  DENB6  TOP DUMP olite_pump_dac_unit
-xunit7     VDD VBP VCP DEN7  DENB7  TOP DUMP olite_pump_dac_unit
-xunit8     VDD VBP VCP DEN8  DENB8  TOP DUMP olite_pump_dac_unit
-xunit9     VDD VBP VCP DEN9  DENB9  TOP DUMP olite_pump_dac_unit
-xunit10    VDD VBP VCP DEN10 DENB10 TOP DUMP olite_pump_dac_unit
-xunit11    VDD VBP VCP DEN11 DENB11 TOP DUMP olite_pump_dac_unit
-xunit12    VDD VBP VCP DEN12 DENB12 TOP DUMP olite_pump_dac_unit
-xunit13    VDD VBP VCP DEN13 DENB13 TOP DUMP olite_pump_dac_unit
-xunit14    VDD VBP VCP DEN14 DENB14 TOP DUMP olite_pump_dac_unit
+xunit0     VDD VBP VCP VCP2 DEN0  DENB0  TOP DUMP olite_pump_dac_unit
+xunit1     VDD VBP VCP VCP2 DEN1  DENB1  TOP DUMP olite_pump_dac_unit
+xunit2     VDD VBP VCP VCP2 DEN2  DENB2  TOP DUMP olite_pump_dac_unit
+xunit3     VDD VBP VCP VCP2 DEN3  DENB3  TOP DUMP olite_pump_dac_unit
+xunit4     VDD VBP VCP VCP2 DEN4  DENB4  TOP DUMP olite_pump_dac_unit
+xunit5     VDD VBP VCP VCP2 DEN5  DENB5  TOP DUMP olite_pump_dac_unit
+xunit6     VDD VBP VCP VCP2 DEN6  DENB6  TOP DUMP olite_pump_dac_unit
+xunit7     VDD VBP VCP VCP2 DEN7  DENB7  TOP DUMP olite_pump_dac_unit
+xunit8     VDD VBP VCP VCP2 DEN8  DENB8  TOP DUMP olite_pump_dac_unit
+xunit9     VDD VBP VCP VCP2 DEN9  DENB9  TOP DUMP olite_pump_dac_unit
+xunit10    VDD VBP VCP VCP2 DEN10 DENB10 TOP DUMP olite_pump_dac_unit
+xunit11    VDD VBP VCP VCP2 DEN11 DENB11 TOP DUMP olite_pump_dac_unit
+xunit12    VDD VBP VCP VCP2 DEN12 DENB12 TOP DUMP olite_pump_dac_unit
+xunit13    VDD VBP VCP VCP2 DEN13 DENB13 TOP DUMP olite_pump_dac_unit
+xunit14    VDD VBP VCP VCP2 DEN14 DENB14 TOP DUMP olite_pump_dac_unit
 
 * ------------------------------------------------------------------------------
 * Pump source and replica
 * ------------------------------------------------------------------------------
 * m and mult are set together, so each composite draws the mismatch of 46
-* separate unit sources. Each branch has its own cascode above the switch, so
-* the steering node moves with TOP only by the cascode gain. The cascode is
-* kept short because its gate charge is pulled from the steering node at every
-* turn-on.
+* separate unit sources. The branch cascode source drifts toward TOP while its
+* branch is off and is refilled from the steering node at every turn-on, so
+* the branch cascodes and switches are kept small.
 xpump_upper            pump_stack1      VBP          VDD              VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ unit source, 46 units
 xpump_middle           pump_stack2      VBP          pump_stack1      VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ unit source, 46 units
-xpump_lower            pump_steer       VBP          pump_stack2      VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ unit source, 46 units
-xpump_switch_top       pump_top         UPB          pump_steer       VDD  sky130_fd_pr__pfet_01v8      w=24     l=0.15  ad=3.48    as=6.96    pd=0.58    ps=49.16   nf=2              $ 35 mV at ss_cold
-xpump_switch_dump      pump_dump        UP           pump_steer       VDD  sky130_fd_pr__pfet_01v8      w=24     l=0.15  ad=3.48    as=6.96    pd=0.58    ps=49.16   nf=2              $ matches the top switch
-xpump_cascode_top      TOP              VCP          pump_top         VDD  sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.5   ad=3.48    as=2.32    pd=17.74   ps=1.16    nf=4              $ gain near 25, fits 0.27 V at ss_cold
-xpump_cascode_dump     DUMP             VCP          pump_dump        VDD  sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.5   ad=3.48    as=2.32    pd=17.74   ps=1.16    nf=4              $ matches the top cascode
+xpump_lower            pump_drain       VBP          pump_stack2      VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ unit source, 46 units
+xpump_cascode          pump_steer       VCP          pump_drain       VDD  sky130_fd_pr__pfet_01v8_lvt  w=46     l=1     ad=6.67    as=10.005  pd=1.16    ps=47.74   nf=4              $ unit density, so VCP serves both
+xpump_switch_top       pump_top         UPB          pump_steer       VDD  sky130_fd_pr__pfet_01v8_lvt  w=12     l=0.35  ad=1.74    as=3.48    pd=0.58    ps=25.16   nf=2              $ LVT, 36 mV at ss_cold
+xpump_switch_dump      pump_dump        UP           pump_steer       VDD  sky130_fd_pr__pfet_01v8_lvt  w=12     l=0.35  ad=1.74    as=3.48    pd=0.58    ps=25.16   nf=2              $ matches the top switch
+xpump_cascode_top      TOP              VCP2         pump_top         VDD  sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.5   ad=4.64    as=2.32    pd=33.16   ps=0.58    nf=2              $ small source node, refills within 0.5 ns
+xpump_cascode_dump     DUMP             VCP2         pump_dump        VDD  sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.5   ad=4.64    as=2.32    pd=33.16   ps=0.58    nf=2              $ matches the top cascode
 
 * replica
 xreplica_upper         replica_stack1   VBP          VDD              VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ copy of the pump source
 xreplica_middle        replica_stack2   VBP          replica_stack1   VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ copy of the pump source
-xreplica_lower         replica_steer    VBP          replica_stack2   VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ copy of the pump source
-xreplica_switch        replica_side     VSS          replica_steer    VDD  sky130_fd_pr__pfet_01v8      w=24     l=0.15  ad=3.48    as=6.96    pd=0.58    ps=49.16   nf=2              $ closed copy of the pump switch
-xreplica_cascode       ngate            VCP          replica_side     VDD  sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.5   ad=3.48    as=2.32    pd=17.74   ps=1.16    nf=4              $ copy of the pump cascode
+xreplica_lower         replica_drain    VBP          replica_stack2   VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ copy of the pump source
+xreplica_cascode       replica_steer    VCP          replica_drain    VDD  sky130_fd_pr__pfet_01v8_lvt  w=46     l=1     ad=6.67    as=10.005  pd=1.16    ps=47.74   nf=4              $ copy of the source cascode
+xreplica_switch        replica_side     VSS          replica_steer    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12     l=0.35  ad=1.74    as=3.48    pd=0.58    ps=25.16   nf=2              $ closed copy of the pump switch
+xreplica_branch        ngate            VCP2         replica_side     VDD  sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.5   ad=4.64    as=2.32    pd=33.16   ps=0.58    nf=2              $ copy of the branch cascode
 
 * ------------------------------------------------------------------------------
 * NMOS mirror
 * ------------------------------------------------------------------------------
 * A finger is two 0.5/20 devices in series and carries 1/8 unit. The diode and
-* the pump sink hold 368 fingers and the mid-scale sink 57. The diode has a
-* closed switch and a cascode like the sink, so both finger drains sit at the
-* same voltage.
+* the pump sink hold 368 fingers and the mid-scale sink 57. The diode path has
+* the same two cascodes and a closed switch, so its finger drains sit with the
+* sink fingers.
 * diode
-xdiode_cascode         ngate            VCN          diode_side       VSS  sky130_fd_pr__nfet_01v8      w=12     l=0.5   ad=2.61    as=1.74    pd=13.74   ps=1.16    nf=4              $ copy of the sink cascode
-xdiode_switch          diode_side       VDD          diode_steer      VSS  sky130_fd_pr__nfet_01v8      w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58                      $ closed copy of the sink switch
-xdiode_upper           diode_steer      ngate        diode_stack      VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=368 mult=368    $ finger, 3-sigma slope match
+xdiode_branch          ngate            VCN2         diode_side       VSS  sky130_fd_pr__nfet_01v8_lvt  w=24     l=0.5   ad=5.22    as=3.48    pd=25.74   ps=1.16    nf=4              $ copy of the branch cascode
+xdiode_switch          diode_side       VDD          diode_steer      VSS  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58                      $ closed copy of the sink switch
+xdiode_cascode         diode_steer      VCN          diode_drain      VSS  sky130_fd_pr__nfet_01v8_lvt  w=48     l=1     ad=6.96    as=8.7     pd=2.32    ps=26.9    nf=8              $ copy of the source cascode
+xdiode_upper           diode_drain      ngate        diode_stack      VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=368 mult=368    $ finger, 3-sigma slope match
 xdiode_lower           diode_stack      ngate        VSS              VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=368 mult=368    $ finger, 3-sigma slope match
 
 * pump sink
-xsink_upper            sink_steer       ngate        sink_stack       VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=368 mult=368    $ 1:1 with the diode
+xsink_upper            sink_drain       ngate        sink_stack       VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=368 mult=368    $ 1:1 with the diode
 xsink_lower            sink_stack       ngate        VSS              VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=368 mult=368    $ 1:1 with the diode
-xsink_switch_top       sink_top         DN           sink_steer       VSS  sky130_fd_pr__nfet_01v8      w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58                      $ 20 mV at ss_cold
-xsink_switch_dump      sink_dump        DNB          sink_steer       VSS  sky130_fd_pr__nfet_01v8      w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58                      $ matches the top switch
-xsink_cascode_top      TOP              VCN          sink_top         VSS  sky130_fd_pr__nfet_01v8      w=12     l=0.5   ad=2.61    as=1.74    pd=13.74   ps=1.16    nf=4              $ gain near 60, source inside
-xsink_cascode_dump     DUMP             VCN          sink_dump        VSS  sky130_fd_pr__nfet_01v8      w=12     l=0.5   ad=2.61    as=1.74    pd=13.74   ps=1.16    nf=4              $ matches the top cascode
+xsink_cascode          sink_steer       VCN          sink_drain       VSS  sky130_fd_pr__nfet_01v8_lvt  w=48     l=1     ad=6.96    as=8.7     pd=2.32    ps=26.9    nf=8              $ weak inversion, fits 0.15 V
+xsink_switch_top       sink_top         DN           sink_steer       VSS  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58                      $ LVT, 20 mV at ss_cold
+xsink_switch_dump      sink_dump        DNB          sink_steer       VSS  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58                      $ matches the top switch
+xsink_cascode_top      TOP              VCN2         sink_top         VSS  sky130_fd_pr__nfet_01v8_lvt  w=24     l=0.5   ad=5.22    as=3.48    pd=25.74   ps=1.16    nf=4              $ weak inversion, source inside
+xsink_cascode_dump     DUMP             VCN2         sink_dump        VSS  sky130_fd_pr__nfet_01v8_lvt  w=24     l=0.5   ad=5.22    as=3.48    pd=25.74   ps=1.16    nf=4              $ matches the top cascode
 
 * mid-scale sink
 xmidscale_upper        sum              ngate        midscale_stack   VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=57 mult=57      $ 57 fingers, 7.125 units
 xmidscale_lower        midscale_stack   ngate        VSS              VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=57 mult=57      $ 57 fingers, 7.125 units
-xmidscale_switch_top   midscale_top     SEN          sum              VSS  sky130_fd_pr__nfet_01v8      w=0.65   l=0.15  ad=0.1885  as=0.1885  pd=1.88    ps=1.88                      $ sink switch density at 8 uA
-xmidscale_switch_dump  midscale_dump    SENB         sum              VSS  sky130_fd_pr__nfet_01v8      w=0.65   l=0.15  ad=0.1885  as=0.1885  pd=1.88    ps=1.88                      $ matches the top switch
-xmidscale_cascode_top  TOP              VCN          midscale_top     VSS  sky130_fd_pr__nfet_01v8      w=2      l=0.5   ad=0.58    as=0.58    pd=4.58    ps=4.58                      $ sink cascode density at 8 uA
-xmidscale_cascode_dump DUMP             VCN          midscale_dump    VSS  sky130_fd_pr__nfet_01v8      w=2      l=0.5   ad=0.58    as=0.58    pd=4.58    ps=4.58                      $ matches the top cascode
+xmidscale_cascode      midscale_steer   VCN          sum              VSS  sky130_fd_pr__nfet_01v8_lvt  w=8      l=1     ad=2.32    as=2.32    pd=16.58   ps=16.58                     $ sink cascode density at 8 uA
+xmidscale_switch_top   midscale_top     SEN          midscale_steer   VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.65   l=0.15  ad=0.1885  as=0.1885  pd=1.88    ps=1.88                      $ sink switch density at 8 uA
+xmidscale_switch_dump  midscale_dump    SENB         midscale_steer   VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.65   l=0.15  ad=0.1885  as=0.1885  pd=1.88    ps=1.88                      $ matches the top switch
+xmidscale_cascode_top  TOP              VCN2         midscale_top     VSS  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.5   ad=1.16    as=1.16    pd=8.58    ps=8.58                      $ sink cascode density at 8 uA
+xmidscale_cascode_dump DUMP             VCN2         midscale_dump    VSS  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.5   ad=1.16    as=1.16    pd=8.58    ps=8.58                      $ matches the top cascode
 
 * ------------------------------------------------------------------------------
 * Trim
 * ------------------------------------------------------------------------------
 * Bit b is three chains of 2^(5-b) series fingers (400 nA for TRIM4 down to
-* 25 nA for TRIM0). A bit that is on joins the mid-scale sink below its switch
-* pair, so its drain sits with the mirror fingers. A bit that is off is steered
+* 25 nA for TRIM0). A bit that is on joins the mid-scale fingers below the
+* source cascode, so its drain sits with theirs. A bit that is off is steered
 * into DUMP, so its mirror stays biased.
 * TRIM4, 400 nA
 xtrim_invert4          TRIM4            VSS VSS VDD VDD trim_off4       sky130_fd_sc_hd__inv_1

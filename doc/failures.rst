@@ -225,3 +225,74 @@ With a 1 ns step the meter's integral over a 6.25 ns sink pulse came out
 0.8 fC lower than with a 50 ps step. The bench now runs with a 0.5 ns step,
 which agrees with a 50 ps run within 0.03 fC on the unit and sink pulses at
 tt and keeps the run near two minutes.
+
+18. Branch cascodes in triode with diode-set bias lines
+=======================================================
+
+The first cut of the second cascode set VCN and VCN2 with long LVT diodes.
+Against the LVT cascodes those lines moved by about 0.1 V from ss_cold to
+ff_hot, so at tt and ff_hot the NMOS branch cascodes sat at 0.03 to 0.11 V
+with TOP at 0.7 V, and the pump bench gave -28 fF on DN at tt. VCN is now
+set by a short standard-threshold diode, which holds the finger drains at
+0.36 to 0.40 V over the corners, and VCN2 sits a resistor step of about
+0.2 V above it, so the source cascode keeps its room at every corner. VCP
+and VCP2 are built the same way from VDD.
+
+19. Pump switch drop at ss_cold
+===============================
+
+With the source cascode in place the pump's steering node sits near 1.1 V at
+ss_cold, and the standard-threshold 24/0.15 switch, with its body at VDD,
+dropped 90 mV at 49 µA. The pump switches and their replica are now LVT
+12/0.35 devices (36 mV), and the NMOS sink and mid-scale switches are LVT
+too (20 mV).
+
+20. Pump source pushed out of saturation by its own cascode
+===========================================================
+
+VCP is shared by the pump and the units, so each source cascode's gate-source
+voltage sets its long source's drain. A pump source cascode at four times
+the unit cascode's current density left the pump's long stack 0.28 to
+0.33 V from VDD while the units had 0.4 V. Every PMOS source cascode now runs
+at the same current density (1/1 per unit, 46/1 for the pump).
+
+21. PMOS cascodes short of gain at ss_cold
+==========================================
+
+Between VDD = 1.62 V and TOP = 0.9 V at ss_cold the PMOS stack has 0.72 V
+for the long source (0.33 V), the source cascode (0.15 V, 7 mV short of its
+saturation voltage), the switch (0.04 V) and the branch cascode (0.21 V). The kit's LVT PMOS at these drops has a gm/gds
+of only 4 to 7 at ss_cold and 3 to 11 at tt, against 10 to 40 for the LVT
+NMOS cascodes, so the pump's
+UP leak and its width dependence stay above the budget. A larger branch
+cascode raises the gain but also the charge that its source takes back at
+each turn-on. Sizes tried at tt on a UP-only deck:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - Source cascode, switch, branch cascode
+     - UP leak (fF)
+     - UP extra at 0.5, 1, 2 ns (fC)
+   * - 92/1, 24/0.35, 32/0.5
+     - -8.7
+     - +0.6, -3.2, -4.3
+   * - 92/1, 12/0.35, 16/0.5
+     - -7.3
+     - +0.4, -0.5, -1.0
+   * - 46/1, 12/0.35, 16/0.5
+     - -5.7
+     - -0.2, -1.1, -1.3
+   * - 24/1, 12/0.35, 16/1 (long source at 0.31 V)
+     - -2.4
+     - +4.8, +3.4, +2.9
+   * - 46/1, 8/0.35, 8/0.5
+     - -8.0
+     - +1.3, +1.1, +0.9
+
+The third row is used. With it the pump leak is -0.53 to -0.58% over the
+three corners against 0.3%, the DAC leak -0.23 to -0.55%, and the extra
+charge of a UP or DN pulse still moves by 0.6 to 1.9 fC between 0.5 and 2 ns.
+The offset from the extra charges is under 1 ps at tt and ss_cold and 7.5 ps
+at ff_hot.
