@@ -74,7 +74,7 @@ rtrim4         msb_src      trim4        50
 * ------------------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------------------
-xbias          vdd vss iref vbp vcp vbn vcn olite_bias
+xbias          vdd vss iref vbp vcp vcp2 vbn vcn vcn2 olite_bias
 
 xpfd           vdd vss start stop arm cal up upb dn dnb olite_pfd
 
@@ -85,7 +85,7 @@ xretime        vdd vss clk rst_n
 +              denb0 denb1 denb2 denb3 denb4 denb5 denb6 denb7 denb8 denb9 denb10 denb11 denb12 denb13 denb14
 +              sen senb olite_retime
 
-xdut           vdd vss vbp vcp vbn vcn up upb dn dnb
+xdut           vdd vss vbp vcp vcp2 vbn vcn vcn2 up upb dn dnb
 +              den0 den1 den2 den3 den4 den5 den6 den7 den8 den9 den10 den11 den12 den13 den14
 +              denb0 denb1 denb2 denb3 denb4 denb5 denb6 denb7 denb8 denb9 denb10 denb11 denb12 denb13 denb14
 +              sen senb trim0 trim1 trim2 trim3 trim4 top dump olite_pump_dac

@@ -11,7 +11,7 @@
 * Blocks
 * ------------------------------------------------------------------------------
 
-Xbias   VDD VSS IREF VBP VCP VBN VCN olite_bias
+Xbias   VDD VSS IREF VBP VCP VCP2 VBN VCN VCN2 olite_bias
 
 Xpfd    VDD VSS START STOP ARM CAL UP UPB DN DNB olite_pfd
 
@@ -19,7 +19,7 @@ Xretime VDD VSS CLK RST_N DAC_EN0 DAC_EN1 DAC_EN2 DAC_EN3 DAC_EN4 DAC_EN5 DAC_EN
 + DEN0 DEN1 DEN2 DEN3 DEN4 DEN5 DEN6 DEN7 DEN8 DEN9 DEN10 DEN11 DEN12 DEN13 DEN14
 + DENB0 DENB1 DENB2 DENB3 DENB4 DENB5 DENB6 DENB7 DENB8 DENB9 DENB10 DENB11 DENB12 DENB13 DENB14 SEN SENB olite_retime
 
-Xpump   VDD VSS VBP VCP VBN VCN UP UPB DN DNB
+Xpump   VDD VSS VBP VCP VCP2 VBN VCN VCN2 UP UPB DN DNB
 + DEN0 DEN1 DEN2 DEN3 DEN4 DEN5 DEN6 DEN7 DEN8 DEN9 DEN10 DEN11 DEN12 DEN13 DEN14
 + DENB0 DENB1 DENB2 DENB3 DENB4 DENB5 DENB6 DENB7 DENB8 DENB9 DENB10 DENB11 DENB12 DENB13 DENB14 SEN SENB
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TOP VCM olite_pump_dac
@@ -38,8 +38,10 @@ Cw_top    TOP   VSS 25f
 * Bias lines run across the pump and DAC array.
 Cw_vbp    VBP   VSS 20f
 Cw_vcp    VCP   VSS 20f
+Cw_vcp2   VCP2  VSS 20f
 Cw_vbn    VBN   VSS 10f
 Cw_vcn    VCN   VSS 10f
+Cw_vcn2   VCN2  VSS 10f
 
 * Detector to pump, equal routes on both halves
 Cw_up     UP    VSS 6f
