@@ -6,6 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/olite.toml
 CORNER  ?= tt
 BENCH   ?= convert
+SAMPLES ?= 0
 
 RTL        := rtl/olite_ctrl.sv
 COSIM      := benches/cosim/olite_ctrl_cosim.sv
@@ -56,7 +57,7 @@ signoff: build
 	signoff run $(CONFIG)
 
 sim: build
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 clean:
 	rm -rf build

@@ -49,24 +49,27 @@ xunit14    VDD VBP VCP VCP2 DEN14 DENB14 TOP DUMP olite_pump_dac_unit
 * ------------------------------------------------------------------------------
 * Pump source and replica
 * ------------------------------------------------------------------------------
-* m and mult are set together, so each composite draws the mismatch of 46
-* separate unit sources. The branch cascode source drifts toward TOP while its
+* m and mult are set together, so each composite draws the mismatch of 47
+* separate unit sources. Against the DAC's 46.875 units of full scale, 47
+* units make up the charge that every unit pulse carries beyond its current,
+* about 1.9% at tt, and the nominal steering leak, so the gain sits near
+* 0.975. The branch cascode source drifts toward TOP while its
 * branch is off and is refilled from the steering node at every turn-on, so
 * the branch cascodes and switches are kept small.
-xpump_upper            pump_stack1      VBP          VDD              VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ unit source, 46 units
-xpump_middle           pump_stack2      VBP          pump_stack1      VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ unit source, 46 units
-xpump_lower            pump_drain       VBP          pump_stack2      VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ unit source, 46 units
-xpump_cascode          pump_steer       VCP          pump_drain       VDD  sky130_fd_pr__pfet_01v8_lvt  w=46     l=1     ad=6.67    as=10.005  pd=1.16    ps=47.74   nf=4              $ unit density, so VCP serves both
+xpump_upper            pump_stack1      VBP          VDD              VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=47 mult=47      $ unit source, 47 units
+xpump_middle           pump_stack2      VBP          pump_stack1      VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=47 mult=47      $ unit source, 47 units
+xpump_lower            pump_drain       VBP          pump_stack2      VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=47 mult=47      $ unit source, 47 units
+xpump_cascode          pump_steer       VCP          pump_drain       VDD  sky130_fd_pr__pfet_01v8_lvt  w=47     l=1     ad=6.815   as=10.223  pd=1.16    ps=48.78   nf=4              $ unit density, so VCP serves both
 xpump_switch_top       pump_top         UPB          pump_steer       VDD  sky130_fd_pr__pfet_01v8_lvt  w=12     l=0.35  ad=1.74    as=3.48    pd=0.58    ps=25.16   nf=2              $ LVT, 36 mV at ss_cold
 xpump_switch_dump      pump_dump        UP           pump_steer       VDD  sky130_fd_pr__pfet_01v8_lvt  w=12     l=0.35  ad=1.74    as=3.48    pd=0.58    ps=25.16   nf=2              $ matches the top switch
 xpump_cascode_top      TOP              VCP2         pump_top         VDD  sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.5   ad=4.64    as=2.32    pd=33.16   ps=0.58    nf=2              $ small source node, refills within 0.5 ns
 xpump_cascode_dump     DUMP             VCP2         pump_dump        VDD  sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.5   ad=4.64    as=2.32    pd=33.16   ps=0.58    nf=2              $ matches the top cascode
 
 * replica
-xreplica_upper         replica_stack1   VBP          VDD              VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ copy of the pump source
-xreplica_middle        replica_stack2   VBP          replica_stack1   VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ copy of the pump source
-xreplica_lower         replica_drain    VBP          replica_stack2   VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=46 mult=46      $ copy of the pump source
-xreplica_cascode       replica_steer    VCP          replica_drain    VDD  sky130_fd_pr__pfet_01v8_lvt  w=46     l=1     ad=6.67    as=10.005  pd=1.16    ps=47.74   nf=4              $ copy of the source cascode
+xreplica_upper         replica_stack1   VBP          VDD              VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=47 mult=47      $ copy of the pump source
+xreplica_middle        replica_stack2   VBP          replica_stack1   VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=47 mult=47      $ copy of the pump source
+xreplica_lower         replica_drain    VBP          replica_stack2   VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=47 mult=47      $ copy of the pump source
+xreplica_cascode       replica_steer    VCP          replica_drain    VDD  sky130_fd_pr__pfet_01v8_lvt  w=47     l=1     ad=6.815   as=10.223  pd=1.16    ps=48.78   nf=4              $ copy of the source cascode
 xreplica_switch        replica_side     VSS          replica_steer    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12     l=0.35  ad=1.74    as=3.48    pd=0.58    ps=25.16   nf=2              $ closed copy of the pump switch
 xreplica_branch        ngate            VCP2         replica_side     VDD  sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.5   ad=4.64    as=2.32    pd=33.16   ps=0.58    nf=2              $ copy of the branch cascode
 
@@ -74,19 +77,23 @@ xreplica_branch        ngate            VCP2         replica_side     VDD  sky13
 * NMOS mirror
 * ------------------------------------------------------------------------------
 * A finger is two 0.5/20 devices in series and carries 1/8 unit. The diode and
-* the pump sink hold 368 fingers and the mid-scale sink 57. The diode path has
+* the pump sink hold 376 fingers and the mid-scale sink 58. The mid-scale sink
+* is one finger (1/8 unit) above the 7.125 units that balance the DAC on
+* currents alone, because every unit pulse carries about 1.9% more than its
+* current at tt and the pump pulses add their own extra charge. The trim
+* bench put the offset at -27 ps with 57 fingers and TOP at VCM. The diode path has
 * the same two cascodes and a closed switch, so its finger drains sit with the
 * sink fingers.
 * diode
 xdiode_branch          ngate            VCN2         diode_side       VSS  sky130_fd_pr__nfet_01v8_lvt  w=24     l=0.5   ad=5.22    as=3.48    pd=25.74   ps=1.16    nf=4              $ copy of the branch cascode
 xdiode_switch          diode_side       VDD          diode_steer      VSS  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58                      $ closed copy of the sink switch
 xdiode_cascode         diode_steer      VCN          diode_drain      VSS  sky130_fd_pr__nfet_01v8_lvt  w=48     l=1     ad=6.96    as=8.7     pd=2.32    ps=26.9    nf=8              $ copy of the source cascode
-xdiode_upper           diode_drain      ngate        diode_stack      VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=368 mult=368    $ finger, 3-sigma slope match
-xdiode_lower           diode_stack      ngate        VSS              VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=368 mult=368    $ finger, 3-sigma slope match
+xdiode_upper           diode_drain      ngate        diode_stack      VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=376 mult=376    $ finger, 3-sigma slope match
+xdiode_lower           diode_stack      ngate        VSS              VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=376 mult=376    $ finger, 3-sigma slope match
 
 * pump sink
-xsink_upper            sink_drain       ngate        sink_stack       VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=368 mult=368    $ 1:1 with the diode
-xsink_lower            sink_stack       ngate        VSS              VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=368 mult=368    $ 1:1 with the diode
+xsink_upper            sink_drain       ngate        sink_stack       VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=376 mult=376    $ 1:1 with the diode
+xsink_lower            sink_stack       ngate        VSS              VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=376 mult=376    $ 1:1 with the diode
 xsink_cascode          sink_steer       VCN          sink_drain       VSS  sky130_fd_pr__nfet_01v8_lvt  w=48     l=1     ad=6.96    as=8.7     pd=2.32    ps=26.9    nf=8              $ weak inversion, fits 0.15 V
 xsink_switch_top       sink_top         DN           sink_steer       VSS  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58                      $ LVT, 20 mV at ss_cold
 xsink_switch_dump      sink_dump        DNB          sink_steer       VSS  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58                      $ matches the top switch
@@ -94,8 +101,8 @@ xsink_cascode_top      TOP              VCN2         sink_top         VSS  sky13
 xsink_cascode_dump     DUMP             VCN2         sink_dump        VSS  sky130_fd_pr__nfet_01v8_lvt  w=24     l=0.5   ad=5.22    as=3.48    pd=25.74   ps=1.16    nf=4              $ matches the top cascode
 
 * mid-scale sink
-xmidscale_upper        sum              ngate        midscale_stack   VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=57 mult=57      $ 57 fingers, 7.125 units
-xmidscale_lower        midscale_stack   ngate        VSS              VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=57 mult=57      $ 57 fingers, 7.125 units
+xmidscale_upper        sum              ngate        midscale_stack   VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=58 mult=58      $ 58 fingers, 7.25 units
+xmidscale_lower        midscale_stack   ngate        VSS              VSS  sky130_fd_pr__nfet_01v8      w=0.5    l=20    ad=0.145   as=0.145   pd=1.58    ps=1.58    m=58 mult=58      $ 58 fingers, 7.25 units
 xmidscale_cascode      midscale_steer   VCN          sum              VSS  sky130_fd_pr__nfet_01v8_lvt  w=8      l=1     ad=2.32    as=2.32    pd=16.58   ps=16.58                     $ sink cascode density at 8 uA
 xmidscale_switch_top   midscale_top     SEN          midscale_steer   VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.65   l=0.15  ad=0.1885  as=0.1885  pd=1.88    ps=1.88                      $ sink switch density at 8 uA
 xmidscale_switch_dump  midscale_dump    SENB         midscale_steer   VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.65   l=0.15  ad=0.1885  as=0.1885  pd=1.88    ps=1.88                      $ matches the top switch

@@ -143,7 +143,9 @@ below.
      - Contents
    * - olite_bias
      - cascoded NMOS input diode for IREF, unit-source copies setting VBP,
-       LVT diode for VCP, decoupled bias lines
+       diodes for the source-cascode lines VCP and VCN, a poly-resistor step
+       of about 0.2 V from each to the branch-cascode lines VCP2 and VCN2,
+       decoupled bias lines
    * - olite_pfd
      - gated mux2 routing for calibration, two dfrtp flip-flops reset
        together after a fixed delay or while ARM is low, a NAND latch on each
@@ -154,10 +156,12 @@ below.
        the sink, set by the open window gated with DAC_EN or SINK_EN and
        reset by the close window, all cleared by RST_N
    * - olite_pump_dac
-     - 15 PMOS unit sources (two 8/16 devices in series), a 46-unit pump
-       source and its replica, an NMOS cascode mirror for the pump sink,
-       the 7.125-unit mid-scale sink and the binary trim, single-device pump
-       cascodes, LVT steering pairs, 2 pF on DUMP
+     - 15 PMOS unit sources (three 11.3/15 devices in series), a 46-unit pump
+       source and its replica, an NMOS cascode mirror for the pump sink, the
+       7.125-unit mid-scale sink and the binary trim. Every steering pair
+       sits between a source cascode and one branch cascode for each side,
+       so the steering node is held by the branch cascodes and not by TOP.
+       2 pF on DUMP
    * - olite_cdac
      - 16 cap_mim_m3_1 units of 84 fF as 8C, 4C, 2C, C and C, bottom-plate
        transmission gates with kit drivers, TOP_RST switch, 1 pF on REFP and

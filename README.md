@@ -23,8 +23,9 @@ Two commands do everything on a fresh machine, from the project's root:
     make all        # build the controller and stimulus, then sign off
     .ci/run         # set up Python, run the tests, then sign off every configuration
 
-`make sim BENCH=convert CORNER=tt` runs one bench at one corner while
-designing, and `make test` runs the measurement tests and the RTL lint.
+`make sim BENCH=convert CORNER=tt` runs one bench at one corner without
+mismatch while designing (`SAMPLES=8` adds mismatch samples), and
+`make test` runs the measurement tests and the RTL lint.
 
 ## Sign-off
 
