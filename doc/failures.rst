@@ -362,3 +362,35 @@ three corners against 0.3%, the DAC leak -0.23 to -0.55%, and the extra
 charge of a UP or DN pulse still moves by 0.6 to 1.9 fC between 0.5 and 2 ns.
 The offset from the extra charges is under 1 ps at tt and ss_cold and 7.5 ps
 at ff_hot.
+
+28. Whole loop with both cascodes, gain and offset
+==================================================
+
+The convert bench at tt with the cells of notes 21 to 27 and a 46-unit pump
+gave mean codes of 1.699, 9.405 and 13.044 at -0.8, +0.3 and +0.8 ns, a code
+error of 0.456 LSB and a gain of 0.945 (gain error 5.5%). The codes at
+-0.8 ns now alternate between 1 and 2, where the first circuit held 2 in
+every frame. Two causes were found on the block benches.
+
+Every unit pulse delivers about 1.9% more charge than its current over its
+width at tt (-1.9% at ss_cold and +3.4% at ff_hot on the pump bench), so the
+DAC's quantum is larger than the pump's scale. This alone costs about 1.9% of
+gain at tt, and its spread over the corners is about 5%.
+
+The trim bench, with the detector and the retiming driving the pump and DAC,
+moved the offset by 0.6 to 1.2 ps per millivolt of TOP (about 46 fF of charge
+slope), where the pump bench gives about 10 fF for the pump and half the DAC
+together. Between pulses the meter reads a standing current of 9 to 11 nA at
+VCM, -7 nA at VCM + 15.6 mV and +23 nA at VCM - 15.6 mV, while the same
+cell at DC takes 43 pA. The switched-off TOP-side branch cascodes keep
+draining their sources into TOP for tens of nanoseconds, down to a level set
+by TOP rather than by VCP2, which is the likely cause. The two benches'
+figures have not been reconciled, and the pump bench's leak rows understate
+the loop's leak.
+
+The pump was raised to 47 units for the gain, and the mid-scale sink to 58
+fingers, which put the offset at -10 ps at VCM and left 4.6 spare trim steps
+at the worst TOP level at tt. A cascode that stops conducting when its branch
+is switched off, for example by switching its gate with the steering pair,
+would remove the drain, but it moves charge on VCP2 at every edge and has not
+been tried.
