@@ -179,11 +179,11 @@ below.
 5.1 Blocks
 ----------
 
-The figures below come from the block benches on the schematic, each run
-with ``signoff sim signoff/olite.toml BENCH --corner CORNER`` with no
-mismatch, after the last change to the cells that each bench holds. A corner
-marked "not run" was not simulated after that change. CI does not run these
-benches, because no row of the specification uses them.
+The figures below come from the block benches on the schematic with no
+mismatch, in the signoff run of 2026-12-21 04:12 (pump and retime benches)
+and in ``signoff sim`` runs at tt after the last change to the cells that
+each bench holds (trim bench). A figure marked "not run" was not simulated
+after that change.
 
 .. list-table::
    :header-rows: 1
@@ -196,54 +196,75 @@ benches, because no row of the specification uses them.
      - ff_hot
    * - Pump source current (pump)
      - µA
-     - 49.24
-     - 47.34
-     - not run
+     - 50.21
+     - 48.27
+     - 51.13
+   * - Pump source against one unit (pump)
+     - units
+     - 46.88
+     - 46.92
+     - 46.87
    * - Pump sink over source, less 1, at DC (pump)
      - %
-     - −0.018
-     - −0.032
-     - not run
+     - −0.007
+     - −0.013
+     - −0.004
    * - DAC unit current (pump)
      - µA
      - 1.071
-     - 1.030
-     - not run
-   * - Sink at trim 16 against 7.5 units (pump)
+     - 1.029
+     - 1.091
+   * - Unit pulse charge beyond its current (pump)
      - %
-     - −0.12
-     - −0.18
-     - not run
+     - +1.86
+     - −1.89
+     - +3.44
    * - Trim step (pump)
      - nA
-     - 24.7
-     - 23.9
-     - not run
-   * - Comparator offset (quantizer)
-     - mV
-     - 0.21
-     - 0.21
-     - 0.21
-   * - Comparator delay, 1 mV (quantizer)
+     - 24.5
+     - 23.7
+     - 24.8
+   * - Pump leak, UP and DN of 1 ns (pump)
+     - % of C_T
+     - −0.58
+     - −0.60
+     - −0.55
+   * - DAC leak at code 15 (pump)
+     - % of C_T
+     - −0.34
+     - −0.55
+     - −0.23
+   * - Spread of a pump pulse's extra charge, 0.5 to 2 ns (pump)
+     - fC
+     - 1.08
+     - 0.56
+     - 1.87
+   * - Largest DAC pulse-width error (retime)
      - ps
-     - 718
-     - 1090
-     - 540
-   * - Quantizer step at TOP (quantizer)
-     - mV
-     - 5.59
-     - 5.66
-     - 5.50
-   * - TOP_RST leakage (quantizer)
-     - nA
-     - 0.0001
-     - 0.0003
-     - 0.0023
-   * - DEN pulse width less one period (edges)
+     - 0.8
+     - 2.1
+     - 0.9
+   * - Offset at trim code 16, TOP at VCM (trim)
      - ps
-     - 0.13
-     - 0.21
+     - −10.2
      - not run
+     - not run
+   * - Offset at VCM + 15.6 mV and VCM − 15.6 mV (trim)
+     - ps
+     - −1.0, −27.8
+     - not run
+     - not run
+   * - Spare trim steps, worst TOP level (trim)
+     - steps
+     - 4.6
+     - not run
+     - not run
+
+The pump and DAC leak and the spread of the extra charge miss the project's
+own limits of 0.3% and 0.3 fC. The trim bench, which drives the pump and DAC
+through the detector and the retiming, shows a larger dependence of the
+offset on TOP than the pump bench's leak figures imply. Failure note 28 gives
+the likely cause.
 
 5.2 Whole circuit
 -----------------
@@ -251,9 +272,10 @@ benches, because no row of the specification uses them.
 The whole circuit is simulated on transistors by the convert bench, with the
 controller's RTL in d_cosim and TRIM_IN held at 16. It runs 4 settling
 frames and 12 measured frames at each of −0.8, +0.3 and +0.8 ns, and each
-mean code is corrected by the top plate's residue at the window's ends. The
-figures below come from the signoff run of CI on the schematic, with no
-mismatch.
+mean code is corrected by the top plate's residue at the window's ends,
+converted to charge with the plate's own volts per quantum. The figures
+below come from the signoff run of 2026-12-21 04:12 on the schematic, with
+no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -266,38 +288,45 @@ mismatch.
      - ff_hot
    * - Mean code at −0.8 ns (ideal 1.50)
      -
-     - 2.001
-     - 1.951
-     - 2.110
+     - 1.620
+     - 1.778
+     - 1.737
    * - Mean code at +0.3 ns (ideal 9.75)
      -
-     - 9.584
-     - 9.680
-     - 9.661
+     - 9.540
+     - 9.721
+     - 9.275
    * - Mean code at +0.8 ns (ideal 13.50)
      -
-     - 13.095
-     - 13.199
-     - 13.020
+     - 13.207
+     - 13.454
+     - 12.891
    * - Largest mean-code error (LSB)
      - 0.5 at tt, 0.75
-     - 0.501
-     - 0.452
-     - 0.611
+     - 0.293
+     - 0.278
+     - 0.609
    * - Gain error (%)
      - 4
-     - 7.5
-     - 6.3
-     - 9.1
+     - 3.45
+     - 2.70
+     - 7.05
+   * - Quantizer step (q)
+     -
+     - 1.34
+     - 1.64
+     - 1.14
    * - Supply power (µW)
      - 1000 at tt
-     - 461
+     - 353
      - not a row
      - not a row
 
-The typical code error and the gain error miss their limits. The gain sits
-near 0.925 against the 0.985 that the pump current sets, and the cause is
-still open. The controller's own power from the flow is not yet estimated.
+The gain error misses its limit at ff_hot, where each unit pulse carries
+3.4% more charge than its current. The controller's own power from the flow
+is not yet estimated. The 150 to 400 ns stretch of the convert bench took
+650 s of one core per simulated µs on its own, and the whole signoff run took
+28.5 minutes on 8 cores.
 
 The plot below shows the top plate and the code stream of the typical run,
 with each window's corrected mean in red and the ideal mean dashed.
