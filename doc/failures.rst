@@ -394,3 +394,18 @@ at the worst TOP level at tt. A cascode that stops conducting when its branch
 is switched off, for example by switching its gate with the steering pair,
 would remove the drain, but it moves charge on VCP2 at every edge and has not
 been tried.
+
+29. Trim bench runs without a value at ff_hot
+=============================================
+
+In the signoff run of 2026-12-21 04:12, two of the eight ff_hot samples of
+the trim bench gave a first pair in which the code 8 frame took less charge
+than the code 7 frame (-4.6 fC), so the measurement stopped. That sample's
+deck was run again outside signoff with more nodes saved (and without
+signoff's init file, so its charges differ from the signoff run's). In
+calibration routing the UP drive was above mid-supply for 0.14 ns and DN for
+0.30 ns. At ff_hot the detector's reset overlap is so short that, with
+mismatch between the two detector paths, one pump side barely switches, and
+the pump's extra charge changes fastest below 0.5 ns (section 27). A longer
+reset delay would keep both pulses above 0.5 ns, but it must still let UP
+and DN fall before e2 after a STOP at e1 + 4 ns at ss_cold. Not yet done.
