@@ -10,7 +10,7 @@ Olite delta-sigma time-to-digital IP
 ==============
 
 Olite converts the interval between a START and a STOP edge into a code
-stream, once per 50 ns frame. A 49 µA charge pump turns the interval into
+stream, once per 50 ns frame. A 50 µA charge pump turns the interval into
 charge on the top plate of a 4-bit SAR capacitor array. The array is never
 reset, so it integrates that charge from frame to frame, and the same array
 quantizes the top plate. A current DAC of 15 PMOS units against a mid-scale
@@ -156,9 +156,9 @@ below.
        the sink, set by the open window gated with DAC_EN or SINK_EN and
        reset by the close window, all cleared by RST_N
    * - olite_pump_dac
-     - 15 PMOS unit sources (three 11.3/15 devices in series), a 46-unit pump
+     - 15 PMOS unit sources (three 11.3/15 devices in series), a 47-unit pump
        source and its replica, an NMOS cascode mirror for the pump sink, the
-       7.125-unit mid-scale sink and the binary trim. Every steering pair
+       7.25-unit mid-scale sink and the binary trim. Every steering pair
        sits between a source cascode and one branch cascode for each side,
        so the steering node is held by the branch cascodes and not by TOP.
        2 pF on DUMP
