@@ -14,13 +14,12 @@ The quantizer's step is larger than q by design, so it can't serve.
 """
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from olite.record import RecordError, read_wrdata
+from olite.record import RecordError, bench_file, read_wrdata
 
 SIGNALS = ["clk", "start", "stop", "top", "frame", "valid", "code3", "code2", "code1", "code0"]
 FULL_SCALE_NS = 1.0
@@ -177,16 +176,8 @@ def main(argv=None):
     parser.add_argument("record", nargs="?", help="wrdata file (default: convert_record.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
-    path = args.record
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no record given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "convert_record.txt")
-
     try:
-        record = read_wrdata(path, SIGNALS).scaled(1e9)
+        record = read_wrdata(bench_file(args.record, "convert_record.txt"), SIGNALS).scaled(1e9)
         frames = find_frames(record)
         windows = measure_windows(frames)
         result = figures(windows)

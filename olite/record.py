@@ -2,6 +2,8 @@
 # record.py   Transient records written by ngspice wrdata
 # ------------------------------------------------------------------------------
 
+import os
+
 import numpy as np
 
 
@@ -62,3 +64,13 @@ def read_wrdata(path, names):
         if not np.array_equal(data[:, column], time):
             raise RecordError(f"{path}: time columns differ")
     return Record(time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)})
+
+
+def bench_file(given, default_name):
+    """The file named on the command line, else default_name in the run folder $SIGNOFF_DIR."""
+    if given is not None:
+        return given
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError(f"no file given and SIGNOFF_DIR is not set to find {default_name}")
+    return os.path.join(folder, default_name)

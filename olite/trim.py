@@ -12,12 +12,11 @@ taken at VCM and set against the offset at each level.
 """
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from olite.record import RecordError
+from olite.record import RecordError, bench_file
 
 PS_PER_CODE = 1000.0 / 7.5
 SETTINGS = (("mid", 16), ("mid", 0), ("mid", 31), ("high", 16), ("low", 16))
@@ -105,16 +104,8 @@ def main(argv=None):
     parser.add_argument("charges", nargs="?", help="charge file (default: trim_charges.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
-    path = args.charges
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no charge file given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "trim_charges.txt")
-
     try:
-        result = figures(read_charges(path))
+        result = figures(read_charges(bench_file(args.charges, "trim_charges.txt")))
     except (OSError, RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
