@@ -51,9 +51,10 @@ xunit14    VDD VBP VCP VCP2 DEN14 DENB14 TOP DUMP olite_pump_dac_unit
 * ------------------------------------------------------------------------------
 * m and mult are set together, so each composite draws the mismatch of 47
 * separate unit sources. Against the DAC's 46.875 units of full scale, 47
-* units make up the charge that every unit pulse carries beyond its current,
-* about 1.9% at tt, and the nominal steering leak, so the gain sits near
-* 0.975. The branch cascode source drifts toward TOP while its
+* units make up part of the charge that every unit pulse carries beyond its
+* current (1.9% at tt) and of the steering leak. This compensates the cause
+* rather than removing it: the convert bench gave a gain of 0.966 at tt,
+* 0.973 at ss_cold and 0.929 at ff_hot, where a unit pulse carries 3.4%. The branch cascode source drifts toward TOP while its
 * branch is off and is refilled from the steering node at every turn-on, so
 * the branch cascodes and switches are kept small.
 xpump_upper            pump_stack1      VBP          VDD              VDD  sky130_fd_pr__pfet_01v8      w=11.3   l=15    ad=3.277   as=3.277   pd=23.18   ps=23.18   m=47 mult=47      $ unit source, 47 units
@@ -81,7 +82,9 @@ xreplica_branch        ngate            VCP2         replica_side     VDD  sky13
 * is one finger (1/8 unit) above the 7.125 units that balance the DAC on
 * currents alone, because every unit pulse carries about 1.9% more than its
 * current at tt and the pump pulses add their own extra charge. The trim
-* bench put the offset at -27 ps with 57 fingers and TOP at VCM. The diode path has
+* bench put the offset at -27 ps with 57 fingers and -10 ps with 58, TOP at
+* VCM, at tt without mismatch. This centres tt only; the corners and the
+* mismatch samples spread the offset over -92 to +79 ps. The diode path has
 * the same two cascodes and a closed switch, so its finger drains sit with the
 * sink fingers.
 * diode

@@ -181,9 +181,10 @@ below.
 
 The figures below come from the block benches on the schematic with no
 mismatch, in the signoff run of 2026-12-21 04:12 (pump and retime benches)
-and in ``signoff sim`` runs at tt after the last change to the cells that
-each bench holds (trim bench). A figure marked "not run" was not simulated
-after that change.
+and in the ``signoff sim`` run of the trim bench at tt of 2026-12-21 03:38,
+after the last change to the cells that it holds. A figure marked "not run"
+was not simulated without mismatch after that change. The signoff run's trim
+bench ran only with mismatch samples, whose figures are in the pending list.
 
 .. list-table::
    :header-rows: 1

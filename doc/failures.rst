@@ -366,8 +366,8 @@ at ff_hot.
 28. Whole loop with both cascodes, gain and offset
 ==================================================
 
-The convert bench at tt with the cells of notes 21 to 27 and a 46-unit pump
-gave mean codes of 1.699, 9.405 and 13.044 at -0.8, +0.3 and +0.8 ns, a code
+The convert bench at tt on the schematic, with the cells of notes 21 to 27
+and a 46-unit pump (``signoff sim`` run of 2026-12-21 02:50), gave mean codes of 1.699, 9.405 and 13.044 at -0.8, +0.3 and +0.8 ns, a code
 error of 0.456 LSB and a gain of 0.945 (gain error 5.5%). The codes at
 -0.8 ns now alternate between 1 and 2, where the first circuit held 2 in
 every frame. Two causes were found on the block benches.
@@ -384,9 +384,40 @@ together. Between pulses the meter reads a standing current of 9 to 11 nA at
 VCM, -7 nA at VCM + 15.6 mV and +23 nA at VCM - 15.6 mV, while the same
 cell at DC takes 43 pA. The switched-off TOP-side branch cascodes keep
 draining their sources into TOP for tens of nanoseconds, down to a level set
-by TOP rather than by VCP2, which is the likely cause. The two benches'
-figures have not been reconciled, and the pump bench's leak rows understate
-the loop's leak.
+by TOP rather than by VCP2 or VCN2. The trim bench at tt with the sources of
+the TOP-side branch cascodes saved (run outside signoff from its own deck,
+with 58 mid-scale fingers) shows it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Node, at e0 + 48 ns (end of frame)
+     - TOP 0.7844 V
+     - TOP 0.8 V
+     - TOP 0.8156 V
+   * - pump, TOP-side branch cascode source (on: 1.21 V)
+     - 0.824
+     - 0.829
+     - 0.834
+   * - pump sink, TOP-side branch cascode source (on: 0.56 V)
+     - 0.784
+     - 0.796
+     - 0.804
+   * - mid-scale sink, TOP-side branch cascode source (on: 0.71 V)
+     - 0.783
+     - 0.794
+     - 0.801
+   * - unit 0, TOP-side branch cascode source (on: 1.17 V)
+     - 0.879
+     - 0.881
+     - 0.883
+
+The NMOS nodes return to TOP itself and the pump's to within 20 to 40 mV of
+it, so the charge that each node hands to TOP after its pulse follows TOP.
+The steering nodes stay flat within 20 mV through every pulse, so the source
+cascodes do their part. The two benches' figures have not been reconciled,
+and the pump bench's leak rows understate the loop's leak.
 
 The pump was raised to 47 units for the gain, and the mid-scale sink to 58
 fingers, which put the offset at -10 ps at VCM and left 4.6 spare trim steps
@@ -409,3 +440,16 @@ mismatch between the two detector paths, one pump side barely switches, and
 the pump's extra charge changes fastest below 0.5 ns (section 27). A longer
 reset delay would keep both pulses above 0.5 ns, but it must still let UP
 and DN fall before e2 after a STOP at e1 + 4 ns at ss_cold. Not yet done.
+
+30. Top plate above 0.9 V during the trials
+===========================================
+
+The architecture keeps the top plate within 0.70 to 0.90 V at rest, during
+the search and while the pump acts. In the convert records of the CI signoff
+run (schematic, no mismatch) the top plate at rest after the DAC stays within
+0.786 to 0.817 V, while the pump acts within 0.763 to 0.850 V, and at each
+strobe within 0.813 to 0.887 V. Within the first nanosecond of a trial it
+peaks at 0.945 V at tt, 0.936 V at ss_cold and 0.961 V at ff_hot, as the
+bottom plates switch. No current is steered into TOP then, so no stack loses
+headroom, but the drain of note 28 follows that level for that moment. The
+cause of the overshoot in the array's drivers has not been looked into.
