@@ -2,7 +2,8 @@
 # Makefile   Build, test and sign off Olite
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/olite.toml
 CORNER  ?= tt
 BENCH   ?= convert
@@ -13,11 +14,26 @@ COSIM      := benches/cosim/olite_ctrl_cosim.sv
 COSIM_LIB  := build/rtl/olite_ctrl_cosim.so
 EDGES      := benches/stimulus/convert_edges.spice
 
-.PHONY: all build rtl stimulus lint test signoff sim clean
+.PHONY: main build rtl stimulus lint test signoff sim slope clean
 
-all: build signoff
+# Post scripts of the benches run as python3, so the clone's environment goes
+# first on the path.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-build: rtl stimulus
+# Convert bench at tt: mean codes, code error and gain
+main: build
+	signoff sim $(CONFIG) convert --corner tt --samples 0
+
+build: $(VENV)/ready rtl stimulus
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Controller
@@ -41,7 +57,7 @@ lint:
 # Bench stimulus (committed, regenerated here)
 # ------------------------------------------------------------------------------
 
-stimulus:
+stimulus: $(VENV)/ready
 	$(PYTHON) benches/stimulus/edges.py --first-e0 23.75 \
 	    --segment 16:-0.8 --segment 16:0.3 --segment 17:0.8 --output $(EDGES)
 	git diff --exit-code -- $(EDGES) 2>/dev/null || { echo "$(EDGES) differs from its generator"; exit 1; }
@@ -50,8 +66,17 @@ stimulus:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: lint
+# Every configuration is signed off even when one fails, and the open items
+# are printed last.
+test: build lint
 	$(PYTHON) -m pytest -q tests
+	@status=0; \
+	for config in signoff/*.toml; do \
+	    case "$$config" in *.limits.toml) continue ;; esac; \
+	    signoff run "$$config" || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 signoff: build
 	signoff run $(CONFIG)
@@ -59,5 +84,16 @@ signoff: build
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
+# Pump sink against source current at the three corners, schematic, no mismatch
+slope: build
+	@for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) pump --corner $$corner --samples 0 > build/slope_$$corner.log 2>&1 \
+	        || { cat build/slope_$$corner.log; exit 1; }; \
+	    value=$$(sed -n 's/.*slope_mismatch_pct *= *\([-+0-9.eE]*\).*/\1/p' build/slope_$$corner.log | head -n 1); \
+	    [ -n "$$value" ] || { echo "slope_mismatch_pct missing at $$corner"; exit 1; }; \
+	    awk -v corner=$$corner -v value=$$value \
+	        'BEGIN { printf "%-8s |I_dn/I_up - 1| = %.4f %%\n", corner, (value < 0 ? -value : value) }'; \
+	done
+
 clean:
-	rm -rf build
+	rm -rf build $(VENV)

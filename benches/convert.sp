@@ -51,14 +51,19 @@ Xcore vdd 0 iref refp vcm refn start stop clk rst_n
 * ------------------------------------------------------------------------------
 * Controller
 * ------------------------------------------------------------------------------
-* Every input bridge carries the controller's clock-to-output delay of 0.4 ns,
-* so the RTL samples its inputs at the CLK edge and its outputs follow 0.4 ns
-* later. TRIM_IN is 16 and TRIM_LOAD holds it.
+* Every input bridge carries the controller's clock-to-output delay, so the
+* RTL samples its inputs at the CLK edge and its outputs follow that much
+* later. The delay is chosen by the supply of the run's corner: 0.4 ns at tt,
+* and at ss_cold and ff_hot the same estimate scaled by the clock-to-Q delay
+* of sky130_fd_sc_hd__dfrtp_1 in the kit's Liberty (ss_n40C_1v60 against
+* tt_025C_1v80, twice; ff_100C_1v95, two thirds). The routed controller's own
+* delays are to replace these. TRIM_IN is 16 and TRIM_LOAD holds it.
+.param ctrl_delay = {vdd < 1.7 ? 0.8n : (vdd > 1.9 ? 0.27n : 0.4n)}
 
 Ainputs [clk rst_n low trim_load high low low low low cmp start stop up dn]
 + [d_clk d_rst_n d_cal_req d_trim_load d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0
 +  d_cmp d_start d_stop d_up d_dn] input_bridge
-.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.4n fall_delay=0.4n
+.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={ctrl_delay} fall_delay={ctrl_delay}
 
 Actrl [d_clk d_rst_n d_cal_req d_trim_load d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0
 +  d_cmp d_start d_stop d_up d_dn]

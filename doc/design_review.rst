@@ -21,13 +21,15 @@ covers it. A cover that is not yet built is named as pending in
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 32 30
+   :widths: 7 27 8 29 29
 
-   * - Failing case
+   * - Finding
+     - Failing case
      - Severity
      - Fix
      - Covered by
-   * - Positive intervals ride on the pump source and negative ones on its
+   * - R1
+     - Positive intervals ride on the pump source and negative ones on its
        sink, so a 2% slope mismatch bends the transfer at zero and gives
        47 dB at -6 dBFS against the 58 dB row.
      - high
@@ -36,12 +38,14 @@ covers it. A cover that is not yet built is named as pending in
        3 sigma.
      - sndr row on the model, pump_slope_mismatch_pct of the model bench
        (pending), slope_mismatch_pct of the pump bench.
-   * - A 24-frame sum has the wrong sign below 5.6 ps, and a wrong drop costs
+   * - R2
+     - A 24-frame sum has the wrong sign below 5.6 ps, and a wrong drop costs
        a whole trim step, leaving up to 10.2 ps.
      - medium
      - A zero sum keeps the trial bit, which bounds the residual at 5.5 ps.
      - zero-sum case of the logic bench and offset_calibrated row (pending).
-   * - The first step counts the top plate's release from VCM, up to 2.5 q
+   * - R3
+     - The first step counts the top plate's release from VCM, up to 2.5 q
        off the quantizer's centre, which leaves up to 16.7 ps.
      - high
      - One frame after the reset frame settles the top plate and is not
@@ -49,21 +53,24 @@ covers it. A cover that is not yet built is named as pending in
        level.
      - settle frame in ``olite_ctrl``, frame count in the logic bench and
        offset_calibrated row (pending).
-   * - A missing or late edge keeps the pump on until ARM falls, up to 47 q,
+   * - R4
+     - A missing or late edge keeps the pump on until ARM falls, up to 47 q,
        and moves the top plate to 0.55 or 1.05 V.
      - medium
      - START, STOP, UP and DN are sampled at e2. A bad state raises
        EDGE_FAULT, closes TOP_RST in slot 7 and marks that frame and the
        next one invalid. In calibration the current step restarts.
      - edge check in ``olite_ctrl``, logic bench and range run (pending).
-   * - The range check cannot see overload at code 0, and a pump of 47 units
+   * - R5
+     - The range check cannot see overload at code 0, and a pump of 47 units
        overfills the DAC's 7.5 q at +1 ns.
      - medium
      - The check uses no capacitor at REFP for code 0 and all five for code
        15. The pump is 46 units, 1.5% below the balance, so the gain sits
        near 0.98 and each end keeps 15 ps.
      - range check in ``olite_ctrl``, gain_error row, range run (pending).
-   * - Budgets used typical kit-cell timing. At ss_cold the opposite drive
+   * - R6
+     - Budgets used typical kit-cell timing. At ss_cold the opposite drive
        polarities of units and sink differ by up to 79 ps, which takes the
        untrimmed offset past the trim range.
      - high
@@ -72,13 +79,15 @@ covers it. A cover that is not yet built is named as pending in
        through equal paths. Every budget line is taken at ss_cold.
      - ``olite_retime``, edges bench, trim_cover row at every corner
        (pending), crossing runs (pending).
-   * - Rows named on the extracted layout had no configuration that
+   * - R7
+     - Rows named on the extracted layout had no configuration that
        extracts it.
      - high
      - Once drawn, ``olite_pump_dac`` gets its layout key and a configuration
        of kind analog with its own unit-mismatch row.
      - both configurations in CI and the layout_centroid fault (pending).
-   * - The thermal-noise allowance of 1.5 ps rms per frame was short of the
+   * - R8
+     - The thermal-noise allowance of 1.5 ps rms per frame was short of the
        1.6 ps that the DAC and pump give.
      - medium
      - The allowance is 1.6 ps, and the SNDR budget was recomputed with it.
@@ -97,19 +106,22 @@ the table below. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 32 30
+   :widths: 7 27 8 29 29
 
-   * - Failing case
+   * - Finding
+     - Failing case
      - Severity
      - Fix
      - Covered by
-   * - The gain budget added to 1.6%, so a gain of 1.0 was allowed, and a
+   * - R9
+     - The gain budget added to 1.6%, so a gain of 1.0 was allowed, and a
        +1 ns input with the calibrated residue of 10 ps then overfills the
        DAC's 7.5 q and trips the overload reset.
      - medium
      - The gain is centred at 0.975 and held within ±1.0%.
      - gain_error row at every corner, range run (pending).
-   * - At the low MIM corner the quantizer's step falls to 0.86 q, and a
+   * - R10
+     - At the low MIM corner the quantizer's step falls to 0.86 q, and a
        legal full-scale input carries the top plate past the range check
        every few frames.
      - medium
@@ -117,19 +129,22 @@ the table below. No limit of the specification was eased.
        and cap low and 1.26 q at tt.
      - ``olite_cdac``, range run at every corner and with res high and cap
        low (pending).
-   * - The range check and TOP_RST shared slot 7, so after a missing STOP the
+   * - R11
+     - The range check and TOP_RST shared slot 7, so after a missing STOP the
        raised plates dropped the clamped top plate by 16 steps.
      - medium
      - A frame that closes TOP_RST has no range check, and every bottom
        plate stays at REFN until TOP_RST opens.
      - ``olite_ctrl``, a case in the controller's testbench.
-   * - A STOP at e1 + 5 ns plus the detector's delay at ss_cold left UP and DN
+   * - R12
+     - A STOP at e1 + 5 ns plus the detector's delay at ss_cold left UP and DN
        high after e2, so a good frame raised EDGE_FAULT.
      - medium
      - The input window is e1 + 2 ns to e1 + 4 ns, and the benches' bridges
        carry the controller's clock-to-output delay.
      - range run's window cases at ss_cold (pending).
-   * - The pump's and DAC's steering nodes followed the top plate while a
+   * - R13
+     - The pump's and DAC's steering nodes followed the top plate while a
        pulse lasted, a leak of 4.6% (pump) and 5.1% (DAC at full code), which
        gave a gain of 0.925 and froze the code.
      - high
@@ -139,32 +154,37 @@ the table below. No limit of the specification was eased.
        of UP and DN are balanced.
      - leak rows of the pump bench at every corner, gain_error row, trim
        bench's offset, dithering codes in the convert bench.
-   * - The whole loop took 400 s of one core per simulated µs against 60 s,
+   * - R14
+     - The whole loop took 400 s of one core per simulated µs against 60 s,
        and the planned trim bench on the whole loop would have taken about
        five core-hours.
      - high
      - The DAC's edges come from two shared flip-flops, and the trim bench
        runs the pump, DAC, detector and retiming without the loop.
      - recorded speed of the convert bench and CI's wall time.
-   * - The revised gain budget had no margin once pulse width and leak were
+   * - R15
+     - The revised gain budget had no margin once pulse width and leak were
        taken at ss_cold, where a leak costs λ / k_q of gain.
      - high
      - Pulse width within 10 ps of 6.25 ns, one leak line for pump and DAC
        together, and the nominal leak taken into the pump's size.
      - gain_error row, pulse-width rows of the retime bench, leak rows.
-   * - A 6.1 µm unit still gave a step of 0.974 q with res high and cap low,
+   * - R16
+     - A 6.1 µm unit still gave a step of 0.974 q with res high and cap low,
        and OVERLOAD rose in the first frame of a step to −1 ns.
      - medium
      - C_u = 84 fF, as above.
      - range run with res high and cap low (pending).
-   * - With a quantizer gain below 1, one settling frame after TOP_RST left
+   * - R17
+     - With a quantizer gain below 1, one settling frame after TOP_RST left
        the first counted sum up to 0.85 q off, and a residual of 9.3 ps.
      - medium
      - Two uncounted settling frames follow TOP_RST, the second with the DAC
        active, also when an edge fault restarts a step.
      - frame count of the search in the controller's testbench,
        offset_calibrated row (pending).
-   * - Gated latches in the retiming pass the opening edge rising and the
+   * - R18
+     - Gated latches in the retiming pass the opening edge rising and the
        closing edge falling, so every pulse ends about 0.4 ns short, and a
        latch that powers up set keeps a unit on TOP.
      - high
@@ -172,13 +192,15 @@ the table below. No limit of the specification was eased.
        closing at e1, sets and resets a symmetric latch per pair. RST_N
        clears every latch.
      - pulse-width and power-up rows of the retime bench.
-   * - The trim bench held TOP at VCM, where the loop does not, so a steering
+   * - R19
+     - The trim bench held TOP at VCM, where the loop does not, so a steering
        leak could hide 0.65 trim step of the spare range.
      - low
      - The trim bench also holds TOP at VCM ± 15.6 mV and reports the worst
        of the three levels.
      - trim_cover row.
-   * - A quantizer gain of 0.69 cost 7.4 dB of in-band noise in a behavioural
+   * - R20
+     - A quantizer gain of 0.69 cost 7.4 dB of in-band noise in a behavioural
        loop, and unit sigma 0.2% then left 57.8 dB in the worst of 40 draws.
      - medium
      - The unit sigma target is 0.14%, twice the gate area of a 0.2% unit.

@@ -453,3 +453,59 @@ peaks at 0.945 V at tt, 0.936 V at ss_cold and 0.961 V at ff_hot, as the
 bottom plates switch. No current is steered into TOP then, so no stack loses
 headroom, but the drain of note 28 follows that level for that moment. The
 cause of the overshoot in the array's drivers has not been looked into.
+
+31. Pump leak from the dynamic output conductance
+=================================================
+
+The pump leak was traced further at tt on small decks run outside signoff
+(schematic, no mismatch): olite_bias and olite_pump_dac with TOP held by a
+source, DUMP at 0.8 V through 10 Ω, and pulses through the pump bench's drive
+chains every 50 ns. The charge per frame settles after the first frame and
+stays within 0.005 fC over 30 frames, so the slope is a steady-state
+property and not a start-up effect of the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Pulses every frame
+     - TOP 0.75 V (fC)
+     - TOP 0.85 V (fC)
+     - Slope (fF)
+   * - UP and DN, 0.9 ns
+     - 1.414
+     - 0.702
+     - -7.1
+   * - UP, 0.9 ns
+     - 51.848
+     - 51.256
+     - -5.9
+   * - DN, 0.9 ns
+     - -50.430
+     - -50.550
+     - -1.2
+   * - UP, 2 ns
+     - 107.060
+     - 106.031
+     - -10.3
+   * - UP, 4 ns
+     - 207.509
+     - 205.835
+     - -16.7
+
+The UP slope grows with the width by about 3.5 fF per ns, which is an output
+conductance of about 3.5 µS while the pulse lasts, and about 2.8 fF comes at
+the edges. Zero-volt meters in the cell showed the missing charge going to
+DUMP, while the long source's drain moved by less than 0.5 mV. That drain's
+capacitance holds it still over a frame, so during a pulse the stack's
+output resistance is only the source cascode's drain resistance times the
+branch cascode's gain. An AC run with UP held on gave 5.9 µS at 101 MHz and
+0.17 µS at 1 MHz. With VCP2 0.08 V lower it gave 4.6 µS, with the source
+cascode at 94/2 3.8 µS, and with the branch cascode at 32/1 4.1 µS, so none
+of these comes near the factor of four that the 0.3% row needs. A branch
+cascode whose gate is switched to VDD when its branch is off was tried on UP
+alone. Its slope stayed at -6.4 fF, and the gate charge of about 90 fC per
+pulse pulled VCP2, which is fed by 2 µA, away from its level. A third
+cascode does not fit between 1.62 V and 0.9 V at ss_cold. The remaining
+route is a gain-boosted source cascode, which is a feedback amplifier and
+needs its own stability row, so the leak rows stay open.
