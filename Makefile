@@ -85,12 +85,13 @@ sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # Pump sink against source current at the three corners, schematic, no mismatch
+# signoff sim exits non-zero while other rows of the bench are missed, so the
+# figure's presence decides.
 slope: build
 	@for corner in tt ss_cold ff_hot; do \
-	    signoff sim $(CONFIG) pump --corner $$corner --samples 0 > build/slope_$$corner.log 2>&1 \
-	        || { cat build/slope_$$corner.log; exit 1; }; \
-	    value=$$(sed -n 's/.*slope_mismatch_pct *= *\([-+0-9.eE]*\).*/\1/p' build/slope_$$corner.log | head -n 1); \
-	    [ -n "$$value" ] || { echo "slope_mismatch_pct missing at $$corner"; exit 1; }; \
+	    signoff sim $(CONFIG) pump --corner $$corner --samples 0 > build/slope_$$corner.log 2>&1; \
+	    value=$$(sed -n 's/.*slope_mismatch_pct=\([-+0-9.eE]*\).*/\1/p' build/slope_$$corner.log | head -n 1); \
+	    [ -n "$$value" ] || { cat build/slope_$$corner.log; echo "slope_mismatch_pct missing at $$corner"; exit 1; }; \
 	    awk -v corner=$$corner -v value=$$value \
 	        'BEGIN { printf "%-8s |I_dn/I_up - 1| = %.4f %%\n", corner, (value < 0 ? -value : value) }'; \
 	done

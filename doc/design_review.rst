@@ -37,7 +37,8 @@ covers it. A cover that is not yet built is named as pending in
        mirror, with ``|I_dn/I_up - 1|`` held to 0.15% at every corner and
        3 sigma.
      - sndr row on the model, pump_slope_mismatch_pct of the model bench
-       (pending), slope_mismatch_pct of the pump bench.
+       (pending), slope_mismatch_pct of the pump bench and ``make slope``
+       (met at the three corners, section 5.1 of the datasheet).
    * - R2
      - A 24-frame sum has the wrong sign below 5.6 ps, and a wrong drop costs
        a whole trim step, leaving up to 10.2 ps.
@@ -142,7 +143,9 @@ the table below. No limit of the specification was eased.
      - medium
      - The input window is e1 + 2 ns to e1 + 4 ns, and the benches' bridges
        carry the controller's clock-to-output delay.
-     - range run's window cases at ss_cold (pending).
+     - The convert bench's bridges carry the delay of each corner (0.4 ns
+       at tt, 0.8 ns at ss_cold, 0.27 ns at ff_hot). The window's ends at
+       ss_cold belong to the range run (pending).
    * - R13
      - The pump's and DAC's steering nodes followed the top plate while a
        pulse lasted, a leak of 4.6% (pump) and 5.1% (DAC at full code), which
@@ -152,8 +155,10 @@ the table below. No limit of the specification was eased.
        switch and TOP. The charge slope against TOP is held to 0.3% of C_T
        for the pump and for the DAC at full code, and the turn-off charges
        of UP and DN are balanced.
-     - leak rows of the pump bench at every corner, gain_error row, trim
-       bench's offset, dithering codes in the convert bench.
+     - leak rows of the pump bench at every corner (missed by up to a
+       factor of two, pending, failure notes 27, 28 and 31), gain_error
+       row, trim bench's offset, dithering codes in the convert bench
+       (met).
    * - R14
      - The whole loop took 400 s of one core per simulated µs against 60 s,
        and the planned trim bench on the whole loop would have taken about
@@ -161,7 +166,8 @@ the table below. No limit of the specification was eased.
      - high
      - The DAC's edges come from two shared flip-flops, and the trim bench
        runs the pump, DAC, detector and retiming without the loop.
-     - recorded speed of the convert bench and CI's wall time.
+     - speed of the convert bench and CI's wall time, recorded in failure
+       note 32 (still about ten times the plan, pending).
    * - R15
      - The revised gain budget had no margin once pulse width and leak were
        taken at ss_cold, where a leak costs λ / k_q of gain.

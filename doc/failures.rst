@@ -505,7 +505,44 @@ cascode at 94/2 3.8 µS, and with the branch cascode at 32/1 4.1 µS, so none
 of these comes near the factor of four that the 0.3% row needs. A branch
 cascode whose gate is switched to VDD when its branch is off was tried on UP
 alone. Its slope stayed at -6.4 fF, and the gate charge of about 90 fC per
-pulse pulled VCP2, which is fed by 2 µA, away from its level. A third
-cascode does not fit between 1.62 V and 0.9 V at ss_cold. The remaining
-route is a gain-boosted source cascode, which is a feedback amplifier and
-needs its own stability row, so the leak rows stay open.
+pulse pulled VCP2, which is fed by 2 µA, away from its level.
+
+The operating point with UP on and TOP at 0.8 V at tt shows the cause. The
+pump's source cascode has 0.174 V across it against a saturation voltage of
+0.198 V, so it sits in triode with a gm/gds of 3.7, while the branch cascode
+has 16 and the NMOS source cascode 19. With the source cascode at 94/2 and
+VCP2 moved so that it keeps 0.35 V at tt, the UP slope fell to -3.7 fF at
+0.9 ns and -5.4 fF at 4 ns, so the part that grows with the width fell from
+3.5 to 0.5 fF per ns. That layout left the branch cascode 0.05 V short at
+ss_cold with TOP at 0.9 V. Between 1.62 V and 0.9 V at ss_cold the long
+source needs about 0.31 V, and the two LVT cascodes then have 0.37 V
+between them. Sized to share it (188/1 and 48/0.5), each keeps only 0.04 to
+0.07 V beyond its saturation voltage, their gm/gds stay at 6 to 14, and the
+AC conductance stays at 5.5 µS at tt and 16 µS at ss_cold. A
+standard-threshold PMOS reached a gm/gds of up to 60 as the source cascode
+and about 100 as the branch cascode, but it needs its gate within 0.05 to
+0.2 V of VSS at ss_cold, which the bias lines cannot give. What is left at the edges, about -3 fF for UP, comes from the
+TOP-side cascode's source node, which drains toward TOP between pulses and
+refills from the steering node at every turn-on.
+
+The pump source holds 47 units, so its own matching needs far less gate
+overdrive than a unit's. A pump source of lower overdrive with its own
+cascode bias lines would free about 0.1 V at ss_cold for the cascodes. That
+has not been tried, and the leak rows stay open.
+
+32. Whole-loop speed, measured again
+====================================
+
+The convert bench's deck at tt, as signoff writes it (schematic, KLU and
+device bypass, one thread), was cut to a 400 ns transient and timed with
+``/usr/bin/time``. Run with one other simulation and a DC bench on the 8
+cores, it took 256 s of CPU, or 640 s per simulated µs. Three copies run
+side by side, with two whole-loop runs at other corners and a DC bench
+beside them, took 268 to 270 s of CPU and 311 to 316 s of wall time each,
+or 670 s of CPU and about 790 s of wall time per µs. The first circuit took
+400 s alone and about 740 s side by side. The retiming latches and the
+second cascodes of every steering pair made the netlist larger since then.
+The tolerances stay as they are (note 20), so the plan's 60 s per µs is
+missed by a factor of about eleven. The CI run of the previous revision, on
+a clean clone with an empty HOME, took 1764 s on 8 cores, within the
+40 minutes that CI may take.

@@ -2,40 +2,71 @@
 
 Olite is a self-calibrating first-order delta-sigma time-to-digital converter
 for a SKY130 microcontroller. It measures the interval between a START and a
-STOP edge over ±1 ns, with a 20 MHz frame clock and an oversampling ratio of
-100. A SAR capacitor array that is never reset serves as both the loop
-integrator and its 4-bit quantizer, and a start-up search of a 5-bit trim on
-the DAC's mid-scale sink nulls the standing offset.
+STOP edge over ±1 ns, with 20 MHz frames and an oversampling ratio of 100. A
+SAR capacitor array that is never reset serves as both the loop integrator
+and its 4-bit quantizer, and a start-up search of a 5-bit trim on the DAC's
+mid-scale sink nulls the standing offset.
+
+```
+ IREF --> olite_bias ==== VBP VCP VCP2 VBN VCN VCN2 ====+
+                                                        |
+ START -+-> olite_pfd --UP/DN--> olite_pump_dac ---------+-- TOP --> olite_cdac (8C 4C 2C C C)
+ STOP  -+   (mux, PFD)           (pump, 15 units, sink,  |            |
+             ^ ARM CAL            trim; switches below   |            v
+             |                    the cascodes)          +--> olite_comp (TOP against REFP) --CMP--+
+             |                           ^ steering drives                                         |
+             |                    olite_retime (shared DAC edges on CLK)                           |
+             |                           ^ DAC_EN SINK_EN TRIM                                     |
+ CLK 160 MHz, RST_N --> olite_ctrl: frame sequencer, SAR register, checks, trim search <-----------+
+                        --> CODE[3:0] VALID FRAME TRIM[4:0] CAL_BUSY OVERLOAD EDGE_FAULT
+```
 
 The analog blocks are hand-written SPICE subcircuits on the sky130A PDK in
 `cells/`, wired in `top/olite_core.spice`. The controller is synthesisable
-SystemVerilog in `rtl/`. The datasheet is `doc/datasheet.rst`.
+SystemVerilog in `rtl/`. The datasheet is `doc/datasheet.rst`, the review of
+the plan `doc/design_review.rst`, and every design failure met on the way is
+noted with its cause and fix in `doc/failures.rst`.
+
+## Results
+
+The table gives every row of the specification and the project's own rows.
+Each figure names the run that made it. All transistor figures are from the
+schematic with estimated wire loads. No layout has been drawn or extracted
+yet.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+RESULTS_TABLE
+
+Open rows and parts not built yet are listed, each with its reason, in
+`signoff/pending`.
 
 ## Set-up and use
 
 The machine needs ngspice 45 with the ivlng co-simulation library, Icarus
-Verilog, Verilator, Yosys, GNU make, Python 3.11 and the sky130A PDK under
-`$PDK_ROOT`, and the `signoff` command (see below). Python packages come from
-`requirements.txt`.
+Verilog, Verilator, Yosys, GNU make, Python 3.11 with its venv module, the
+sky130A PDK under `$PDK_ROOT`, and the `signoff` command (see below). The
+Python packages in `requirements.txt` are installed into `.venv` by make.
 
 Two commands do everything on a fresh machine, from the project's root:
 
-    make all        # build the controller and stimulus, then sign off
-    .ci/run         # set up Python, run the tests, then sign off every configuration
+    make            # the main job: the convert bench at tt, mean codes and gain
+    make test       # measurement tests, RTL lint and sign-off of every configuration
 
-`make sim BENCH=convert CORNER=tt` runs one bench at one corner without
-mismatch while designing (`SAMPLES=8` adds mismatch samples), and
-`make test` runs the measurement tests and the RTL lint.
+`.ci/run` checks the tools and runs `make test`. While designing, `make sim
+BENCH=pump CORNER=ss_cold` runs one bench at one corner without mismatch
+(`SAMPLES=8` adds mismatch samples), and `make slope` prints the pump's
+`|I_dn/I_up - 1|` at the three corners.
 
 ## Sign-off
 
 `signoff` is the sign-off command that this project needs and does not
 contain. `signoff run signoff/olite.toml` runs every bench at the typical,
 slow and fast corners and holds each figure to the specification's limits,
-which are locked in `signoff/olite.limits.toml`. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`, which is the one list
-of what is not met or not built yet.
+which are locked in `signoff/olite.limits.toml`. The last line of its output
+is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`, which is the one
+list of what is not met or not built yet.
 
 ## Layout of the project
 
