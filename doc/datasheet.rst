@@ -182,7 +182,10 @@ below.
 The figures below come from the block benches on the schematic with no
 mismatch, in the signoff run of 2026-12-21 04:12 (pump and retime benches)
 and in the ``signoff sim`` run of the trim bench at tt of 2026-12-21 03:38,
-after the last change to the cells that it holds. A figure marked "not run"
+after the last change to the cells that it holds. The DAC unit's mismatch
+sigma is the exception: it comes from ``signoff sim`` runs of the dac_unit
+bench with 30 mismatch samples at each corner on 2026-12-21, which hold
+unit 8 against the mean of the other 14 at DC. A figure marked "not run"
 was not simulated without mismatch after that change. The signoff run's trim
 bench ran only with mismatch samples, whose figures are in the pending list.
 
@@ -215,6 +218,11 @@ bench ran only with mismatch samples, whose figures are in the pending list.
      - 1.071
      - 1.029
      - 1.091
+   * - DAC unit mismatch sigma, 30 samples (dac_unit)
+     - %
+     - 0.153
+     - 0.177
+     - 0.140
    * - Unit pulse charge beyond its current (pump)
      - %
      - +1.86
@@ -261,6 +269,11 @@ bench ran only with mismatch samples, whose figures are in the pending list.
      - not run
      - not run
 
+The pump's sink and source currents match within the 0.15% that the second
+harmonic allows: ``make slope`` (pump bench, schematic, no mismatch, run on
+2026-12-21) printed ``|I_dn/I_up - 1|`` of 0.0074% at tt, 0.0131% at ss_cold
+and 0.0045% at ff_hot.
+
 The pump and DAC leak and the spread of the extra charge miss the project's
 own limits of 0.3% and 0.3 fC. The trim bench, which drives the pump and DAC
 through the detector and the retiming, shows a larger dependence of the
@@ -275,8 +288,11 @@ controller's RTL in d_cosim and TRIM_IN held at 16. It runs 4 settling
 frames and 12 measured frames at each of −0.8, +0.3 and +0.8 ns, and each
 mean code is corrected by the top plate's residue at the window's ends,
 converted to charge with the plate's own volts per quantum. The figures
-below come from the signoff run of 2026-12-21 04:12 on the schematic, with
-no mismatch.
+below are from the schematic with no mismatch. Those at tt come from the
+signoff run of 2026-12-21 04:12. Those at ss_cold and ff_hot come from
+``signoff sim`` runs of 2026-12-21 07:28, after the bridges took the
+controller's clock-to-output delay of each corner (0.8 ns at ss_cold and
+0.27 ns at ff_hot, against 0.4 ns at tt).
 
 .. list-table::
    :header-rows: 1
@@ -290,43 +306,44 @@ no mismatch.
    * - Mean code at −0.8 ns (ideal 1.50)
      -
      - 1.620
-     - 1.778
-     - 1.737
+     - 1.835
+     - 1.860
    * - Mean code at +0.3 ns (ideal 9.75)
      -
      - 9.540
-     - 9.721
-     - 9.275
+     - 9.825
+     - 9.284
    * - Mean code at +0.8 ns (ideal 13.50)
      -
      - 13.207
-     - 13.454
-     - 12.891
+     - 13.437
+     - 12.794
    * - Largest mean-code error (LSB)
      - 0.5 at tt, 0.75
      - 0.293
-     - 0.278
-     - 0.609
+     - 0.335
+     - 0.706
    * - Gain error (%)
      - 4
      - 3.45
-     - 2.70
-     - 7.05
+     - 3.32
+     - 8.88
    * - Quantizer step (q)
      -
      - 1.34
-     - 1.64
+     - 1.65
      - 1.14
    * - Supply power (µW)
      - 1000 at tt
      - 353
-     - not a row
-     - not a row
+     - 293
+     - 413
 
 The gain error misses its limit at ff_hot, where each unit pulse carries
 3.4% more charge than its current. The controller's own power from the flow
-is not yet estimated. The 150 to 400 ns stretch of the convert bench took
-650 s of one core per simulated µs on its own, and the whole signoff run took
+is not yet estimated. The first 400 ns of the convert bench at tt took 640 s
+of one core per simulated µs on their own and about 790 s of wall time with
+three runs side by side (failure note 32), and the whole signoff run took
 28.5 minutes on 8 cores.
 
 The plot below shows the top plate and the code stream of the typical run,

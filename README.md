@@ -36,7 +36,22 @@ yet.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-RESULTS_TABLE
+| function_typical | mean-code error at most 0.5 LSB at tt | 0.293 LSB, met | convert, tt, signoff run of 2026-12-21 04:12 |
+| function | mean-code error at most 0.75 LSB | 0.293 (tt), 0.335 (ss_cold), 0.706 LSB (ff_hot), met | convert; tt from the signoff run of 04:12, ss_cold and ff_hot from `signoff sim` runs of 07:28 |
+| gain_error | at most 4% | 3.45 (tt), 3.32 (ss_cold), 8.88% (ff_hot), missed at ff_hot | convert, the same runs |
+| power | at most 1000 µW at tt | 353 µW, met | convert, tt, signoff run of 04:12 |
+| trim_cover | at least 2 spare steps | -37.2 to +10.3 steps over 22 runs, two ff_hot runs without a value, missed | trim, three corners with 8 mismatch samples, signoff run of 04:12 |
+| dac_unit_mismatch | sigma at most 0.5% | 0.153 (tt), 0.177 (ss_cold), 0.140% (ff_hot), met | dac_unit, 30 mismatch samples, `signoff sim` runs of 2026-12-21 |
+| offset_calibrated, sndr, sndr_stretch, offset_untrimmed | 10 ps, 58 dB, 66 dB, 40.6 ps | not built | model bench (not built) |
+| model_agreement | at most 2% of full scale | not built | agree bench (not built) |
+| logic_bench, logic_reset | no failures, no unknown outputs | not built | controller benches (not built) |
+| flow_violations, setup_slack, hold_slack | none, at least 0 ns | not built | OpenROAD flow (not built) |
+| retime_width (own) | at most 10 ps | 2.1 ps at ss_cold, met | retime, three corners, signoff run of 04:12 |
+| retime_stray, retime_powerup (own) | none | none, met | retime, signoff run of 04:12 |
+| pump_leak (own) | within ±0.3% of C_T | -0.58 (tt) to -0.60% (ss_cold), missed | pump, signoff run of 04:12 |
+| dac_leak (own) | within ±0.3% of C_T | -0.34 (tt), -0.55 (ss_cold), -0.23% (ff_hot), missed | pump, signoff run of 04:12 |
+| pump_slope_match (own) | within ±0.15% | 0.0074 (tt), 0.0131 (ss_cold), 0.0045% (ff_hot) in magnitude, met | pump, `make slope` of 2026-12-21 |
+| pump_width_bend (own) | at most 0.3 fC | 1.08 (tt), 0.56 (ss_cold), 1.87 fC (ff_hot), missed | pump, signoff run of 04:12 |
 
 Open rows and parts not built yet are listed, each with its reason, in
 `signoff/pending`.
