@@ -163,11 +163,16 @@ def figures(windows):
     if not windows:
         raise RecordError("no window of settled frames")
     result = {"code_error_lsb": max(abs(window.error) for window in windows)}
+    for window in windows:
+        sign = "minus" if window.interval < 0 else "plus"
+        size = f"{abs(window.interval):.1f}".replace(".", "p")
+        result[f"mean_code_{sign}_{size}_ns"] = window.mean_code
     low = [w for w in windows if abs(w.interval + 0.8) < 0.02]
     high = [w for w in windows if abs(w.interval - 0.8) < 0.02]
     if low and high:
-        span = high[0].mean_code - low[0].mean_code
-        result["gain_error_pct"] = 100 * abs(span / (2 * HALF_RANGE * 0.8) - 1)
+        gain = (high[0].mean_code - low[0].mean_code) / (2 * HALF_RANGE * 0.8)
+        result["gain"] = gain
+        result["gain_error_pct"] = 100 * abs(gain - 1)
     return result
 
 

@@ -30,7 +30,10 @@ def test_ideal_converter_has_no_error():
 
 def test_gain_is_measured():
     _, result = measure(SCHEDULE, gain=0.98)
+    assert result["gain"] == pytest.approx(0.98, abs=1e-5)
     assert result["gain_error_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert result["mean_code_minus_0p8_ns"] == pytest.approx(7.5 - 0.98 * 6, abs=1e-4)
+    assert result["mean_code_plus_0p3_ns"] == pytest.approx(7.5 + 0.98 * 2.25, abs=1e-4)
     assert result["code_error_lsb"] == pytest.approx(0.02 * 7.5 * 0.8, abs=1e-3)
 
 
