@@ -167,7 +167,8 @@ the table below. No limit of the specification was eased.
      - The DAC's edges come from two shared flip-flops, and the trim bench
        runs the pump, DAC, detector and retiming without the loop.
      - speed of the convert bench and CI's wall time, recorded in failure
-       note 32 (still about ten times the plan, pending).
+       note 32 (still about ten times the plan, pending), and the relaxed
+       tolerances tried against the 0.05 code rule in failure note 33.
    * - R15
      - The revised gain budget had no margin once pulse width and leak were
        taken at ss_cold, where a leak costs λ / k_q of gain.

@@ -546,3 +546,42 @@ The tolerances stay as they are (note 20), so the plan's 60 s per µs is
 missed by a factor of about eleven. The CI run of the previous revision, on
 a clean clone with an empty HOME, took 1764 s on 8 cores, within the
 40 minutes that CI may take.
+
+33. Mean codes move with the simulator's step control
+=====================================================
+
+To bring CI further below its 40 minutes, the convert bench's deck as
+signoff wrote it in the CI run was run again outside signoff with ngspice's
+tolerance for XSPICE circuits relaxed (``set xtrtol``) and, as a check of
+the reference, with a maximum step of 0.25 ns in place of the 1 ns that its
+``tran 1n`` line implies. The mean codes at -0.8, +0.3 and +0.8 ns were:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Setting (CPU time of the run)
+     - tt
+     - ff_hot
+   * - as in signoff: trtol 1, maximum step 1 ns (CI run)
+     - 1.620, 9.540, 13.207
+     - 1.860, 9.284, 12.794
+   * - ``xtrtol=2`` (1496 s at tt, 1522 s at ff_hot)
+     - 1.763, 9.573, 13.156
+     - 1.733, 9.132, 12.840
+   * - ``xtrtol=4`` (1277 s, 1253 s)
+     - 1.541, 9.705, 13.195
+     - 1.536, 9.349, 12.877
+   * - maximum step 0.25 ns, trtol 1 (1753 s, 1713 s)
+     - 1.736, 9.536, 13.319
+     - 1.678, 9.257, 12.823
+
+Neither relaxed tolerance keeps the mean codes within the 0.05 code that
+it may cost, so the bench keeps its setting. The tighter step moved the
+codes by up to 0.18 code as well, so the bench's own figures are not
+settled to better than about 0.2 code (about 1.5% of gain error), and the
+differences have no common sign. ngspice's default charge tolerance of
+1e-14 C is larger than one quantum (6.67 fC), and device bypass is on. Runs
+at tt and ff_hot with a charge tolerance of 1e-16 C had not finished after
+45 minutes of one core, against about 27 for the bench as it stands, and
+were stopped, so whether that tolerance settles the codes is not known.
