@@ -544,8 +544,11 @@ or 670 s of CPU and about 790 s of wall time per µs. The first circuit took
 second cascodes of every steering pair made the netlist larger since then.
 The tolerances stay as they are (note 20), so the plan's 60 s per µs is
 missed by a factor of about eleven. The CI run of the previous revision, on
-a clean clone with an empty HOME, took 1764 s on 8 cores, within the
-40 minutes that CI may take.
+a clean clone with an empty HOME, took 1764 s on 8 cores. With the dac_unit
+bench and its planted fault added, a CI run of this revision on a clean
+clone took 2325 s, within the 40 minutes that CI may take but well above
+the 30 that it aims at. The three convert runs set that time: each took
+about 34 minutes beside the 24 trim runs, against about 27 minutes alone.
 
 33. Mean codes move with the simulator's step control
 =====================================================
