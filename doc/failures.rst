@@ -549,9 +549,10 @@ bench and its planted fault added, a CI run of this revision on a clean
 clone took 2325 s, within the 40 minutes that CI may take but well above
 the 30 that it aims at. The three convert runs set that time: each took
 about 34 minutes beside the 24 trim runs, against about 27 minutes alone.
-The next CI run on a clean clone, two commits later with only documents
-changed, took 1653 s, its convert runs about 24 minutes each, with the same
-figures. The wall time therefore varies by about ten minutes between runs
+The next CI run on a clean clone, three commits later, which added printed
+mean codes and gain to the convert bench's post script and changed
+documents, took 1653 s, its convert runs about 24 minutes each, with the
+same figures. The wall time therefore varies by about ten minutes between runs
 on this machine, and the slower case leaves little margin.
 
 33. Mean codes move with the simulator's step control
