@@ -277,8 +277,9 @@ and 0.0045% at ff_hot.
 The pump and DAC leak and the spread of the extra charge miss the project's
 own limits of 0.3% and 0.3 fC. The trim bench, which drives the pump and DAC
 through the detector and the retiming, shows a larger dependence of the
-offset on TOP than the pump bench's leak figures imply. Failure note 28 gives
-the likely cause.
+offset on TOP than the pump bench's leak figures imply. Failure notes 28 and
+31 trace the leak to the PMOS source cascode in triode and to the TOP-side
+cascode's source node.
 
 5.2 Whole circuit
 -----------------
