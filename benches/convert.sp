@@ -56,8 +56,10 @@ Xcore vdd 0 iref refp vcm refn start stop clk rst_n
 * later. The delay is chosen by the supply of the run's corner: 0.4 ns at tt,
 * and at ss_cold and ff_hot the same estimate scaled by the clock-to-Q delay
 * of sky130_fd_sc_hd__dfrtp_1 in the kit's Liberty (ss_n40C_1v60 against
-* tt_025C_1v80, twice; ff_100C_1v95, two thirds). The routed controller's own
-* delays are to replace these. TRIM_IN is 16 and TRIM_LOAD holds it.
+* tt_025C_1v80, twice; ff_100C_1v95, two thirds). These cover the flip-flop
+* alone: the same Liberty puts a clock buffer, the flip-flop and an output
+* buffer at about 0.86, 1.66 and 0.59 ns, so the routed controller's own
+* delays are to replace them. TRIM_IN is 16 and TRIM_LOAD holds it.
 .param ctrl_delay = {vdd < 1.7 ? 0.8n : (vdd > 1.9 ? 0.27n : 0.4n)}
 
 Ainputs [clk rst_n low trim_load high low low low low cmp start stop up dn]

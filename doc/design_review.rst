@@ -144,8 +144,11 @@ the table below. No limit of the specification was eased.
      - The input window is e1 + 2 ns to e1 + 4 ns, and the benches' bridges
        carry the controller's clock-to-output delay.
      - The convert bench's bridges carry the delay of each corner (0.4 ns
-       at tt, 0.8 ns at ss_cold, 0.27 ns at ff_hot). The window's ends at
-       ss_cold belong to the range run (pending).
+       at tt, 0.8 ns at ss_cold, 0.27 ns at ff_hot). These scale the
+       flip-flop alone; with a clock buffer and an output buffer the kit's
+       Liberty gives about 1.66 ns at ss_cold, which the routed controller
+       is to settle. The window's ends at ss_cold belong to the range run
+       (pending).
    * - R13
      - The pump's and DAC's steering nodes followed the top plate while a
        pulse lasted, a leak of 4.6% (pump) and 5.1% (DAC at full code), which

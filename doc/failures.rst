@@ -500,9 +500,10 @@ DUMP, while the long source's drain moved by less than 0.5 mV. That drain's
 capacitance holds it still over a frame, so during a pulse the stack's
 output resistance is only the source cascode's drain resistance times the
 branch cascode's gain. An AC run with UP held on gave 5.9 µS at 101 MHz and
-0.17 µS at 1 MHz. With VCP2 0.08 V lower it gave 4.6 µS, with the source
-cascode at 94/2 3.8 µS, and with the branch cascode at 32/1 4.1 µS, so none
-of these comes near the factor of four that the 0.3% row needs. A branch
+0.17 µS at 1 MHz. With VCP2 0.08 V lower it gave 4.6 µS, and with VCP2
+lower and in addition the source cascode at 94/2 or the branch cascode at
+32/1 it gave 3.8 and 4.1 µS, so none of these comes near the factor of four
+that the 0.3% row needs. A branch
 cascode whose gate is switched to VDD when its branch is off was tried on UP
 alone. Its slope stayed at -6.4 fF, and the gate charge of about 90 fC per
 pulse pulled VCP2, which is fed by 2 µA, away from its level.
@@ -510,14 +511,16 @@ pulse pulled VCP2, which is fed by 2 µA, away from its level.
 The operating point with UP on and TOP at 0.8 V at tt shows the cause. The
 pump's source cascode has 0.174 V across it against a saturation voltage of
 0.198 V, so it sits in triode with a gm/gds of 3.7, while the branch cascode
-has 16 and the NMOS source cascode 19. With the source cascode at 94/2 and
-VCP2 moved so that it keeps 0.35 V at tt, the UP slope fell to -3.7 fF at
-0.9 ns and -5.4 fF at 4 ns, so the part that grows with the width fell from
-3.5 to 0.5 fF per ns. That layout left the branch cascode 0.05 V short at
-ss_cold with TOP at 0.9 V. Between 1.62 V and 0.9 V at ss_cold the long
+has 16 and the NMOS source cascode 19. With the source cascode at 94/2, the
+branch cascode at 48/0.5 and VCP2 0.12 V lower, so that the source cascode
+keeps 0.35 V at tt, the UP slope fell to -3.7 fF at 0.9 ns and -5.4 fF at
+4 ns, so the part that grows with the width fell from 3.5 to 0.5 fF per ns.
+That variant was run at tt only. The same bias with a 24/0.5 branch cascode
+left the branch cascode 0.04 V short of saturation at ss_cold with TOP at
+0.9 V. Between 1.62 V and 0.9 V at ss_cold the long
 source needs about 0.31 V, and the two LVT cascodes then have 0.37 V
 between them. Sized to share it (188/1 and 48/0.5), each keeps only 0.04 to
-0.07 V beyond its saturation voltage, their gm/gds stay at 6 to 14, and the
+0.07 V beyond its saturation voltage, their gm/gds stay at 5 to 14, and the
 AC conductance stays at 5.5 µS at tt and 16 µS at ss_cold. A
 standard-threshold PMOS reached a gm/gds of up to 60 as the source cascode
 and about 100 as the branch cascode, but it needs its gate within 0.05 to
