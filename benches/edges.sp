@@ -8,6 +8,8 @@
 * ------------------------------------------------------------------------------
 vdd         vdd 0 {vdd}
 vss         vss 0 0
+iref        vdd iref 10u
+rref        vdd iref 10meg
 
 * ------------------------------------------------------------------------------
 * Controller stimulus
@@ -41,7 +43,8 @@ rstop       stop_src stop 50
 * ------------------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------------------
-xpfd        vdd vss start stop arm cal up upb dn dnb olite_pfd
+xbias       vdd vss iref vbp vcp vcp2 vbn vcn vcn2 olite_bias
+xpfd        vdd vss vbn start stop arm cal up upb dn dnb olite_pfd
 
 * ------------------------------------------------------------------------------
 * Loads

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * olite_pfd.spice   Phase-frequency detector with calibration routing
 * ------------------------------------------------------------------------------
-.subckt olite_pfd VDD VSS START STOP ARM CAL UP UPB DN DNB
+.subckt olite_pfd VDD VSS VBN START STOP ARM CAL UP UPB DN DNB
 
 * ------------------------------------------------------------------------------
 * Calibration routing
@@ -29,8 +29,23 @@ xsense_dn   q_dn VSS VSS VDD VDD sense_dn              sky130_fd_sc_hd__inv_1
 xsense_up   q_up VSS VSS VDD VDD sense_up              sky130_fd_sc_hd__inv_1
 xboth       sense_dn sense_up VSS VSS VDD VDD both     sky130_fd_sc_hd__nor2_1
 
-* reset delay
-xdelay      both VSS VSS VDD VDD both_delayed          sky130_fd_sc_hd__buf_1
+* ------------------------------------------------------------------------------
+* Reset delay
+* ------------------------------------------------------------------------------
+* A gate delay left the overlap at 0.22 ns at ff_hot, where the pump's charge
+* still bends with pulse width, and it grows about 2.3 times by ss_cold, where
+* UP and DN must fall before e2. A steered current from VBN discharges the
+* sense gate's input instead, so the ramp follows C (VDD - Vth) / I and moves
+* far less over the corners than the gates around it. The current source
+* always conducts, and its cascode keeps the source's large drain out of the
+* ramp. Overlap 0.63, 0.71 and 1.06 ns at ff_hot, tt and ss_cold.
+xramp_source   ramp_stack   VBN          VSS          VSS  sky130_fd_pr__nfet_01v8      w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58  m=40 mult=40  $ 40 uA, VBN finger density
+xramp_cascode  ramp_tail    VBN          ramp_stack   VSS  sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58              $ keeps the source drains still
+xramp_on       ramp         both         ramp_tail    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58               $ discharges the ramp
+xramp_off      VDD          both_b       ramp_tail    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58               $ idle path
+xramp_charge   ramp         both         VDD          VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58               $ precharge while both is low
+xramp_invert   both         VSS VSS VDD VDD both_b                  sky130_fd_sc_hd__inv_1
+xramp_sense    ramp         VSS VSS VDD VDD both_delayed            sky130_fd_sc_hd__inv_1
 
 * ARM low holds both flip-flops in reset
 xreset      both_delayed ARM VSS VSS VDD VDD reset_b   sky130_fd_sc_hd__nor2b_1

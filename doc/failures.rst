@@ -596,3 +596,141 @@ differences have no common sign. ngspice's default charge tolerance of
 at tt and ff_hot with a charge tolerance of 1e-16 C had not finished after
 45 minutes of one core, against about 27 for the bench as it stands, and
 were stopped, so whether that tolerance settles the codes is not known.
+34. Pump charge bends below 0.7 ns
+==================================
+
+The convert bench gave a gain of 0.911 at ff_hot against 0.966 at tt. The
+pump's charge was measured again on a small deck outside signoff (olite_bias
+and olite_pump_dac with TOP held at 0.8 V, DUMP at 0.8 V through 10 ohm,
+the pump bench's drive chains, a 20 ps maximum step), with UP or DN pulses
+of 0.3 to 2 ns, four frames of each width, the last frame read. The
+charge per frame repeated within 0.02 fC from the third frame on. The
+slope of charge against width, as a share of the DC current, was:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Widths (ns), side
+     - ss_cold
+     - tt
+     - ff_hot
+   * - 0.35 to 1.07, UP
+     - 0.981
+     - 0.932
+     - 0.902
+   * - 0.31 to 1.01, DN
+     - 0.974
+     - 0.964
+     - 0.957
+   * - 1.07 to 2.07, UP
+     - 1.002
+     - 0.996
+     - 0.991
+   * - 1.01 to 2.01, DN
+     - 0.998
+     - 0.994
+     - 0.992
+
+The charge of a pulse of width w exceeds its current times w by the
+charge that the steering node has not yet taken back at turn-off. At
+turn-on the node shares its charge with the TOP-side cascode's source,
+which drained toward TOP while the branch was off, and it recovers over a
+few hundred picoseconds. The detector's reset overlap, the shortest pump
+pulse, was 0.22 ns at ff_hot, 0.31 ns at tt and 0.50 ns at ss_cold (edges
+bench), so at ff_hot the loop worked where the bend is steepest. A gate
+delay cannot lengthen the overlap there, because it grows by about 2.3 times
+at ss_cold, where UP and DN must fall before e2 after a STOP at e1 + 4 ns.
+
+The buffer in the reset path was replaced by a steered current that
+discharges the sense gate's input. Trials on the edges bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Reset delay (overlap in ns)
+     - ss_cold
+     - tt
+     - ff_hot
+   * - kit buffer (before)
+     - 0.50
+     - 0.31
+     - 0.22
+   * - 24 uA from VBN and a 2 x 2 um MIM capacitor
+     - 2.10
+     - 1.36
+     - 1.35
+   * - 40 uA from VBN, no capacitor
+     - 1.29
+     - 0.75
+     - 0.78
+   * - 10 uA from VBN, no capacitor (not run at tt)
+     - 2.01
+     - not run
+     - 1.44
+   * - 40 uA from VBN through an LVT cascode, no capacitor
+     - 1.06
+     - 0.71
+     - 0.63
+
+Without the cascode, the source's drain capacitance likely joined the ramp
+once the ramp fell below the source's drain, which lies lower at ss_cold.
+The last row is used.
+
+The convert bench on the schematic with that detector (``signoff sim`` runs
+of 2026-12-21 at 11:50, no mismatch) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - mean codes at -0.8, +0.3, +0.8 ns
+     - 1.767, 9.737, 13.382
+     - 1.531, 9.778, 13.318
+     - 1.634, 9.329, 12.928
+   * - gain (before: 0.967, 0.966, 0.911)
+     - 0.968
+     - 0.982
+     - 0.941
+   * - code error (LSB)
+     - 0.267
+     - 0.182
+     - 0.571
+   * - power (uW)
+     - 338
+     - 401
+     - 469
+
+The gain at ff_hot rose by 3%, but it still misses the 4% gain error at
+ff_hot, and the spread of 4.1% does not fit the 0.965 to 0.985 of the plan.
+From the block decks the loop should reach about 0.97 at ff_hot, 0.99 at tt
+and 1.00 at ss_cold (the pump's slope over the overlap and 0.8 ns beyond it,
+against 7.5 times the unit charge of note 35). The loop gives 1 to 3% less
+at every corner. That is the size of the loop leak of note 28 (about 46 fF,
+3.4% of C_T): after the pump has moved TOP by up to 7.5 q, the drained
+TOP-side cascode sources of the switched-off branches hand back a charge that
+follows TOP until the DAC returns it. The mean codes also carry the
+simulator's spread of about 0.2 code (note 33). Stopping that drain needs
+about 0.3 V between a cascode source's on level and TOP at 0.9 V, which the
+PMOS stack does not have at ss_cold (note 27). The power rose by 48 uW at tt
+with the ramp's current.
+
+35. Unit charge in the pump bench includes other branches' tails
+================================================================
+
+The pump bench reads a DAC unit's charge as the meter's integral over the
+pulse's second frame, less the DC idle current, and gave 1.9% (tt), 3.4%
+(ff_hot) and -1.9% (ss_cold) more charge than the DC current over the
+drive's width. A single unit with olite_bias and the same drive chain, pulsed
+every 50 ns with a 10 ps maximum step, settled to within 0.01 fC per frame
+and gave +0.22%, +0.63% and -0.38%. In the pump bench, the 15 units and the
+sink pulsed two and three frames earlier, and their TOP-side cascode sources
+still drain into TOP during the measured frame (6.7 nA at ff_hot, 0.33 fC
+over a frame). The pump bench's unit, sink and width-bend figures carry that
+tail, and the pump pulses' widths in the loop differ from the bench's 0.5 to
+2 ns. The bench has not been changed yet.

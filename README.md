@@ -11,7 +11,7 @@ mid-scale sink nulls the standing offset.
  IREF --> olite_bias ==== VBP VCP VCP2 VBN VCN VCN2 ====+
                                                         |
  START -+-> olite_pfd --UP/DN--> olite_pump_dac ---------+-- TOP --> olite_cdac (8C 4C 2C C C)
- STOP  -+   (mux, PFD)           (pump, 15 units, sink,  |            |
+ STOP  -+   (mux, PFD, VBN ramp) (pump, 15 units, sink,  |            |
              ^ ARM CAL            trim; switches below   |            v
              |                    the cascodes)          +--> olite_comp (TOP against REFP) --CMP--+
              |                           ^ steering drives                                         |
