@@ -734,3 +734,20 @@ still drain into TOP during the measured frame (6.7 nA at ff_hot, 0.33 fC
 over a frame). The pump bench's unit, sink and width-bend figures carry that
 tail, and the pump pulses' widths in the loop differ from the bench's 0.5 to
 2 ns. The bench has not been changed yet.
+
+36. Trim bench's first pair with one more mid-scale finger
+==========================================================
+
+With the detector of note 34, the trim bench without mismatch (``signoff
+sim`` runs of 2026-12-21 at 12:27) gave offsets at VCM of +5.7 ps (tt),
+-29.8 ps (ff_hot) and -35.9 ps (ss_cold), and 12.0, -5.1 and -2.4 spare
+steps. One more mid-scale finger (59) should move every offset by about
++17 ps. At tt it moved by +16.9 ps, but at ff_hot and ss_cold the first
+pair of frames (trim code 16 at VCM) gave a quantum of 10.5 and 9.1 fC where
+the other pairs gave 6.0 to 6.9 fC, and offsets of +15.1 and +6.1 ps. The
+code 7 frame of that pair took 3.6 and 2.7 fC less than the neighbouring
+pairs suggest. The quanta of the later pairs also alternate between about
+6.0 fC (trim code 31, and VCM - 15.6 mV) and 6.8 fC (trim code 0, and
+VCM + 15.6 mV), where one unit's charge should not change. The cause has
+not been found. The cell keeps 58 fingers, and trim_cover is judged with
+the bench as it stands.
