@@ -290,9 +290,9 @@ controller's RTL in d_cosim and TRIM_IN held at 16. It runs 4 settling
 frames and 12 measured frames at each of −0.8, +0.3 and +0.8 ns, and each
 mean code is corrected by the top plate's residue at the window's ends,
 converted to charge with the plate's own volts per quantum. The figures
-below are from the schematic with no mismatch. Those at tt come from the
-signoff run of 2026-12-21 04:12. Those at ss_cold and ff_hot come from
-``signoff sim`` runs of 2026-12-21 07:28, after the bridges took the
+below are from the schematic with no mismatch, in ``signoff sim`` runs of
+2026-12-21 11:50 at the three corners, after the detector's reset delay
+became a steered current ramp (failure note 34). The bridges carry the
 controller's clock-to-output delay of each corner (0.8 ns at ss_cold and
 0.27 ns at ff_hot, against 0.4 ns at tt).
 
@@ -307,29 +307,34 @@ controller's clock-to-output delay of each corner (0.8 ns at ss_cold and
      - ff_hot
    * - Mean code at −0.8 ns (ideal 1.50)
      -
-     - 1.620
-     - 1.835
-     - 1.860
+     - 1.531
+     - 1.767
+     - 1.634
    * - Mean code at +0.3 ns (ideal 9.75)
      -
-     - 9.540
-     - 9.825
-     - 9.284
+     - 9.778
+     - 9.737
+     - 9.329
    * - Mean code at +0.8 ns (ideal 13.50)
      -
-     - 13.207
-     - 13.437
-     - 12.794
+     - 13.318
+     - 13.382
+     - 12.928
    * - Largest mean-code error (LSB)
      - 0.5 at tt, 0.75
-     - 0.293
-     - 0.335
-     - 0.706
+     - 0.182
+     - 0.267
+     - 0.571
+   * - Gain
+     - 0.965 to 0.985 (plan)
+     - 0.982
+     - 0.968
+     - 0.941
    * - Gain error (%)
      - 4
-     - 3.45
-     - 3.32
-     - 8.88
+     - 1.78
+     - 3.21
+     - 5.88
    * - Quantizer step (q)
      -
      - 1.34
@@ -337,21 +342,69 @@ controller's clock-to-output delay of each corner (0.8 ns at ss_cold and
      - 1.14
    * - Supply power (µW)
      - 1000 at tt
-     - 353
-     - 293
-     - 413
+     - 401
+     - 338
+     - 469
 
-The gain error misses its limit at ff_hot, where each unit pulse carries
-3.4% more charge than its current. The controller's own power from the flow
-is not yet estimated. The first 400 ns of the convert bench at tt took 640 s
-of one core per simulated µs on their own and about 790 s of wall time with
-three runs side by side (failure note 32), and the whole signoff run took
-28.5 minutes on 8 cores.
+The gain error misses its limit at ff_hot. The loop gives 1 to 3% less gain
+than the pump and DAC benches predict, about the share of the loop leak
+through the drained cascode sources (failure notes 28 and 34), and the mean
+codes are settled to about 0.2 code only (failure note 33). The quantizer
+steps come from the quantizer bench, which does not hold the detector.
+The controller's own power from the flow is not yet estimated. The first 400 ns of the convert bench at tt took 640 s of one
+core per simulated µs on their own and about 790 s of wall time with three
+runs side by side (failure note 32). With the range and crossing runs beside
+them, each convert run of 2026-12-21 11:50 took about 1500 s of CPU and 31
+minutes of wall time.
 
-The plot below shows the top plate and the code stream of the typical run,
+The plot below shows the top plate and the code stream of the run at tt,
 with each window's corrected mean in red and the ideal mean dashed.
 
 .. image:: convert_tt.png
+
+5.3 Headroom and timing at ss_cold
+----------------------------------
+
+Each block was checked at ss_cold on its own bench before the whole loop ran
+there. The table gives the ``signoff sim`` runs of 2026-12-21 12:57 on the
+schematic with no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Check (bench)
+     - Figure
+     - Bound
+     - Result
+   * - pump source current change, TOP from 0.70 to 0.90 V (pump)
+     - −0.020%
+     - stacks in saturation
+     - held
+   * - pump sink current change, TOP from 0.70 to 0.90 V (pump)
+     - +0.0004%
+     - stacks in saturation
+     - held
+   * - comparator decision after its strobe, worst of six (quantizer)
+     - 1089 ps
+     - 3125 ps half period
+     - held
+   * - bottom plates settled to 0.5 mV after the MSB trial (quantizer)
+     - 980 ps
+     - 3125 ps to the strobe
+     - held
+   * - SAR codes wrong over the bench's trials (quantizer)
+     - 0
+     - 0
+     - held
+   * - largest DAC or sink pulse-width error against 6.25 ns (retime)
+     - 2.1 ps
+     - 10 ps
+     - held
+   * - detector reset overlap (edges, run of 11:44)
+     - 1.06 ns
+     - UP and DN low before e2
+     - see the range run
 
 6. Status
 =========
