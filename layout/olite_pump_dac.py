@@ -1,0 +1,656 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# olite_pump_dac.py   Common-centroid layout of the pump and DAC
+# ------------------------------------------------------------------------------
+"""Draw olite_pump_dac on sky130A layers.
+
+Writes build/gds/olite_pump_dac.gds and the generated picture
+doc/olite_pump_dac_layout.png. Run from the project's root.
+"""
+
+import pathlib
+import sys
+
+import gdstk
+import numpy
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+# Width and length in um, and fingers. Every long device is drawn as separate
+# unit devices, so their counts stand here too.
+SIZES = {
+    "unit_source":       (11.3, 15,   1),   # PMOS unit, three in series
+    "finger":            (0.5,  20,   1),   # NMOS mirror, two in series
+    "unit_cascode":      (1,    1,    1),   # source cascode, lvt
+    "unit_switch":       (1,    0.15, 1),
+    "unit_branch":       (2,    1,    1),   # branch cascodes, lvt
+    "pump_cascode":      (47,   1,    4),
+    "pump_switch":       (12,   0.35, 2),
+    "pump_branch":       (16,   0.5,  2),
+    "replica_cascode":   (47,   1,    4),
+    "replica_switch":    (12,   0.35, 2),
+    "replica_branch":    (16,   0.5,  2),
+    "diode_branch":      (24,   0.5,  4),
+    "diode_switch":      (4,    0.15, 1),
+    "diode_cascode":     (48,   1,    8),
+    "sink_cascode":      (48,   1,    8),
+    "sink_switch":       (4,    0.15, 1),
+    "sink_branch":       (24,   0.5,  4),
+    "midscale_cascode":  (8,    1,    1),
+    "midscale_switch":   (0.65, 0.15, 1),
+    "midscale_branch":   (4,    0.5,  1),
+    "trim_switch":       (0.42, 0.15, 1),
+}
+COUNTS = {
+    "units":            15,
+    "pump_units":       47,
+    "diode_fingers":    376,
+    "midscale_fingers": 58,
+    "trim_chains":      3,
+    "trim_bits":        5,
+}
+
+GDS_PATH = pathlib.Path("build/gds/olite_pump_dac.gds")
+PNG_PATH = pathlib.Path("doc/olite_pump_dac_layout.png")
+KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+
+PORTS = (["VDD", "VSS", "VBP", "VCP", "VCP2", "VBN", "VCN", "VCN2", "UP", "UPB", "DN", "DNB"]
+         + [f"DEN{k}" for k in range(15)] + [f"DENB{k}" for k in range(15)]
+         + ["SEN", "SENB"] + [f"TRIM{b}" for b in range(5)] + ["TOP", "DUMP"])
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "boundary": (235, 4),
+}
+PINS = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+
+GRID = 0.005
+SD = 0.29            # source and drain length of the long devices
+TAP_GAP = 0.27       # diffusion to tap
+TAP_H = 0.41         # tap row height
+IMPLANT = 0.125      # implant enclosure of diffusion
+TRACK = 0.6          # m2 track pitch
+TRUNK = 0.9          # m3 trunk pitch
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            number, kind = LAYERS[layer]
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, name, x0, y0, x1, y1):
+        number, kind = PINS[layer]
+        self.box(layer, x0, y0, x1, y1)
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=number, datatype=kind))
+        self.cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                                  layer=number, texttype=kind))
+
+    # contacts
+    def mcon(self, x, y):
+        self.square("mcon", x, y, 0.085)
+        self.square("li", x, y, 0.165)
+        self.square("m1", x, y, 0.15)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.075)
+        self.square("m1", x, y, 0.16)
+        self.square("m2", x, y, 0.16)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.1)
+        self.square("m2", x, y, 0.185)
+        self.square("m3", x, y, 0.25)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.1)
+        self.square("m3", x, y, 0.25)
+        self.square("m4", x, y, 0.25)
+
+    def stack(self, x, y, top, bottom="m1"):
+        order = ["li", "m1", "m2", "m3", "m4"]
+        steps = {"m1": self.mcon, "m2": self.via1, "m3": self.via2, "m4": self.via3}
+        for layer in order[order.index(bottom) + 1:order.index(top) + 1]:
+            steps[layer](x, y)
+
+    def poly_contact(self, x, y):
+        self.square("poly", x, y, 0.165)
+        self.square("licon", x, y, 0.085)
+        self.square("npc", x, y, 0.185)
+        self.mcon(x, y)
+
+    def diff_contacts(self, x0, x1, y0, y1):
+        """Licons over a diffusion rectangle, li and m1 over them."""
+        nx = max(1, int((x1 - x0 - 0.17) / 0.34) + 1)
+        ny = max(1, int((y1 - y0 - 0.17) / 0.34) + 1)
+        xs = [snap((x0 + x1) / 2 + (i - (nx - 1) / 2) * 0.34) for i in range(nx)]
+        ys = [snap((y0 + y1) / 2 + (j - (ny - 1) / 2) * 0.34) for j in range(ny)]
+        for x in xs:
+            for y in ys:
+                self.square("licon", x, y, 0.085)
+        self.box("li", xs[0] - 0.165, ys[0] - 0.165, xs[-1] + 0.165, ys[-1] + 0.165)
+        mx = max(1, int((xs[-1] - xs[0]) / 0.36) + 1)
+        my = max(1, int((ys[-1] - ys[0]) / 0.36) + 1)
+        for i in range(mx):
+            for j in range(my):
+                cx = (xs[0] + xs[-1]) / 2 + (i - (mx - 1) / 2) * 0.36
+                cy = (ys[0] + ys[-1]) / 2 + (j - (my - 1) / 2) * 0.36
+                self.square("mcon", snap(cx), snap(cy), 0.085)
+        self.box("m1", xs[0] - 0.15, ys[0] - 0.15, xs[-1] + 0.15, ys[-1] + 0.15)
+
+    def tap_row(self, x0, x1, y0, y1, kind, inset=0.04):
+        """Substrate or well tap with its contacts."""
+        self.box("tap", x0, y0, x1, y1)
+        self.box("psdm" if kind == "p" else "nsdm", x0 - IMPLANT, y0 - IMPLANT,
+                 x1 + IMPLANT, y1 + IMPLANT)
+        horizontal = x1 - x0 > y1 - y0
+        dx, dy = (inset, 0.04) if horizontal else (0.04, inset)
+        self.diff_contacts(x0 + dx, x1 - dx, y0 + dy, y1 - dy)
+
+
+# ------------------------------------------------------------------------------
+# Array plans
+# ------------------------------------------------------------------------------
+def reflect_pairs(cells, mirror):
+    """Canonical cell of each point-symmetric pair, in order of distance."""
+    seen, pairs = set(), []
+    for cell in cells:
+        if cell in seen:
+            continue
+        partner = mirror(cell)
+        seen.update((cell, partner))
+        pairs.append((cell, partner))
+    return pairs
+
+
+def nmos_plan():
+    """Top and bottom net of every strip of the NMOS finger array.
+
+    A finger is an upper device (drain to stack) and a lower device (stack to
+    VSS) in adjacent strips that share the stack contact. Each group takes
+    point-symmetric pairs of fingers, and the partner of a finger has its two
+    strips in the opposite order, so every device set has its centroid at the
+    centre of the array. The trim chains fill the middle band, each bit split
+    into mirrored halves.
+    """
+    bands, strips = 7, 258
+    middle = bands // 2
+    grid = [[None] * strips for _ in range(bands)]
+    groups = {}
+
+    # trim chains in the middle band
+    trim_width = 3 * sum(2 ** (5 - bit) for bit in range(5))
+    first = (strips - trim_width) // 2
+    halves = [(bit, "left") for bit in range(5)] + [(bit, "right") for bit in reversed(range(5))]
+    strip = first
+    for bit, side in halves:
+        length = 2 ** (5 - bit)
+        positions = range(length // 2) if side == "left" else range(length // 2, length)
+        nets = ["VSS"] + [f"trim{bit}_chain{j}" for j in range(1, length)] + [f"trim{bit}_steer"]
+        for position in positions:
+            low, high = nets[position], nets[position + 1]
+            top, bottom = (high, low) if position % 2 == 0 else (low, high)
+            for _ in range(COUNTS["trim_chains"]):
+                grid[middle][strip] = (top, bottom)
+                groups.setdefault(f"trim{bit}", []).append((middle, strip))
+                strip += 1
+
+    # finger cells and their point-symmetric partners
+    cells = [(band, cell) for band in range(bands) for cell in range(strips // 2)
+             if grid[band][2 * cell] is None]
+    centre = ((bands - 1) / 2, (strips // 2 - 1) / 2)
+    cells.sort(key=lambda c: (abs(c[0] - centre[0]) * 21.5) ** 2 + (abs(c[1] - centre[1]) * 1.6) ** 2)
+    pairs = reflect_pairs(cells, lambda c: (bands - 1 - c[0], strips // 2 - 1 - c[1]))
+
+    # mid-scale sink spread evenly by distance, diode and sink on a checkerboard
+    total = len(pairs)
+    wanted = {"midscale": COUNTS["midscale_fingers"] // 2, "diode": COUNTS["diode_fingers"] // 2,
+              "sink": COUNTS["diode_fingers"] // 2}
+    assert sum(wanted.values()) == total
+    step = total / wanted["midscale"]
+    midscale = {int((k + 0.5) * step) for k in range(wanted["midscale"])}
+    choice, left = [], dict(wanted)
+    for index, (cell, _) in enumerate(pairs):
+        if index in midscale:
+            name = "midscale"
+        else:
+            name = "diode" if (cell[0] + cell[1]) % 2 == 0 else "sink"
+            if left[name] == 0:
+                name = "sink" if name == "diode" else "diode"
+        left[name] -= 1
+        choice.append(name)
+    assert all(count == 0 for count in left.values())
+
+    nets = {"diode": ("diode_drain", "diode_stack"), "sink": ("sink_drain", "sink_stack"),
+            "midscale": ("sum", "midscale_stack")}
+    for (cell, partner), name in zip(pairs, choice):
+        drain, stack = nets[name]
+        for (band, index), flipped in ((cell, False), (partner, True)):
+            upper, lower = (2 * index + 1, 2 * index) if flipped else (2 * index, 2 * index + 1)
+            grid[band][upper] = (drain, stack)
+            grid[band][lower] = ("VSS", stack)
+            groups.setdefault(name + "_upper", []).append((band, upper))
+            groups.setdefault(name + "_lower", []).append((band, lower))
+    return grid, groups
+
+
+def pmos_plan():
+    """Group of every three-strip stack slot of the PMOS array.
+
+    The pump takes the centre and 23 pairs, the replica 22 pairs and a
+    balanced triplet beside the centre, the units six pairs and the reflected
+    triplet, so all three sets have their centroid at the centre. Units 2k and
+    2k+1 sit at mirrored places, so every even code is centred as well.
+    """
+    bands, slots = 13, 9
+    centre = (bands // 2, slots // 2)
+    plan = {centre: "pump"}
+    triplet = [(0, 1), (1, -1), (-1, 0)]
+    for k, (dr, dc) in enumerate(triplet):
+        plan[(centre[0] + dr, centre[1] + dc)] = "replica"
+        plan[(centre[0] - dr, centre[1] - dc)] = f"unit{12 + k}"
+    spares = [(band, 0) for band in range(4)]
+    for band, slot in spares:
+        plan[(band, slot)] = "spare"
+        plan[(bands - 1 - band, slots - 1 - slot)] = "spare"
+
+    cells = [(band, slot) for band in range(bands) for slot in range(slots) if (band, slot) not in plan]
+    cells.sort(key=lambda c: ((c[0] - centre[0]) * 16.5) ** 2 + ((c[1] - centre[1]) * 35.4) ** 2)
+    pairs = reflect_pairs(cells, lambda c: (bands - 1 - c[0], slots - 1 - c[1]))
+    for k, (cell, partner) in enumerate(pairs[:6]):
+        plan[cell], plan[partner] = f"unit{2 * k}", f"unit{2 * k + 1}"
+    left = {"pump": COUNTS["pump_units"] // 2, "replica": COUNTS["pump_units"] // 2 - 1}
+    for cell, partner in pairs[6:]:
+        name = "pump" if (cell[0] + cell[1]) % 2 == 0 else "replica"
+        if left[name] == 0:
+            name = "replica" if name == "pump" else "pump"
+        left[name] -= 1
+        plan[cell] = plan[partner] = name
+    assert all(count == 0 for count in left.values())
+    mirrored = {partner for _, partner in pairs} | {(centre[0] - dr, centre[1] - dc) for dr, dc in triplet}
+    return plan, mirrored
+
+
+def centroid_offsets(groups, pitch_x, pitch_y):
+    """Largest distance in um of each group's centroid from the array centre."""
+    points = [p for members in groups.values() for p in members]
+    centre = numpy.mean([p for p in points], axis=0)
+    result = {}
+    for name, members in groups.items():
+        offset = numpy.mean(members, axis=0) - centre
+        result[name] = float(numpy.hypot(offset[0] * pitch_y, offset[1] * pitch_x))
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Long-device arrays
+# ------------------------------------------------------------------------------
+class Array:
+    """Bands of one-device-high strips under continuous gate sheets.
+
+    Every band is a row of vertical diffusion strips crossed by one poly
+    sheet, with a contact row at either end of the strips and a tap row
+    between bands, so every source and drain lies within a micron of a tap.
+    The sheet is contacted in a margin inside the dummy strips at both ends
+    of the band; the dummies have their own poly on the rail. Contacts of one
+    net next to each other in a row are joined by an m1 bar, rail contacts
+    reach the tap rows directly, and every other net runs on m2 tracks over
+    the sheet to m3 trunks beside the array.
+    """
+
+    def __init__(self, cv, kind, x0, y0, width, length, pitch, bands, strips):
+        self.cv, self.kind = cv, kind
+        self.width, self.length, self.pitch = width, length, pitch
+        self.bands, self.strips = bands, strips
+        self.rail = "VSS" if kind == "n" else "VDD"
+        self.height = 2 * SD + length
+        self.band_pitch = self.height + 2 * TAP_GAP + TAP_H
+        pdiff = kind == "p"
+        self.licon_gap = 0.235 if pdiff else 0.19
+        self.margin = self.licon_gap + 0.17 + 0.08          # sheet beyond the last strip
+        self.dummy_gap = self.margin + 0.21 + 0.13             # diffusion gap to the dummy
+        self.x0 = x0                                           # centre of strip 0
+        self.y0 = y0                                           # bottom of the lowest tap row
+        self.tracks = {}
+        self.gate_points = {"left": [], "right": []}
+
+    def strip_x(self, index):
+        return self.x0 + index * self.pitch
+
+    def band_y(self, band):
+        """Bottom of the diffusion of band 0 .. bands+1 (0 and the last are dummies)."""
+        return self.y0 + band * self.band_pitch + TAP_H + TAP_GAP
+
+    def tap_y(self, row):
+        return self.y0 + row * self.band_pitch
+
+    @property
+    def left(self):
+        return self.strip_x(0) - self.width / 2
+
+    @property
+    def right(self):
+        return self.strip_x(self.strips - 1) + self.width / 2
+
+    def dummy_x(self, side):
+        offset = self.dummy_gap + self.width / 2
+        return self.left - offset if side == "left" else self.right + offset
+
+    def dummy_licon_x(self, side):
+        offset = self.width / 2 + self.licon_gap + 0.085
+        return self.dummy_x(side) - offset if side == "left" else self.dummy_x(side) + offset
+
+    def outer(self, side):
+        """Outer edge of the dummy poly."""
+        return (self.dummy_licon_x(side) - 0.165 if side == "left"
+                else self.dummy_licon_x(side) + 0.165)
+
+    def tap_x(self, side):
+        return (self.outer("left") - 0.3 - TAP_H, self.outer("left") - 0.3) if side == "left" else \
+            (self.outer("right") + 0.3, self.outer("right") + 0.3 + TAP_H)
+
+    @property
+    def top(self):
+        return self.tap_y(self.bands + 2) + TAP_H
+
+    # geometry
+    def draw_frame(self, spares=None, spare_strips=3):
+        """Taps, dummies, sheets and gate contacts.
+
+        spares[band] names the side of an active band whose end slot holds a
+        shorted spare stack; there the spare's own poly replaces the dummy
+        strip and the gate contact, and the sheet is contacted on the other
+        side only.
+        """
+        spares = spares or {}
+        cv = self.cv
+        implant = "nsdm" if self.kind == "n" else "psdm"
+        tap_kind = "p" if self.kind == "n" else "n"
+        x_left, x_right = self.tap_x("left")[0], self.tap_x("right")[1]
+        for row in range(self.bands + 3):
+            y = self.tap_y(row)
+            cv.tap_row(self.tap_x("left")[1], self.tap_x("right")[0], y, y + TAP_H, tap_kind, inset=0.1)
+            cv.box("li", x_left + 0.04, y + TAP_H / 2 - 0.165, x_right - 0.04, y + TAP_H / 2 + 0.165)
+            cv.box("m1", x_left, y + TAP_H / 2 - 0.275, x_right, y + TAP_H / 2 + 0.275)
+        for side in ("left", "right"):
+            x_a, x_b = self.tap_x(side)
+            y_a, y_b = self.tap_y(0), self.top
+            cv.tap_row(x_a, x_b, y_a, y_b, tap_kind)
+            cv.box("m1", x_a - 0.07, y_a, x_b + 0.07, y_b)
+        for band in range(self.bands + 2):
+            y = self.band_y(band)
+            cv.box(implant, self.dummy_x("left") - self.width / 2 - IMPLANT - 0.01, y - 0.135,
+                   self.dummy_x("right") + self.width / 2 + IMPLANT + 0.01, y + self.height + 0.135)
+            spare = spares.get(band)
+            for side in ("left", "right"):
+                if side != spare:
+                    self.draw_strip(self.dummy_x(side), y, self.rail, self.rail)
+            dummy = band in (0, self.bands + 1)
+            sheet_l = self.outer("left") if dummy else self.left - self.margin
+            sheet_r = self.outer("right") if dummy else self.right + self.margin
+            half = self.width / 2
+            if spare == "left":
+                sheet_l = self.strip_x(spare_strips) - half - 0.13
+            if spare == "right":
+                sheet_r = self.strip_x(self.strips - 1 - spare_strips) + half + 0.13
+            cv.box("poly", sheet_l, y + SD, sheet_r, y + SD + self.length)
+            y_mid = y + SD + self.length / 2
+            for side in ("left", "right"):
+                if side == spare:
+                    inner, outer = ((self.strip_x(spare_strips - 1) + half + 0.13, self.left)
+                                    if side == "left" else
+                                    (self.strip_x(self.strips - spare_strips) - half - 0.13, self.right))
+                    xl = outer - self.licon_gap - 0.085 if side == "left" else outer + self.licon_gap + 0.085
+                    cv.box("poly", inner, y + SD, xl - 0.165 if side == "left" else xl + 0.165,
+                           y + SD + self.length)
+                    cv.poly_contact(xl, y_mid)
+                    x_tap = self.tap_x(side)[1] if side == "left" else self.tap_x(side)[0]
+                    cv.box("m1", min(xl, x_tap), y_mid - 0.15, max(xl, x_tap), y_mid + 0.15)
+                    continue
+                if not dummy:
+                    piece = (self.outer(side), self.dummy_x(side) + (self.width / 2 + 0.13)
+                             * (1 if side == "left" else -1))
+                    cv.box("poly", piece[0], y + SD, piece[1], y + SD + self.length)
+                xl = self.dummy_licon_x(side)
+                cv.poly_contact(xl, y_mid)
+                x_tap = self.tap_x(side)[1] if side == "left" else self.tap_x(side)[0]
+                cv.box("m1", min(xl, x_tap), y_mid - 0.15, max(xl, x_tap), y_mid + 0.15)
+                if dummy:
+                    continue
+                xg = self.left - self.licon_gap - 0.085 if side == "left" else self.right + self.licon_gap + 0.085
+                cv.poly_contact(xg, y_mid)
+                self.gate_points[side].append((xg, y_mid))
+            for index in range(self.strips) if dummy else ():
+                self.draw_strip(self.strip_x(index), y, self.rail, self.rail)
+
+    def draw_strip(self, x, y, top, bottom):
+        """One device; a rail contact reaches the tap row beside it."""
+        cv = self.cv
+        half = self.width / 2
+        cv.box("diff", x - half, y, x + half, y + self.height)
+        for y_c, net, toward in ((y + SD / 2, bottom, -1), (y + self.height - SD / 2, top, 1)):
+            cv.diff_contacts(x - half + 0.04, x + half - 0.04, y_c - 0.085, y_c + 0.085)
+            if net == self.rail:
+                y_tap = y_c + toward * (SD / 2 + TAP_GAP + TAP_H / 2)
+                reach = max(0.15, half - 0.15)
+                cv.box("m1", x - reach, min(y_c, y_tap), x + reach, max(y_c, y_tap))
+
+    def draw_band(self, band, nets):
+        """nets[i] = (top, bottom) of strip i in active band (1-based band)."""
+        cv = self.cv
+        y = self.band_y(band)
+        for index, (top, bottom) in enumerate(nets):
+            self.draw_strip(self.strip_x(index), y, top, bottom)
+
+        # bars over runs of one net
+        for row, y_c in ((1, y + self.height - SD / 2), (0, y + SD / 2)):
+            index = 0
+            while index < len(nets):
+                end = index
+                while end + 1 < len(nets) and nets[end + 1][1 - row] == nets[index][1 - row]:
+                    end += 1
+                if end > index:
+                    cv.box("m1", self.strip_x(index) - 0.15, y_c - 0.145, self.strip_x(end) + 0.15, y_c + 0.145)
+                    if nets[index][1 - row] == self.rail:
+                        y_tap = y_c + (1 if row else -1) * (SD / 2 + TAP_GAP + TAP_H / 2)
+                        cv.box("m1", self.strip_x(index) - 0.15, min(y_c, y_tap),
+                               self.strip_x(end) + 0.15, max(y_c, y_tap))
+                    cv.box("li", self.strip_x(index) - self.width / 2 + 0.02, y_c - 0.165,
+                           self.strip_x(end) + self.width / 2 - 0.02, y_c + 0.165)
+                index = end + 1
+        return y
+
+    def stub(self, band, index, row, slot, net, via_x=None):
+        """m1 from a contact into the sheet and a via onto m2 track slot."""
+        cv = self.cv
+        y = self.band_y(band)
+        x = self.strip_x(index) if via_x is None else via_x
+        if row == 0:
+            y_c, y_t = y + SD / 2, y + SD + 0.6 + slot * TRACK
+        else:
+            y_c, y_t = y + self.height - SD / 2, y + SD + self.length - 0.6 - slot * TRACK
+        cv.box("m1", x - 0.16, min(y_c, y_t) - (0.15 if y_c < y_t else 0.16),
+               x + 0.16, max(y_c, y_t) + (0.16 if y_c < y_t else 0.15))
+        cv.via1(x, y_t)
+        self.tracks.setdefault((band, row, slot), [net, []])[1].append(x)
+        return y_t
+
+    def track_y(self, band, row, slot):
+        y = self.band_y(band)
+        return y + SD + 0.6 + slot * TRACK if row == 0 else y + SD + self.length - 0.6 - slot * TRACK
+
+    def trunk_x(self, side, index):
+        if side == "left":
+            return self.tap_x("left")[0] - 1.0 - index * TRUNK
+        return self.tap_x("right")[1] + 1.0 + index * TRUNK
+
+    def draw_tracks(self, trunks):
+        """m2 tracks to their trunks; returns the trunks' y extents."""
+        cv = self.cv
+        extent = {}
+        for (band, row, slot), (net, xs) in self.tracks.items():
+            y = self.track_y(band, row, slot)
+            if net in trunks:
+                side, index = trunks[net]
+                xt = self.trunk_x(side, index)
+                cv.via2(xt, y)
+                xs = xs + [xt]
+                low, high = extent.get(net, (y, y))
+                extent[net] = (min(low, y), max(high, y))
+            cv.box("m2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
+        for net, (low, high) in extent.items():
+            side, index = trunks[net]
+            xt = self.trunk_x(side, index)
+            cv.box("m3", xt - 0.25, low - 0.25, xt + 0.25, high + 0.25)
+        return extent
+
+    def draw_gate_lines(self):
+        cv = self.cv
+        lines = {}
+        for side, points in self.gate_points.items():
+            for x, y in points:
+                cv.stack(x, y, "m3")
+            x = points[0][0]
+            low, high = min(p[1] for p in points), max(p[1] for p in points)
+            cv.box("m3", x - 0.25, low - 0.25, x + 0.25, high + 0.25)
+            lines[side] = (x, low, high)
+        return lines
+
+
+def nmos_array(cv, x0, y0):
+    """Diode, pump sink, mid-scale sink and trim fingers; returns the array."""
+    width, length, _ = SIZES["finger"]
+    grid, groups = nmos_plan()
+    array = Array(cv, "n", x0, y0, width, length, 0.8, len(grid), len(grid[0]))
+    array.draw_frame()
+    fixed = {1: ["diode_drain", "sink_drain", "sum"],
+             0: ["diode_stack", "sink_stack", "midscale_stack"]}
+    for band, nets in enumerate(grid, start=1):
+        array.draw_band(band, nets)
+        for row in (1, 0):
+            column = [n[1 - row] for n in nets]
+            runs = []
+            for index, net in enumerate(column):
+                if runs and runs[-1][0] == net and runs[-1][2] == index - 1:
+                    runs[-1][2] = index
+                else:
+                    runs.append([net, index, index])
+            slots = {net: k for k, net in enumerate(fixed[row])}
+            count = {}
+            for net, _, _ in runs:
+                count[net] = count.get(net, 0) + 1
+            for net, first, last in runs:
+                if net == "VSS" or (net.startswith("trim") and "chain" in net and count[net] == 1):
+                    continue
+                if net not in slots:
+                    slots[net] = len(slots)
+                if net.startswith("trim"):
+                    inner = first if first > len(column) // 2 else last
+                    array.stub(band, inner, row, slots[net], net)
+                else:
+                    for index in range(first, last + 1):
+                        array.stub(band, index, row, slots[net], net)
+    trunks = {"diode_stack": ("left", 0), "sink_stack": ("left", 1), "midscale_stack": ("left", 2),
+              "diode_drain": ("right", 0), "sink_drain": ("right", 1), "sum": ("right", 2)}
+    for bit in range(5):
+        trunks[f"trim{bit}_steer"] = ("right", 3 + bit)
+    array.trunks = trunks
+    array.extent = array.draw_tracks(trunks)
+    array.gate_lines = array.draw_gate_lines()
+    array.groups = groups
+    return array
+
+
+def pmos_array(cv, x0, y0):
+    """Pump, replica and unit source stacks; returns the array."""
+    width, length, _ = SIZES["unit_source"]
+    plan, mirrored = pmos_plan()
+    bands, slots = 13, 9
+    array = Array(cv, "p", x0, y0, width, length, width + 0.5, bands, 3 * slots)
+    spares = {}
+    for (band, slot), name in plan.items():
+        if name == "spare":
+            spares[band + 1] = "left" if slot == 0 else "right"
+    array.draw_frame(spares)
+    cv.box("nwell", array.tap_x("left")[0] - 0.3, array.tap_y(0) - 0.3,
+           array.tap_x("right")[1] + 0.3, array.top + 0.3)
+    groups = {}
+    trunks = {"pump_stack1": ("left", 0), "pump_stack2": ("left", 1), "replica_stack1": ("left", 2),
+              "replica_stack2": ("left", 3), "pump_drain": ("left", 4), "replica_drain": ("left", 5)}
+    for k in range(COUNTS["units"]):
+        trunks[f"unit{k}_drain"] = ("left", 6 + k)
+    for band in range(1, bands + 1):
+        nets = []
+        for slot in range(slots):
+            name = plan[(band - 1, slot)]
+            if name == "spare":
+                stack = [(array.rail, array.rail)] * 3
+            else:
+                prefix = name
+                s1, s2, drain = f"{prefix}_stack1", f"{prefix}_stack2", f"{prefix}_drain"
+                stack = [("VDD", s1), (s2, s1), (s2, drain)]
+                if (band - 1, slot) in mirrored:
+                    stack.reverse()
+                group = "units" if name.startswith("unit") else name
+                groups.setdefault(group, []).append((band - 1, 3 * slot + 1))
+            nets.extend(stack)
+        array.draw_band(band, nets)
+        bottom_slots = {"pump_stack1": 0, "replica_stack1": 1, "pump_drain": 2, "replica_drain": 3}
+        for index, (top, bottom) in enumerate(nets):
+            if top in ("pump_stack2", "replica_stack2"):
+                array.stub(band, index, 1, 0 if top.startswith("pump") else 1, top)
+            if bottom in bottom_slots:
+                array.stub(band, index, 0, bottom_slots[bottom], bottom)
+            elif bottom.endswith("_drain"):
+                bottom_slots[bottom] = len(bottom_slots)
+                array.stub(band, index, 0, bottom_slots[bottom], bottom)
+    array.trunks = trunks
+    array.extent = array.draw_tracks(trunks)
+    array.gate_lines = array.draw_gate_lines()
+    array.groups = groups
+    return array
+
+
+# ------------------------------------------------------------------------------
+# Top level
+# ------------------------------------------------------------------------------
+def build():
+    lib = gdstk.Library("olite_pump_dac", unit=1e-6, precision=1e-9)
+    top = lib.new_cell("olite_pump_dac")
+    cv = Canvas(top)
+    pmos = pmos_array(cv, 0, 0)
+    nmos = nmos_array(cv, pmos.trunk_x("right", 0) + 40, 0)
+    return lib, top
+
+
+def main():
+    lib, top = build()
+    GDS_PATH.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(GDS_PATH)
+
+
+if __name__ == "__main__":
+    main()
