@@ -78,6 +78,7 @@ TAP_H = 0.41         # tap row height
 IMPLANT = 0.125      # implant enclosure of diffusion
 TRACK = 0.6          # m2 track pitch
 TRUNK = 0.9          # m3 trunk pitch
+CHANNEL_SLOTS = 7    # m2 tracks under the small devices
 
 
 def snap(value):
@@ -635,14 +636,452 @@ def pmos_array(cv, x0, y0):
 
 
 # ------------------------------------------------------------------------------
+# Cascodes, switches and trim
+# ------------------------------------------------------------------------------
+class Heads:
+    """One row of small devices, bottom-aligned, gates up and diffusions down.
+
+    Every source and drain reaches its net's m2 track in the channel below
+    the row. A gate on a bias or rail net rises in poly to its m2 lane above
+    the row; a steering gate gets a via stack at a pad just above its device
+    and an m3 riser down to the pin row.
+    """
+
+    def __init__(self, cv, y_bottom, tallest, slots, lanes):
+        self.cv, self.y_b = cv, y_bottom
+        self.y_top = y_bottom + tallest
+        self.slots, self.lanes = slots, lanes          # global net -> index
+        self.tracks = {}                               # (kind, index, net) -> xs
+        self.row_tracks = {}
+        self.risers = []                               # (x, y, net)
+        self.devices = []                              # (x0, x1, top, kind, lvt)
+
+    def slot_y(self, index):
+        return self.y_b - 0.8 - index * TRACK
+
+    def lane_y(self, index):
+        return self.y_top + 1.2 + index * TRACK
+
+    @property
+    def channel_bottom(self):
+        return self.slot_y(CHANNEL_SLOTS)
+
+    def fet(self, x0, kind, lvt, width, parts, local=None, riser_side=0):
+        """parts alternate source or drain nets and (gate net, length)."""
+        cv, local = self.cv, local or {}
+        y0, y1 = self.y_b, self.y_b + width
+        x, contacts, gates = x0, [], {}
+        for part in parts:
+            if isinstance(part, tuple):
+                net, length = part
+                gates.setdefault(net, []).append((x, x + length))
+                x += length
+            else:
+                short = any(isinstance(p, tuple) and p[1] < 0.3 for p in parts)
+                length = 0.35 if short else SD
+                contacts.append((x + length / 2, part))
+                cv.diff_contacts(x + 0.04, x + length - 0.04, y0 + 0.04, y1 - 0.04)
+                x += length
+        cv.box("diff", x0, y0, x, y1)
+        self.devices.append((x0, x, y1, kind, lvt))
+
+        # gates
+        for net, spans in gates.items():
+            centre = snap((spans[0][0] + spans[-1][1]) / 2)
+            if net in self.lanes:
+                y_pad = self.lane_y(self.lanes[net])
+            else:
+                y_pad = y1 + 0.45 + riser_side
+            for a, b in spans:
+                cv.box("poly", a, y0 - 0.13, b, y_pad)
+            cv.box("poly", spans[0][0], y_pad - 0.165, spans[-1][1], y_pad + 0.165)
+            cv.poly_contact(centre, y_pad)
+            if net in self.lanes:
+                cv.via1(centre, y_pad)
+                self.tracks.setdefault(("lane", self.lanes[net], net), []).append(centre)
+            else:
+                cv.stack(centre, y_pad, "m3")
+                self.risers.append((centre, y_pad, net))
+
+        # sources and drains to their tracks
+        for xc, net in contacts:
+            index = self.slots[net] if net in self.slots else local[net]
+            y_t = self.slot_y(index)
+            cv.box("m1", xc - 0.16, y_t - 0.16, xc + 0.16, y0 + 0.3)
+            cv.via1(xc, y_t)
+            self.tracks.setdefault(("slot", index, net), []).append(xc)
+        return x, contacts
+
+    def close(self, extra=None):
+        """Implants and local tracks of one head; global nets are left to the row."""
+        extra = extra or {}
+        x0, x1 = min(d[0] for d in self.devices), max(d[1] for d in self.devices)
+        top = max(d[2] for d in self.devices)
+        implant = "nsdm" if self.devices[0][3] == "n" else "psdm"
+        self.cv.box(implant, x0 - IMPLANT, self.y_b - IMPLANT, x1 + IMPLANT, top + IMPLANT)
+        runs = []
+        for a, b, height, _, lvt in self.devices:
+            if not lvt:
+                continue
+            if runs and a - runs[-1][1] < 1.0:
+                runs[-1][1], runs[-1][2] = b, max(runs[-1][2], height)
+            else:
+                runs.append([a, b, height])
+        for a, b, height in runs:
+            self.cv.box("lvtn", a - 0.2, self.y_b - 0.2, b + 0.2, height + 0.2)
+        self.devices = []
+        for (kind, index, net), xs in self.tracks.items():
+            if net in self.slots or kind == "lane":
+                self.row_tracks.setdefault((kind, index, net), []).extend(xs)
+                continue
+            xs = xs + extra.get(net, [])
+            y = self.slot_y(index)
+            self.cv.box("m2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
+        self.tracks = {}
+
+    def draw_row_tracks(self, extend=None):
+        """Global tracks and lanes; extend[net] adds x positions to reach."""
+        extend = extend or {}
+        ends = {}
+        for (kind, index, net), xs in self.row_tracks.items():
+            xs = xs + extend.get(net, [])
+            y = self.lane_y(index) if kind == "lane" else self.slot_y(index)
+            self.cv.box("m2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
+            ends[net] = (min(xs) - 0.16, max(xs) + 0.16, y)
+        return ends
+
+
+def unit_head(heads, x, k):
+    """Source cascode, steering pair and branch cascodes of unit k."""
+    _, l_c, _ = SIZES["unit_cascode"]
+    w_s, l_s, _ = SIZES["unit_switch"]
+    w_b, l_b, _ = SIZES["unit_branch"]
+    w_c = SIZES["unit_cascode"][0]
+    local = {"sd": 3, "steer": 4, "top_side": 5, "dump_side": 6}
+    names = {key: f"unit{k}_{key}" for key in local}
+    slots = {names[key]: index for key, index in local.items()}
+    right, _ = heads.fet(x, "p", True, w_c, [names["sd"], ("VCP", l_c), names["steer"]], slots)
+    right, _ = heads.fet(right + 0.9, "p", False, w_s, [names["top_side"], (f"DENB{k}", l_s), names["steer"]], slots)
+    right, _ = heads.fet(right + 1.0, "p", False, w_s, [names["steer"], (f"DEN{k}", l_s), names["dump_side"]], slots)
+    right, _ = heads.fet(right + 0.9, "p", True, w_b, [names["top_side"], ("VCP2", l_b), "TOP"], slots)
+    right, _ = heads.fet(right + 0.5, "p", True, w_b, [names["dump_side"], ("VCP2", l_b), "DUMP"], slots)
+    drop = x - 0.8
+    heads.close({names["sd"]: [drop]})
+    return right, {f"unit{k}_drain": (drop, heads.slot_y(local["sd"]))}
+
+
+def pump_head(heads, x, prefix):
+    """Pump source or replica cascode, switches and branch cascodes."""
+    w_c, l_c, nf_c = SIZES[f"{prefix}_cascode"]
+    w_s, l_s, nf_s = SIZES[f"{prefix}_switch"]
+    w_b, l_b, nf_b = SIZES[f"{prefix}_branch"]
+    drain, steer = f"{prefix}_drain_local", f"{prefix}_steer"
+    slots = {drain: 3, steer: 4, f"{prefix}_top": 5, f"{prefix}_dump": 6, f"{prefix}_side": 5}
+
+    right, _ = heads.fet(x, "p", True, w_c / nf_c, fingers(drain, steer, "VCP", l_c, nf_c), slots)
+    if prefix == "pump":
+        for gate, side, branch, rail in (("UPB", "pump_top", "TOP", "TOP"), ("UP", "pump_dump", "DUMP", "DUMP")):
+            right, _ = heads.fet(right + 1.2, "p", True, w_s / nf_s, fingers(steer, side, gate, l_s, nf_s), slots)
+            right, _ = heads.fet(right + 0.8, "p", True, w_b / nf_b, fingers(rail, side, "VCP2", l_b, nf_b), slots)
+    else:
+        right, _ = heads.fet(right + 1.2, "p", True, w_s / nf_s,
+                             fingers(steer, "replica_side", "VSS", l_s, nf_s), slots)
+        right, _ = heads.fet(right + 0.8, "p", True, w_b / nf_b,
+                             fingers("ngate", "replica_side", "VCP2", l_b, nf_b), slots)
+    drop = x - 0.8
+    heads.close({drain: [drop]})
+    return right, {f"{prefix}_drain": (drop, heads.slot_y(3))}
+
+
+def fingers(outer, inner, gate, length, count):
+    parts = [outer]
+    for index in range(count):
+        parts += [(gate, length), inner if index % 2 == 0 else outer]
+    return parts
+
+
+def diode_head(heads, x):
+    """Diode branch: cascode, closed switch and branch cascode onto ngate."""
+    w_c, l_c, nf_c = SIZES["diode_cascode"]
+    w_s, l_s, _ = SIZES["diode_switch"]
+    w_b, l_b, nf_b = SIZES["diode_branch"]
+    slots = {"diode_drain": 3, "diode_steer": 4, "diode_side": 5}
+    right, _ = heads.fet(x, "n", True, w_c / nf_c, fingers("diode_drain", "diode_steer", "VCN", l_c, nf_c), slots)
+    right, _ = heads.fet(right + 0.8, "n", True, w_s, ["diode_side", ("VDD", l_s), "diode_steer"], slots)
+    right, _ = heads.fet(right + 0.8, "n", True, w_b / nf_b, fingers("ngate", "diode_side", "VCN2", l_b, nf_b), slots)
+    drop = x - 0.8
+    heads.close({"diode_drain": [drop]})
+    return right, {"diode_drain": (drop, heads.slot_y(3))}
+
+
+def sink_head(heads, x):
+    """Pump sink: cascode, steering pair and branch cascodes."""
+    w_c, l_c, nf_c = SIZES["sink_cascode"]
+    w_s, l_s, _ = SIZES["sink_switch"]
+    w_b, l_b, nf_b = SIZES["sink_branch"]
+    slots = {"sink_drain": 3, "sink_steer": 4, "sink_top": 5, "sink_dump": 6}
+    right, _ = heads.fet(x, "n", True, w_c / nf_c, fingers("sink_drain", "sink_steer", "VCN", l_c, nf_c), slots)
+    right, _ = heads.fet(right + 0.8, "n", True, w_s, ["sink_top", ("DN", l_s), "sink_steer"], slots)
+    right, _ = heads.fet(right + 1.0, "n", True, w_s, ["sink_steer", ("DNB", l_s), "sink_dump"], slots)
+    right, _ = heads.fet(right + 0.8, "n", True, w_b / nf_b, fingers("TOP", "sink_top", "VCN2", l_b, nf_b), slots)
+    right, _ = heads.fet(right + 0.8, "n", True, w_b / nf_b, fingers("DUMP", "sink_dump", "VCN2", l_b, nf_b), slots)
+    drop = x - 0.8
+    heads.close({"sink_drain": [drop]})
+    return right, {"sink_drain": (drop, heads.slot_y(3))}
+
+
+def midscale_head(heads, x):
+    """Mid-scale sink: cascode, steering pair and branch cascodes."""
+    w_c, l_c, _ = SIZES["midscale_cascode"]
+    w_s, l_s, _ = SIZES["midscale_switch"]
+    w_b, l_b, _ = SIZES["midscale_branch"]
+    slots = {"sum": 3, "midscale_steer": 4, "midscale_top": 5, "midscale_dump": 6}
+    right, _ = heads.fet(x, "n", True, w_c, ["sum", ("VCN", l_c), "midscale_steer"], slots)
+    right, _ = heads.fet(right + 0.8, "n", True, w_s, ["midscale_top", ("SEN", l_s), "midscale_steer"], slots)
+    right, _ = heads.fet(right + 1.0, "n", True, w_s, ["midscale_steer", ("SENB", l_s), "midscale_dump"], slots)
+    right, _ = heads.fet(right + 0.8, "n", True, w_b, ["TOP", ("VCN2", l_b), "midscale_top"], slots)
+    right, _ = heads.fet(right + 0.8, "n", True, w_b, ["DUMP", ("VCN2", l_b), "midscale_dump"], slots)
+    heads.close()
+    return right
+
+
+def trim_head(heads, x, bit):
+    """Static trim steering of one bit; its gates come up from the inverters."""
+    w, l, _ = SIZES["trim_switch"]
+    steer = f"trim{bit}_steer"
+    slots = {"sum": 3, steer: 4}
+    right, _ = heads.fet(x, "n", False, w, [steer, (f"trim_off{bit}", l), "DUMP"], slots)
+    gap = 3.0 - (right - x)
+    right, _ = heads.fet(right + gap, "n", False, w, ["sum", (f"trim_on{bit}", l), steer], slots)
+    drop = x - 0.8
+    heads.close({steer: [drop]})
+    return right, {steer: (drop, heads.slot_y(4))}
+
+
+def inverters(cv, kit, x_off, x_on, bit, y, y_pin):
+    """Inverter and buffer of one trim bit, placed under the trim switches."""
+    x = x_off - 2.0
+    for offset in (0, 3.0):
+        cv.cell.add(gdstk.Reference(kit, (x + offset, y)))
+    a_inv, y_inv, a_buf, y_buf = (x + 0.485, y + 1.195), (x + 0.885, y + 2.0), \
+        (x + 3.485, y + 1.195), (x + 3.885, y + 0.6)
+    for point in (a_inv, y_inv, a_buf, y_buf):
+        cv.square("mcon", *point, 0.085)
+
+    # TRIM in from the pin row
+    cv.box("m1", x - 0.95, a_inv[1] - 0.15, a_inv[0] + 0.15, a_inv[1] + 0.15)
+    cv.stack(x - 0.8, a_inv[1], "m3")
+    cv.box("m3", x - 0.95, y_pin, x - 0.65, a_inv[1])
+    cv.label("m3", f"TRIM{bit}", x - 0.95, y_pin, x - 0.65, y_pin + 1.0)
+
+    # inverter out to the buffer and the off switch
+    cv.box("m1", y_inv[0] - 0.15, y_inv[1] - 0.15, a_buf[0] + 0.15, y_inv[1] + 0.15)
+    cv.box("m1", a_buf[0] - 0.15, a_buf[1] - 0.15, a_buf[0] + 0.15, y_inv[1] + 0.15)
+    cv.stack(x_off, y_inv[1], "m3")
+
+    # buffer out to the on switch
+    cv.box("m1", y_buf[0] - 0.15, y_buf[1] - 0.15, x_on + 0.16, y_buf[1] + 0.15)
+    cv.stack(x_on, y_buf[1], "m3")
+    return y_inv[1], y_buf[1]
+
+
+def inverter_row(cv, x0, x1, y, x_vdd, y_vdd, y_vss):
+    """Well, taps and rails of the trim inverters."""
+    cv.box("nwell", x0 - 0.5, y + 1.305, x1 + 0.5, y + 4.1)
+    cv.tap_row(x0, x1, y + 3.35, y + 3.76, "n")
+    cv.tap_row(x0, x1, y - 0.95, y - 0.54, "p")
+    for level in (0.0, 2.72):
+        cv.box("m1", x0, y + level - 0.24, x1, y + level + 0.24)
+    for xs in (x0 + 0.3, x1 - 0.3):
+        cv.box("m1", xs - 0.15, y + 2.72, xs + 0.15, y + 3.6)
+        cv.box("m1", xs - 0.15, y - 0.8, xs + 0.15, y)
+    cv.via1(x0 + 0.3, y + 2.72)
+    cv.box("m2", x_vdd - 0.16, y + 2.72 - 0.16, x0 + 0.46, y + 2.72 + 0.16)
+    cv.box("m2", x_vdd - 0.16, y + 2.72 - 0.16, x_vdd + 0.16, y_vdd)
+    cv.via1(x_vdd, y_vdd)
+    cv.via1(x1 - 0.3, y)
+    cv.box("m2", x1 - 0.46, y - 0.16, x1 + 1.0, y + 0.16)
+    cv.box("m2", x1 + 0.68, y - 0.16, x1 + 1.0, y_vss)
+    cv.via1(x1 + 0.84, y_vss)
+
+
+def dump_caps(cv, x0, y_tap, y_dump):
+    """Two MIM capacitors from DUMP to VSS under one bottom plate on the tap row."""
+    side = 22.3
+    gap = 2.0
+    y1 = y_tap - 1.0
+    y0 = y1 - side
+    plate = (x0 - 0.14, y0 - 0.14, x0 + 2 * side + gap + 0.14, y_tap + TAP_H / 2 + 0.25)
+    cv.box("m3", *plate)
+    x = x0 + 0.5
+    while x < plate[2] - 0.5:
+        cv.via1(x, y_tap + TAP_H / 2)
+        cv.via2(x, y_tap + TAP_H / 2)
+        x += 1.0
+    for index in range(2):
+        a = x0 + index * (side + gap)
+        cv.box("capm", a, y0, a + side, y1)
+        cv.box("m4", a, y0, a + side, y1)
+        count = int((side - 0.28 - 0.2) / 0.8) + 1
+        start = a + (side - (count - 1) * 0.8) / 2
+        for i in range(count):
+            for j in range(count):
+                cv.square("via3", start + i * 0.8, y0 + (side - (count - 1) * 0.8) / 2 + j * 0.8, 0.1)
+        x_tab = a + side / 2
+        cv.box("m4", x_tab - 0.25, y1, x_tab + 0.25, y_dump)
+        cv.via3(x_tab, y_dump)
+        cv.via2(x_tab, y_dump)
+
+
+def heads_row(cv, lib, kit, pmos, nmos):
+    """All small devices, their channel and lanes, jogs from the trunks, pins."""
+    tallest = max(w / nf for w, _, nf in SIZES.values() if w < 100 and w / nf < 20)
+    y_b = -32.0
+    slots = {"TOP": 0, "DUMP": 1, "ngate": 2, "sum": 3}
+    lanes = {"VCP2": 0, "VCN2": 0, "VCP": 1, "VCN": 1, "VSS": 2, "VDD": 3}
+    heads = Heads(cv, y_b, tallest, slots, lanes)
+    drops = {}
+
+    # PMOS heads
+    x = pmos.left + 2.0
+    x, found = pump_head(heads, x, "pump")
+    drops.update(found)
+    x, found = pump_head(heads, x + 3.0, "replica")
+    drops.update(found)
+    for k in range(COUNTS["units"]):
+        x, found = unit_head(heads, x + 3.0, k)
+        drops.update(found)
+    p_right = x
+
+    # NMOS heads
+    x = nmos.left + 2.0
+    x, found = diode_head(heads, x)
+    drops.update(found)
+    x, found = sink_head(heads, x + 3.0)
+    drops.update(found)
+    sum_drop = x + 3.0 - 0.8
+    drops["sum"] = (sum_drop, heads.slot_y(3))
+    x = midscale_head(heads, x + 3.0)
+    trims = []
+    for bit in range(COUNTS["trim_bits"]):
+        x0 = x + 3.0
+        x, found = trim_head(heads, x0, bit)
+        drops.update(found)
+        trims.append(bit)
+    n_right = x
+
+    # global tracks, lanes and their pins
+    y_lo = heads.channel_bottom - 0.6
+    y_hi = heads.lane_y(3) + 0.8
+    x_edge = pmos.trunk_x("left", len(pmos.trunks)) - 2.0
+    x_far = nmos.trunk_x("right", len(nmos.trunks)) + 2.0
+    ngate_x = nmos.gate_lines["left"][0]
+    ends = heads.draw_row_tracks({"TOP": [x_edge], "DUMP": [x_edge, x_far], "ngate": [ngate_x],
+                                  "sum": [sum_drop], "VCP": [x_edge], "VCP2": [x_edge],
+                                  "VCN": [x_far], "VCN2": [x_far], "VDD": [x_edge], "VSS": [x_far]})
+    for net in ("TOP", "DUMP", "VCP", "VCP2"):
+        x0, _, y = ends[net]
+        cv.label("m2", net, x0, y - 0.16, x0 + 1.0, y + 0.16)
+    for net in ("VCN", "VCN2"):
+        _, x1, y = ends[net]
+        cv.label("m2", net, x1 - 1.0, y - 0.16, x1, y + 0.16)
+
+    # taps above and below, well over the PMOS side
+    spans = {"n": (pmos.tap_x("left")[0], pmos.tap_x("right")[1]),
+             "p": (nmos.tap_x("left")[0], nmos.tap_x("right")[1])}
+    for kind, (x0, x1) in spans.items():
+        for y in (y_lo, y_hi):
+            cv.tap_row(x0, x1, y, y + TAP_H, kind)
+            cv.box("m1", x0, y + TAP_H / 2 - 0.2, x1, y + TAP_H / 2 + 0.2)
+        for xs in (x0 + 0.2, x1 - 0.2):
+            cv.box("m1", xs - 0.2, y_lo, xs + 0.2, 0.2)
+    cv.box("nwell", spans["n"][0] - 0.3, y_lo - 0.3, spans["n"][1] + 0.3, 0.0)
+
+    # rails onto their lanes
+    _, _, y_vdd = ends["VDD"]
+    x_vdd = spans["n"][0] + 0.2
+    cv.via1(x_vdd, y_vdd)
+    _, _, y_vss = ends["VSS"]
+    x_vss = spans["p"][1] - 0.2
+    cv.via1(x_vss, y_vss)
+    cv.box("m2", ends["VSS"][1] - 0.16, y_vss - 0.16, x_vss + 0.16, y_vss + 0.16)
+    cv.box("m2", x_vdd - 0.16, y_vdd - 0.16, ends["VDD"][0] + 0.16, y_vdd + 0.16)
+
+    # jogs from the trunks
+    jog = {"p": 0, "n": 0}
+    for net, (x_d, y_d) in sorted(drops.items()):
+        array = nmos if net in nmos.trunks else pmos
+        side, index = array.trunks[net]
+        x_t = array.trunk_x(side, index)
+        key = array.kind
+        y_j = -1.5 - jog[key] * 0.8
+        jog[key] += 1
+        low = array.extent[net][0]
+        cv.box("m3", x_t - 0.25, y_j - 0.25, x_t + 0.25, low)
+        cv.via3(x_t, y_j)
+        cv.box("m4", min(x_t, x_d) - 0.25, y_j - 0.25, max(x_t, x_d) + 0.25, y_j + 0.25)
+        cv.via3(x_d, y_j)
+        cv.box("m3", x_d - 0.25, y_d, x_d + 0.25, y_j)
+        cv.via2(x_d, y_d)
+
+    # ngate from the finger array's gate line
+    x_g, low, _ = nmos.gate_lines["left"]
+    y_g = heads.slot_y(slots["ngate"])
+    cv.box("m3", x_g - 0.25, y_g, x_g + 0.25, low)
+    cv.via2(x_g, y_g)
+
+    # steering gates down to the pin row, trim gates down to the inverters
+    y_pin = y_lo - 9.0
+    offs = {}
+    for x_r, y_r, net in heads.risers:
+        if net.startswith("trim_"):
+            offs[net] = (x_r, y_r)
+            continue
+        cv.box("m3", x_r - 0.15, y_pin, x_r + 0.15, y_r)
+        cv.label("m3", net, x_r - 0.15, y_pin, x_r + 0.15, y_pin + 1.0)
+    y_inv = y_lo - 4.5
+    for bit in trims:
+        x_off, y_off = offs[f"trim_off{bit}"]
+        x_on, y_on = offs[f"trim_on{bit}"]
+        y_a, y_c = inverters(cv, kit, x_off, x_on, bit, y_inv, y_pin)
+        cv.box("m3", x_off - 0.15, y_a, x_off + 0.15, y_off)
+        cv.box("m3", x_on - 0.15, y_c, x_on + 0.15, y_on)
+    first, last = offs["trim_off0"][0] - 3.5, offs[f"trim_on{trims[-1]}"][0] + 1.0
+    inverter_row(cv, first, last, y_inv, spans["n"][1] - 1.0, y_lo + TAP_H / 2, y_lo + TAP_H / 2)
+    dump_caps(cv, last + 4.0, y_lo, heads.slot_y(slots["DUMP"]))
+    return heads, ends, (p_right, n_right, y_lo, y_hi, y_inv, y_pin)
+
+
+# ------------------------------------------------------------------------------
 # Top level
 # ------------------------------------------------------------------------------
 def build():
+    import os
     lib = gdstk.Library("olite_pump_dac", unit=1e-6, precision=1e-9)
     top = lib.new_cell("olite_pump_dac")
+    kit_lib = gdstk.read_gds(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_GDS)
+    kit = [c for c in kit_lib.cells if c.name == "sky130_fd_sc_hd__inv_1"][0]
+    lib.add(kit)
     cv = Canvas(top)
     pmos = pmos_array(cv, 0, 0)
     nmos = nmos_array(cv, pmos.trunk_x("right", 0) + 40, 0)
+    heads_row(cv, lib, kit, pmos, nmos)
+
+    # bias and supply pins
+    y_strap = pmos.top + 1.0
+    for side in ("left", "right"):
+        x, _, high = pmos.gate_lines[side]
+        cv.box("m3", x - 0.25, high, x + 0.25, y_strap)
+        cv.via3(x, y_strap)
+    x_l, x_r = pmos.gate_lines["left"][0], pmos.gate_lines["right"][0]
+    cv.box("m4", x_l - 0.25, y_strap - 0.25, x_r + 0.25, y_strap + 0.25)
+    cv.label("m4", "VBP", x_l - 0.25, y_strap - 0.25, x_l + 1.0, y_strap + 0.25)
+    x_vbn = pmos.trunk_x("left", 0)
+    cv.label("m4", "VBN", x_vbn - 0.5, y_strap - 0.25, x_vbn + 0.5, y_strap + 0.25)
+    for array, net in ((pmos, "VDD"), (nmos, "VSS")):
+        x0, x1 = array.tap_x("left")
+        y = array.tap_y(array.bands // 2 + 1) + TAP_H / 2
+        cv.label("m1", net, x0 - 0.07, y - 0.275, x1 + 0.07, y + 0.275)
     return lib, top
 
 
