@@ -13,8 +13,9 @@ RTL        := rtl/olite_ctrl.sv
 COSIM      := benches/cosim/olite_ctrl_cosim.sv
 COSIM_LIB  := build/rtl/olite_ctrl_cosim.so
 EDGES      := benches/stimulus/convert_edges.spice
+LAYOUT     := build/gds/olite_pump_dac.gds
 
-.PHONY: main build rtl stimulus lint test signoff sim slope clean
+.PHONY: main build rtl stimulus layout lint test signoff sim slope clean
 
 # Post scripts of the benches run as python3, so the clone's environment goes
 # first on the path.
@@ -63,12 +64,20 @@ stimulus: $(VENV)/ready
 	git diff --exit-code -- $(EDGES) 2>/dev/null || { echo "$(EDGES) differs from its generator"; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Layout of the pump and DAC
+# ------------------------------------------------------------------------------
+
+# The script also redraws the committed picture doc/olite_pump_dac_layout.png.
+layout: $(VENV)/ready
+	$(PYTHON) layout/olite_pump_dac.py
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 # Every configuration is signed off even when one fails, and the open items
 # are printed last.
-test: build lint
+test: build lint layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	for config in signoff/*.toml; do \

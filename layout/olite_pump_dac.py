@@ -1085,10 +1085,60 @@ def build():
     return lib, top
 
 
+# ------------------------------------------------------------------------------
+# Picture
+# ------------------------------------------------------------------------------
+PICTURE = [("nwell", (0.85, 0.95, 0.80), 0.5), ("diff", (0.20, 0.65, 0.25), 0.8),
+           ("tap", (0.45, 0.45, 0.15), 0.8), ("poly", (0.85, 0.20, 0.20), 0.55),
+           ("m1", (0.25, 0.35, 0.90), 0.45), ("m2", (0.70, 0.30, 0.80), 0.45),
+           ("m3", (0.15, 0.70, 0.75), 0.55), ("m4", (0.95, 0.60, 0.15), 0.5),
+           ("capm", (0.40, 0.40, 0.40), 0.5)]
+
+
+def write_png(path, image):
+    """Write an RGB array as PNG with the standard library alone."""
+    import struct
+    import zlib
+    height, width, _ = image.shape
+    rows = b"".join(b"\x00" + image[row].tobytes() for row in range(height))
+
+    def chunk(kind, data):
+        return (struct.pack(">I", len(data)) + kind + data
+                + struct.pack(">I", zlib.crc32(kind + data) & 0xFFFFFFFF))
+
+    header = struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0)
+    path.write_bytes(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header)
+                     + chunk(b"IDAT", zlib.compress(rows, 9)) + chunk(b"IEND", b""))
+
+
+def picture(top, width=1400):
+    """Layers of the flattened cell blended onto a white canvas."""
+    flat = top.copy("picture").flatten()
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    scale = (width - 1) / (x1 - x0)
+    height = int((y1 - y0) * scale) + 1
+    masks = {name: numpy.zeros((height, width), bool) for name, _, _ in PICTURE}
+    numbers = {LAYERS[name]: name for name, _, _ in PICTURE}
+    for polygon in flat.polygons:
+        name = numbers.get((polygon.layer, polygon.datatype))
+        if name is None:
+            continue
+        (a, b), (c, d) = polygon.bounding_box()
+        i0, i1 = int((a - x0) * scale), int((c - x0) * scale) + 1
+        j0, j1 = int((y1 - d) * scale), int((y1 - b) * scale) + 1
+        masks[name][j0:j1, i0:i1] = True
+    image = numpy.ones((height, width, 3))
+    for name, colour, alpha in PICTURE:
+        mask = masks[name][:, :, None]
+        image = numpy.where(mask, image * (1 - alpha) + numpy.array(colour) * alpha, image)
+    return (image * 255).round().astype(numpy.uint8)
+
+
 def main():
     lib, top = build()
     GDS_PATH.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(GDS_PATH)
+    write_png(PNG_PATH, picture(top))
 
 
 if __name__ == "__main__":
