@@ -8,8 +8,8 @@ Writes build/gds/olite_pump_dac.gds and the generated picture
 doc/olite_pump_dac_layout.png. Run from the project's root.
 """
 
+import os
 import pathlib
-import sys
 
 import gdstk
 import numpy
@@ -322,8 +322,8 @@ class Array:
     the sheet to m3 trunks beside the array.
     """
 
-    def __init__(self, cv, kind, x0, y0, width, length, pitch, bands, strips):
-        self.cv, self.kind = cv, kind
+    def __init__(self, canvas, kind, x0, y0, width, length, pitch, bands, strips):
+        self.canvas, self.kind = canvas, kind
         self.width, self.length, self.pitch = width, length, pitch
         self.bands, self.strips = bands, strips
         self.rail = "VSS" if kind == "n" else "VDD"
@@ -387,23 +387,23 @@ class Array:
         side only.
         """
         spares = spares or {}
-        cv = self.cv
+        canvas = self.canvas
         implant = "nsdm" if self.kind == "n" else "psdm"
         tap_kind = "p" if self.kind == "n" else "n"
         x_left, x_right = self.tap_x("left")[0], self.tap_x("right")[1]
         for row in range(self.bands + 3):
             y = self.tap_y(row)
-            cv.tap_row(self.tap_x("left")[1], self.tap_x("right")[0], y, y + TAP_H, tap_kind, inset=0.1)
-            cv.box("li", x_left + 0.04, y + TAP_H / 2 - 0.165, x_right - 0.04, y + TAP_H / 2 + 0.165)
-            cv.box("m1", x_left, y + TAP_H / 2 - 0.275, x_right, y + TAP_H / 2 + 0.275)
+            canvas.tap_row(self.tap_x("left")[1], self.tap_x("right")[0], y, y + TAP_H, tap_kind, inset=0.1)
+            canvas.box("li", x_left + 0.04, y + TAP_H / 2 - 0.165, x_right - 0.04, y + TAP_H / 2 + 0.165)
+            canvas.box("m1", x_left, y + TAP_H / 2 - 0.275, x_right, y + TAP_H / 2 + 0.275)
         for side in ("left", "right"):
             x_a, x_b = self.tap_x(side)
             y_a, y_b = self.tap_y(0), self.top
-            cv.tap_row(x_a, x_b, y_a, y_b, tap_kind)
-            cv.box("m1", x_a - 0.07, y_a, x_b + 0.07, y_b)
+            canvas.tap_row(x_a, x_b, y_a, y_b, tap_kind)
+            canvas.box("m1", x_a - 0.07, y_a, x_b + 0.07, y_b)
         for band in range(self.bands + 2):
             y = self.band_y(band)
-            cv.box(implant, self.dummy_x("left") - self.width / 2 - IMPLANT - 0.01, y - 0.135,
+            canvas.box(implant, self.dummy_x("left") - self.width / 2 - IMPLANT - 0.01, y - 0.135,
                    self.dummy_x("right") + self.width / 2 + IMPLANT + 0.01, y + self.height + 0.135)
             spare = spares.get(band)
             for side in ("left", "right"):
@@ -417,7 +417,7 @@ class Array:
                 sheet_l = self.strip_x(spare_strips) - half - 0.13
             if spare == "right":
                 sheet_r = self.strip_x(self.strips - 1 - spare_strips) + half + 0.13
-            cv.box("poly", sheet_l, y + SD, sheet_r, y + SD + self.length)
+            canvas.box("poly", sheet_l, y + SD, sheet_r, y + SD + self.length)
             y_mid = y + SD + self.length / 2
             for side in ("left", "right"):
                 if side == spare:
@@ -425,43 +425,43 @@ class Array:
                                     if side == "left" else
                                     (self.strip_x(self.strips - spare_strips) - half - 0.13, self.right))
                     xl = outer - self.licon_gap - 0.085 if side == "left" else outer + self.licon_gap + 0.085
-                    cv.box("poly", inner, y + SD, xl - 0.165 if side == "left" else xl + 0.165,
+                    canvas.box("poly", inner, y + SD, xl - 0.165 if side == "left" else xl + 0.165,
                            y + SD + self.length)
-                    cv.poly_contact(xl, y_mid)
+                    canvas.poly_contact(xl, y_mid)
                     x_tap = self.tap_x(side)[1] if side == "left" else self.tap_x(side)[0]
-                    cv.box("m1", min(xl, x_tap), y_mid - 0.15, max(xl, x_tap), y_mid + 0.15)
+                    canvas.box("m1", min(xl, x_tap), y_mid - 0.15, max(xl, x_tap), y_mid + 0.15)
                     continue
                 if not dummy:
                     piece = (self.outer(side), self.dummy_x(side) + (self.width / 2 + 0.13)
                              * (1 if side == "left" else -1))
-                    cv.box("poly", piece[0], y + SD, piece[1], y + SD + self.length)
+                    canvas.box("poly", piece[0], y + SD, piece[1], y + SD + self.length)
                 xl = self.dummy_licon_x(side)
-                cv.poly_contact(xl, y_mid)
+                canvas.poly_contact(xl, y_mid)
                 x_tap = self.tap_x(side)[1] if side == "left" else self.tap_x(side)[0]
-                cv.box("m1", min(xl, x_tap), y_mid - 0.15, max(xl, x_tap), y_mid + 0.15)
+                canvas.box("m1", min(xl, x_tap), y_mid - 0.15, max(xl, x_tap), y_mid + 0.15)
                 if dummy:
                     continue
                 xg = self.left - self.licon_gap - 0.085 if side == "left" else self.right + self.licon_gap + 0.085
-                cv.poly_contact(xg, y_mid)
+                canvas.poly_contact(xg, y_mid)
                 self.gate_points[side].append((xg, y_mid))
             for index in range(self.strips) if dummy else ():
                 self.draw_strip(self.strip_x(index), y, self.rail, self.rail)
 
     def draw_strip(self, x, y, top, bottom):
         """One device; a rail contact reaches the tap row beside it."""
-        cv = self.cv
+        canvas = self.canvas
         half = self.width / 2
-        cv.box("diff", x - half, y, x + half, y + self.height)
+        canvas.box("diff", x - half, y, x + half, y + self.height)
         for y_c, net, toward in ((y + SD / 2, bottom, -1), (y + self.height - SD / 2, top, 1)):
-            cv.diff_contacts(x - half + 0.04, x + half - 0.04, y_c - 0.085, y_c + 0.085)
+            canvas.diff_contacts(x - half + 0.04, x + half - 0.04, y_c - 0.085, y_c + 0.085)
             if net == self.rail:
                 y_tap = y_c + toward * (SD / 2 + TAP_GAP + TAP_H / 2)
                 reach = max(0.15, half - 0.15)
-                cv.box("m1", x - reach, min(y_c, y_tap), x + reach, max(y_c, y_tap))
+                canvas.box("m1", x - reach, min(y_c, y_tap), x + reach, max(y_c, y_tap))
 
     def draw_band(self, band, nets):
         """nets[i] = (top, bottom) of strip i in active band (1-based band)."""
-        cv = self.cv
+        canvas = self.canvas
         y = self.band_y(band)
         for index, (top, bottom) in enumerate(nets):
             self.draw_strip(self.strip_x(index), y, top, bottom)
@@ -474,28 +474,28 @@ class Array:
                 while end + 1 < len(nets) and nets[end + 1][1 - row] == nets[index][1 - row]:
                     end += 1
                 if end > index:
-                    cv.box("m1", self.strip_x(index) - 0.15, y_c - 0.145, self.strip_x(end) + 0.15, y_c + 0.145)
+                    canvas.box("m1", self.strip_x(index) - 0.15, y_c - 0.145, self.strip_x(end) + 0.15, y_c + 0.145)
                     if nets[index][1 - row] == self.rail:
                         y_tap = y_c + (1 if row else -1) * (SD / 2 + TAP_GAP + TAP_H / 2)
-                        cv.box("m1", self.strip_x(index) - 0.15, min(y_c, y_tap),
+                        canvas.box("m1", self.strip_x(index) - 0.15, min(y_c, y_tap),
                                self.strip_x(end) + 0.15, max(y_c, y_tap))
-                    cv.box("li", self.strip_x(index) - self.width / 2 + 0.02, y_c - 0.165,
+                    canvas.box("li", self.strip_x(index) - self.width / 2 + 0.02, y_c - 0.165,
                            self.strip_x(end) + self.width / 2 - 0.02, y_c + 0.165)
                 index = end + 1
         return y
 
     def stub(self, band, index, row, slot, net, via_x=None):
         """m1 from a contact into the sheet and a via onto m2 track slot."""
-        cv = self.cv
+        canvas = self.canvas
         y = self.band_y(band)
         x = self.strip_x(index) if via_x is None else via_x
         if row == 0:
             y_c, y_t = y + SD / 2, y + SD + 0.6 + slot * TRACK
         else:
             y_c, y_t = y + self.height - SD / 2, y + SD + self.length - 0.6 - slot * TRACK
-        cv.box("m1", x - 0.16, min(y_c, y_t) - (0.15 if y_c < y_t else 0.16),
+        canvas.box("m1", x - 0.16, min(y_c, y_t) - (0.15 if y_c < y_t else 0.16),
                x + 0.16, max(y_c, y_t) + (0.16 if y_c < y_t else 0.15))
-        cv.via1(x, y_t)
+        canvas.via1(x, y_t)
         self.tracks.setdefault((band, row, slot), [net, []])[1].append(x)
         return y_t
 
@@ -510,42 +510,42 @@ class Array:
 
     def draw_tracks(self, trunks):
         """m2 tracks to their trunks; returns the trunks' y extents."""
-        cv = self.cv
+        canvas = self.canvas
         extent = {}
         for (band, row, slot), (net, xs) in self.tracks.items():
             y = self.track_y(band, row, slot)
             if net in trunks:
                 side, index = trunks[net]
                 xt = self.trunk_x(side, index)
-                cv.via2(xt, y)
+                canvas.via2(xt, y)
                 xs = xs + [xt]
                 low, high = extent.get(net, (y, y))
                 extent[net] = (min(low, y), max(high, y))
-            cv.box("m2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
+            canvas.box("m2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
         for net, (low, high) in extent.items():
             side, index = trunks[net]
             xt = self.trunk_x(side, index)
-            cv.box("m3", xt - 0.25, low - 0.25, xt + 0.25, high + 0.25)
+            canvas.box("m3", xt - 0.25, low - 0.25, xt + 0.25, high + 0.25)
         return extent
 
     def draw_gate_lines(self):
-        cv = self.cv
+        canvas = self.canvas
         lines = {}
         for side, points in self.gate_points.items():
             for x, y in points:
-                cv.stack(x, y, "m3")
+                canvas.stack(x, y, "m3")
             x = points[0][0]
             low, high = min(p[1] for p in points), max(p[1] for p in points)
-            cv.box("m3", x - 0.25, low - 0.25, x + 0.25, high + 0.25)
+            canvas.box("m3", x - 0.25, low - 0.25, x + 0.25, high + 0.25)
             lines[side] = (x, low, high)
         return lines
 
 
-def nmos_array(cv, x0, y0):
+def nmos_array(canvas, x0, y0):
     """Diode, pump sink, mid-scale sink and trim fingers; returns the array."""
     width, length, _ = SIZES["finger"]
     grid, groups = nmos_plan()
-    array = Array(cv, "n", x0, y0, width, length, 0.8, len(grid), len(grid[0]))
+    array = Array(canvas, "n", x0, y0, width, length, 0.8, len(grid), len(grid[0]))
     array.draw_frame()
     fixed = {1: ["diode_drain", "sink_drain", "sum"],
              0: ["diode_stack", "sink_stack", "midscale_stack"]}
@@ -585,18 +585,18 @@ def nmos_array(cv, x0, y0):
     return array
 
 
-def pmos_array(cv, x0, y0):
+def pmos_array(canvas, x0, y0):
     """Pump, replica and unit source stacks; returns the array."""
     width, length, _ = SIZES["unit_source"]
     plan, mirrored = pmos_plan()
     bands, slots = 13, 9
-    array = Array(cv, "p", x0, y0, width, length, width + 0.5, bands, 3 * slots)
+    array = Array(canvas, "p", x0, y0, width, length, width + 0.5, bands, 3 * slots)
     spares = {}
     for (band, slot), name in plan.items():
         if name == "spare":
             spares[band + 1] = "left" if slot == 0 else "right"
     array.draw_frame(spares)
-    cv.box("nwell", array.tap_x("left")[0] - 0.3, array.tap_y(0) - 0.3,
+    canvas.box("nwell", array.tap_x("left")[0] - 0.3, array.tap_y(0) - 0.3,
            array.tap_x("right")[1] + 0.3, array.top + 0.3)
     groups = {}
     trunks = {"pump_stack1": ("left", 0), "pump_stack2": ("left", 1), "replica_stack1": ("left", 2),
@@ -647,8 +647,8 @@ class Heads:
     and an m3 riser down to the pin row.
     """
 
-    def __init__(self, cv, y_bottom, tallest, slots, lanes):
-        self.cv, self.y_b = cv, y_bottom
+    def __init__(self, canvas, y_bottom, tallest, slots, lanes):
+        self.canvas, self.y_b = canvas, y_bottom
         self.y_top = y_bottom + tallest
         self.slots, self.lanes = slots, lanes          # global net -> index
         self.tracks = {}                               # (kind, index, net) -> xs
@@ -668,7 +668,7 @@ class Heads:
 
     def fet(self, x0, kind, lvt, width, parts, local=None, riser_side=0):
         """parts alternate source or drain nets and (gate net, length)."""
-        cv, local = self.cv, local or {}
+        canvas, local = self.canvas, local or {}
         y0, y1 = self.y_b, self.y_b + width
         x, contacts, gates = x0, [], {}
         for part in parts:
@@ -680,9 +680,9 @@ class Heads:
                 short = any(isinstance(p, tuple) and p[1] < 0.3 for p in parts)
                 length = 0.35 if short else SD
                 contacts.append((x + length / 2, part))
-                cv.diff_contacts(x + 0.04, x + length - 0.04, y0 + 0.04, y1 - 0.04)
+                canvas.diff_contacts(x + 0.04, x + length - 0.04, y0 + 0.04, y1 - 0.04)
                 x += length
-        cv.box("diff", x0, y0, x, y1)
+        canvas.box("diff", x0, y0, x, y1)
         self.devices.append((x0, x, y1, kind, lvt))
 
         # gates
@@ -693,22 +693,22 @@ class Heads:
             else:
                 y_pad = y1 + 0.45 + riser_side
             for a, b in spans:
-                cv.box("poly", a, y0 - 0.13, b, y_pad)
-            cv.box("poly", spans[0][0], y_pad - 0.165, spans[-1][1], y_pad + 0.165)
-            cv.poly_contact(centre, y_pad)
+                canvas.box("poly", a, y0 - 0.13, b, y_pad)
+            canvas.box("poly", spans[0][0], y_pad - 0.165, spans[-1][1], y_pad + 0.165)
+            canvas.poly_contact(centre, y_pad)
             if net in self.lanes:
-                cv.via1(centre, y_pad)
+                canvas.via1(centre, y_pad)
                 self.tracks.setdefault(("lane", self.lanes[net], net), []).append(centre)
             else:
-                cv.stack(centre, y_pad, "m3")
+                canvas.stack(centre, y_pad, "m3")
                 self.risers.append((centre, y_pad, net))
 
         # sources and drains to their tracks
         for xc, net in contacts:
             index = self.slots[net] if net in self.slots else local[net]
             y_t = self.slot_y(index)
-            cv.box("m1", xc - 0.16, y_t - 0.16, xc + 0.16, y0 + 0.3)
-            cv.via1(xc, y_t)
+            canvas.box("m1", xc - 0.16, y_t - 0.16, xc + 0.16, y0 + 0.3)
+            canvas.via1(xc, y_t)
             self.tracks.setdefault(("slot", index, net), []).append(xc)
         return x, contacts
 
@@ -718,7 +718,7 @@ class Heads:
         x0, x1 = min(d[0] for d in self.devices), max(d[1] for d in self.devices)
         top = max(d[2] for d in self.devices)
         implant = "nsdm" if self.devices[0][3] == "n" else "psdm"
-        self.cv.box(implant, x0 - IMPLANT, self.y_b - IMPLANT, x1 + IMPLANT, top + IMPLANT)
+        self.canvas.box(implant, x0 - IMPLANT, self.y_b - IMPLANT, x1 + IMPLANT, top + IMPLANT)
         runs = []
         for a, b, height, _, lvt in self.devices:
             if not lvt:
@@ -728,7 +728,7 @@ class Heads:
             else:
                 runs.append([a, b, height])
         for a, b, height in runs:
-            self.cv.box("lvtn", a - 0.2, self.y_b - 0.2, b + 0.2, height + 0.2)
+            self.canvas.box("lvtn", a - 0.2, self.y_b - 0.2, b + 0.2, height + 0.2)
         self.devices = []
         for (kind, index, net), xs in self.tracks.items():
             if net in self.slots or kind == "lane":
@@ -736,7 +736,7 @@ class Heads:
                 continue
             xs = xs + extra.get(net, [])
             y = self.slot_y(index)
-            self.cv.box("m2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
+            self.canvas.box("m2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
         self.tracks = {}
 
     def draw_row_tracks(self, extend=None):
@@ -746,7 +746,7 @@ class Heads:
         for (kind, index, net), xs in self.row_tracks.items():
             xs = xs + extend.get(net, [])
             y = self.lane_y(index) if kind == "lane" else self.slot_y(index)
-            self.cv.box("m2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
+            self.canvas.box("m2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
             ends[net] = (min(xs) - 0.16, max(xs) + 0.16, y)
         return ends
 
@@ -858,88 +858,101 @@ def trim_head(heads, x, bit):
     return right, {steer: (drop, heads.slot_y(4))}
 
 
-def inverters(cv, kit, x_off, x_on, bit, y, y_pin):
+def inverters(canvas, kit, x_off, x_on, bit, y, y_pin):
     """Inverter and buffer of one trim bit, placed under the trim switches."""
     x = x_off - 2.0
     for offset in (0, 3.0):
-        cv.cell.add(gdstk.Reference(kit, (x + offset, y)))
+        canvas.cell.add(gdstk.Reference(kit, (x + offset, y)))
     a_inv, y_inv, a_buf, y_buf = (x + 0.485, y + 1.195), (x + 0.885, y + 2.0), \
         (x + 3.485, y + 1.195), (x + 3.885, y + 0.6)
     for point in (a_inv, y_inv, a_buf, y_buf):
-        cv.square("mcon", *point, 0.085)
+        canvas.square("mcon", *point, 0.085)
 
     # TRIM in from the pin row
-    cv.box("m1", x - 0.95, a_inv[1] - 0.15, a_inv[0] + 0.15, a_inv[1] + 0.15)
-    cv.stack(x - 0.8, a_inv[1], "m3")
-    cv.box("m3", x - 0.95, y_pin, x - 0.65, a_inv[1])
-    cv.label("m3", f"TRIM{bit}", x - 0.95, y_pin, x - 0.65, y_pin + 1.0)
+    canvas.box("m1", x - 0.95, a_inv[1] - 0.15, a_inv[0] + 0.15, a_inv[1] + 0.15)
+    canvas.stack(x - 0.8, a_inv[1], "m3")
+    canvas.box("m3", x - 0.95, y_pin, x - 0.65, a_inv[1])
+    canvas.label("m3", f"TRIM{bit}", x - 0.95, y_pin, x - 0.65, y_pin + 1.0)
 
     # inverter out to the buffer and the off switch
-    cv.box("m1", y_inv[0] - 0.15, y_inv[1] - 0.15, a_buf[0] + 0.15, y_inv[1] + 0.15)
-    cv.box("m1", a_buf[0] - 0.15, a_buf[1] - 0.15, a_buf[0] + 0.15, y_inv[1] + 0.15)
-    cv.stack(x_off, y_inv[1], "m3")
+    canvas.box("m1", y_inv[0] - 0.15, y_inv[1] - 0.15, a_buf[0] + 0.15, y_inv[1] + 0.15)
+    canvas.box("m1", a_buf[0] - 0.15, a_buf[1] - 0.15, a_buf[0] + 0.15, y_inv[1] + 0.15)
+    canvas.stack(x_off, y_inv[1], "m3")
 
     # buffer out to the on switch
-    cv.box("m1", y_buf[0] - 0.15, y_buf[1] - 0.15, x_on + 0.16, y_buf[1] + 0.15)
-    cv.stack(x_on, y_buf[1], "m3")
+    canvas.box("m1", y_buf[0] - 0.15, y_buf[1] - 0.15, x_on + 0.16, y_buf[1] + 0.15)
+    canvas.stack(x_on, y_buf[1], "m3")
     return y_inv[1], y_buf[1]
 
 
-def inverter_row(cv, x0, x1, y, x_vdd, y_vdd, y_vss):
+def inverter_row(canvas, x0, x1, y, x_vdd, y_vdd, y_vss):
     """Well, taps and rails of the trim inverters."""
-    cv.box("nwell", x0 - 0.5, y + 1.305, x1 + 0.5, y + 4.1)
-    cv.tap_row(x0, x1, y + 3.35, y + 3.76, "n")
-    cv.tap_row(x0, x1, y - 0.95, y - 0.54, "p")
+    canvas.box("nwell", x0 - 0.5, y + 1.305, x1 + 0.5, y + 4.1)
+    canvas.tap_row(x0, x1, y + 3.35, y + 3.76, "n")
+    canvas.tap_row(x0, x1, y - 0.95, y - 0.54, "p")
     for level in (0.0, 2.72):
-        cv.box("m1", x0, y + level - 0.24, x1, y + level + 0.24)
+        canvas.box("m1", x0, y + level - 0.24, x1, y + level + 0.24)
     for xs in (x0 + 0.3, x1 - 0.3):
-        cv.box("m1", xs - 0.15, y + 2.72, xs + 0.15, y + 3.6)
-        cv.box("m1", xs - 0.15, y - 0.8, xs + 0.15, y)
-    cv.via1(x0 + 0.3, y + 2.72)
-    cv.box("m2", x_vdd - 0.16, y + 2.72 - 0.16, x0 + 0.46, y + 2.72 + 0.16)
-    cv.box("m2", x_vdd - 0.16, y + 2.72 - 0.16, x_vdd + 0.16, y_vdd)
-    cv.via1(x_vdd, y_vdd)
-    cv.via1(x1 - 0.3, y)
-    cv.box("m2", x1 - 0.46, y - 0.16, x1 + 1.0, y + 0.16)
-    cv.box("m2", x1 + 0.68, y - 0.16, x1 + 1.0, y_vss)
-    cv.via1(x1 + 0.84, y_vss)
+        canvas.box("m1", xs - 0.15, y + 2.72, xs + 0.15, y + 3.6)
+        canvas.box("m1", xs - 0.15, y - 0.8, xs + 0.15, y)
+    canvas.via1(x0 + 0.3, y + 2.72)
+    canvas.box("m2", x_vdd - 0.16, y + 2.72 - 0.16, x0 + 0.46, y + 2.72 + 0.16)
+    canvas.box("m2", x_vdd - 0.16, y + 2.72 - 0.16, x_vdd + 0.16, y_vdd)
+    canvas.via1(x_vdd, y_vdd)
+    canvas.via1(x1 - 0.3, y)
+    canvas.box("m2", x1 - 0.46, y - 0.16, x1 + 1.0, y + 0.16)
+    canvas.box("m2", x1 + 0.68, y - 0.16, x1 + 1.0, y_vss)
+    canvas.via1(x1 + 0.84, y_vss)
 
 
-def dump_caps(cv, x0, y_tap, y_dump):
-    """Two MIM capacitors from DUMP to VSS under one bottom plate on the tap row."""
+def dump_caps(canvas, pmos, nmos, y_dump):
+    """Two MIM capacitors from DUMP to VSS, stacked between the arrays.
+
+    The bottom plate is held on the finger array's tap rows, and the top
+    plates drop straight to the DUMP track, since no jog crosses the gap.
+    """
     side = 22.3
     gap = 2.0
-    y1 = y_tap - 1.0
-    y0 = y1 - side
-    plate = (x0 - 0.14, y0 - 0.14, x0 + 2 * side + gap + 0.14, y_tap + TAP_H / 2 + 0.25)
-    cv.box("m3", *plate)
-    x = x0 + 0.5
-    while x < plate[2] - 0.5:
-        cv.via1(x, y_tap + TAP_H / 2)
-        cv.via2(x, y_tap + TAP_H / 2)
-        x += 1.0
+    x_low = pmos.tap_x("right")[1] + 1.5
+    x_high = nmos.trunk_x(*nmos.trunks["midscale_stack"]) - 0.25 - 1.2
+    ledge = 1.2
+    x0 = snap((x_low + x_high - side - ledge) / 2)
+    assert x_high - x_low > side + ledge + 0.3
+    y0 = nmos.tap_y(1) + 1.0
+    plate = (x0 - 0.14, y0 - 0.14, x0 + side + ledge, y0 + 2 * side + gap + 0.14)
+    canvas.box("m3", *plate)
+
+    # no via may sit under the capacitor, so the plate's ledge takes them
+    for row in range(nmos.bands + 3):
+        y = nmos.tap_y(row) + TAP_H / 2
+        if not plate[1] + 0.4 < y < plate[3] - 0.4:
+            continue
+        x = x0 + side + ledge / 2
+        canvas.box("m1", x, y - 0.2, nmos.tap_x("left")[1], y + 0.2)
+        canvas.via1(x, y)
+        canvas.via2(x, y)
+    x_tab = x0 + side / 2
     for index in range(2):
-        a = x0 + index * (side + gap)
-        cv.box("capm", a, y0, a + side, y1)
-        cv.box("m4", a, y0, a + side, y1)
+        bottom = y0 + index * (side + gap)
+        canvas.box("capm", x0, bottom, x0 + side, bottom + side)
+        canvas.box("m4", x0, bottom, x0 + side, bottom + side)
         count = int((side - 0.28 - 0.2) / 0.8) + 1
-        start = a + (side - (count - 1) * 0.8) / 2
+        start = (side - (count - 1) * 0.8) / 2
         for i in range(count):
             for j in range(count):
-                cv.square("via3", start + i * 0.8, y0 + (side - (count - 1) * 0.8) / 2 + j * 0.8, 0.1)
-        x_tab = a + side / 2
-        cv.box("m4", x_tab - 0.25, y1, x_tab + 0.25, y_dump)
-        cv.via3(x_tab, y_dump)
-        cv.via2(x_tab, y_dump)
+                canvas.square("via3", x0 + start + i * 0.8, bottom + start + j * 0.8, 0.1)
+    canvas.box("m4", x_tab - 0.25, y_dump, x_tab + 0.25, y0 + side + gap)
+    canvas.via3(x_tab, y_dump)
+    canvas.via2(x_tab, y_dump)
 
 
-def heads_row(cv, lib, kit, pmos, nmos):
+def heads_row(canvas, lib, kit, pmos, nmos):
     """All small devices, their channel and lanes, jogs from the trunks, pins."""
-    tallest = max(w / nf for w, _, nf in SIZES.values() if w < 100 and w / nf < 20)
+    tallest = max(w / nf for name, (w, _, nf) in SIZES.items() if name not in ("unit_source", "finger"))
     y_b = -32.0
     slots = {"TOP": 0, "DUMP": 1, "ngate": 2, "sum": 3}
     lanes = {"VCP2": 0, "VCN2": 0, "VCP": 1, "VCN": 1, "VSS": 2, "VDD": 3}
-    heads = Heads(cv, y_b, tallest, slots, lanes)
+    heads = Heads(canvas, y_b, tallest, slots, lanes)
     drops = {}
 
     # PMOS heads
@@ -981,31 +994,31 @@ def heads_row(cv, lib, kit, pmos, nmos):
                                   "VCN": [x_far], "VCN2": [x_far], "VDD": [x_edge], "VSS": [x_far]})
     for net in ("TOP", "DUMP", "VCP", "VCP2"):
         x0, _, y = ends[net]
-        cv.label("m2", net, x0, y - 0.16, x0 + 1.0, y + 0.16)
+        canvas.label("m2", net, x0, y - 0.16, x0 + 1.0, y + 0.16)
     for net in ("VCN", "VCN2"):
         _, x1, y = ends[net]
-        cv.label("m2", net, x1 - 1.0, y - 0.16, x1, y + 0.16)
+        canvas.label("m2", net, x1 - 1.0, y - 0.16, x1, y + 0.16)
 
     # taps above and below, well over the PMOS side
     spans = {"n": (pmos.tap_x("left")[0], pmos.tap_x("right")[1]),
              "p": (nmos.tap_x("left")[0], nmos.tap_x("right")[1])}
     for kind, (x0, x1) in spans.items():
         for y in (y_lo, y_hi):
-            cv.tap_row(x0, x1, y, y + TAP_H, kind)
-            cv.box("m1", x0, y + TAP_H / 2 - 0.2, x1, y + TAP_H / 2 + 0.2)
+            canvas.tap_row(x0, x1, y, y + TAP_H, kind)
+            canvas.box("m1", x0, y + TAP_H / 2 - 0.2, x1, y + TAP_H / 2 + 0.2)
         for xs in (x0 + 0.2, x1 - 0.2):
-            cv.box("m1", xs - 0.2, y_lo, xs + 0.2, 0.2)
-    cv.box("nwell", spans["n"][0] - 0.3, y_lo - 0.3, spans["n"][1] + 0.3, 0.0)
+            canvas.box("m1", xs - 0.2, y_lo, xs + 0.2, 0.2)
+    canvas.box("nwell", spans["n"][0] - 0.3, y_lo - 0.3, spans["n"][1] + 0.3, 0.0)
 
     # rails onto their lanes
     _, _, y_vdd = ends["VDD"]
     x_vdd = spans["n"][0] + 0.2
-    cv.via1(x_vdd, y_vdd)
+    canvas.via1(x_vdd, y_vdd)
     _, _, y_vss = ends["VSS"]
     x_vss = spans["p"][1] - 0.2
-    cv.via1(x_vss, y_vss)
-    cv.box("m2", ends["VSS"][1] - 0.16, y_vss - 0.16, x_vss + 0.16, y_vss + 0.16)
-    cv.box("m2", x_vdd - 0.16, y_vdd - 0.16, ends["VDD"][0] + 0.16, y_vdd + 0.16)
+    canvas.via1(x_vss, y_vss)
+    canvas.box("m2", ends["VSS"][1] - 0.16, y_vss - 0.16, x_vss + 0.16, y_vss + 0.16)
+    canvas.box("m2", x_vdd - 0.16, y_vdd - 0.16, ends["VDD"][0] + 0.16, y_vdd + 0.16)
 
     # jogs from the trunks
     jog = {"p": 0, "n": 0}
@@ -1017,18 +1030,18 @@ def heads_row(cv, lib, kit, pmos, nmos):
         y_j = -1.5 - jog[key] * 0.8
         jog[key] += 1
         low = array.extent[net][0]
-        cv.box("m3", x_t - 0.25, y_j - 0.25, x_t + 0.25, low)
-        cv.via3(x_t, y_j)
-        cv.box("m4", min(x_t, x_d) - 0.25, y_j - 0.25, max(x_t, x_d) + 0.25, y_j + 0.25)
-        cv.via3(x_d, y_j)
-        cv.box("m3", x_d - 0.25, y_d, x_d + 0.25, y_j)
-        cv.via2(x_d, y_d)
+        canvas.box("m3", x_t - 0.25, y_j - 0.25, x_t + 0.25, low)
+        canvas.via3(x_t, y_j)
+        canvas.box("m4", min(x_t, x_d) - 0.25, y_j - 0.25, max(x_t, x_d) + 0.25, y_j + 0.25)
+        canvas.via3(x_d, y_j)
+        canvas.box("m3", x_d - 0.25, y_d, x_d + 0.25, y_j)
+        canvas.via2(x_d, y_d)
 
     # ngate from the finger array's gate line
     x_g, low, _ = nmos.gate_lines["left"]
     y_g = heads.slot_y(slots["ngate"])
-    cv.box("m3", x_g - 0.25, y_g, x_g + 0.25, low)
-    cv.via2(x_g, y_g)
+    canvas.box("m3", x_g - 0.25, y_g, x_g + 0.25, low)
+    canvas.via2(x_g, y_g)
 
     # steering gates down to the pin row, trim gates down to the inverters
     y_pin = y_lo - 9.0
@@ -1037,18 +1050,18 @@ def heads_row(cv, lib, kit, pmos, nmos):
         if net.startswith("trim_"):
             offs[net] = (x_r, y_r)
             continue
-        cv.box("m3", x_r - 0.15, y_pin, x_r + 0.15, y_r)
-        cv.label("m3", net, x_r - 0.15, y_pin, x_r + 0.15, y_pin + 1.0)
+        canvas.box("m3", x_r - 0.15, y_pin, x_r + 0.15, y_r)
+        canvas.label("m3", net, x_r - 0.15, y_pin, x_r + 0.15, y_pin + 1.0)
     y_inv = y_lo - 4.5
     for bit in trims:
         x_off, y_off = offs[f"trim_off{bit}"]
         x_on, y_on = offs[f"trim_on{bit}"]
-        y_a, y_c = inverters(cv, kit, x_off, x_on, bit, y_inv, y_pin)
-        cv.box("m3", x_off - 0.15, y_a, x_off + 0.15, y_off)
-        cv.box("m3", x_on - 0.15, y_c, x_on + 0.15, y_on)
+        y_a, y_c = inverters(canvas, kit, x_off, x_on, bit, y_inv, y_pin)
+        canvas.box("m3", x_off - 0.15, y_a, x_off + 0.15, y_off)
+        canvas.box("m3", x_on - 0.15, y_c, x_on + 0.15, y_on)
     first, last = offs["trim_off0"][0] - 3.5, offs[f"trim_on{trims[-1]}"][0] + 1.0
-    inverter_row(cv, first, last, y_inv, spans["n"][1] - 1.0, y_lo + TAP_H / 2, y_lo + TAP_H / 2)
-    dump_caps(cv, last + 4.0, y_lo, heads.slot_y(slots["DUMP"]))
+    inverter_row(canvas, first, last, y_inv, spans["n"][1] - 1.0, y_lo + TAP_H / 2, y_lo + TAP_H / 2)
+    dump_caps(canvas, pmos, nmos, heads.slot_y(slots["DUMP"]))
     return heads, ends, (p_right, n_right, y_lo, y_hi, y_inv, y_pin)
 
 
@@ -1056,32 +1069,33 @@ def heads_row(cv, lib, kit, pmos, nmos):
 # Top level
 # ------------------------------------------------------------------------------
 def build():
-    import os
     lib = gdstk.Library("olite_pump_dac", unit=1e-6, precision=1e-9)
     top = lib.new_cell("olite_pump_dac")
     kit_lib = gdstk.read_gds(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_GDS)
     kit = [c for c in kit_lib.cells if c.name == "sky130_fd_sc_hd__inv_1"][0]
     lib.add(kit)
-    cv = Canvas(top)
-    pmos = pmos_array(cv, 0, 0)
-    nmos = nmos_array(cv, pmos.trunk_x("right", 0) + 40, 0)
-    heads_row(cv, lib, kit, pmos, nmos)
+    canvas = Canvas(top)
+    pmos = pmos_array(canvas, 0, 0)
+    nmos = nmos_array(canvas, pmos.trunk_x("right", 0) + 33, 0)
+    heads_row(canvas, lib, kit, pmos, nmos)
 
     # bias and supply pins
     y_strap = pmos.top + 1.0
     for side in ("left", "right"):
         x, _, high = pmos.gate_lines[side]
-        cv.box("m3", x - 0.25, high, x + 0.25, y_strap)
-        cv.via3(x, y_strap)
+        canvas.box("m3", x - 0.25, high, x + 0.25, y_strap)
+        canvas.via3(x, y_strap)
     x_l, x_r = pmos.gate_lines["left"][0], pmos.gate_lines["right"][0]
-    cv.box("m4", x_l - 0.25, y_strap - 0.25, x_r + 0.25, y_strap + 0.25)
-    cv.label("m4", "VBP", x_l - 0.25, y_strap - 0.25, x_l + 1.0, y_strap + 0.25)
+    canvas.box("m4", x_l - 0.25, y_strap - 0.25, x_r + 0.25, y_strap + 0.25)
+    canvas.label("m4", "VBP", x_l - 0.25, y_strap - 0.25, x_l + 1.0, y_strap + 0.25)
     x_vbn = pmos.trunk_x("left", 0)
-    cv.label("m4", "VBN", x_vbn - 0.5, y_strap - 0.25, x_vbn + 0.5, y_strap + 0.25)
+    canvas.label("m4", "VBN", x_vbn - 0.5, y_strap - 0.25, x_vbn + 0.5, y_strap + 0.25)
     for array, net in ((pmos, "VDD"), (nmos, "VSS")):
         x0, x1 = array.tap_x("left")
         y = array.tap_y(array.bands // 2 + 1) + TAP_H / 2
-        cv.label("m1", net, x0 - 0.07, y - 0.275, x1 + 0.07, y + 0.275)
+        canvas.label("m1", net, x0 - 0.07, y - 0.275, x1 + 0.07, y + 0.275)
+    labels = sorted({label.text for label in top.labels})
+    assert labels == sorted(PORTS), set(labels) ^ set(PORTS)
     return lib, top
 
 
