@@ -1077,6 +1077,9 @@ def build():
     canvas = Canvas(top)
     pmos = pmos_array(canvas, 0, 0)
     nmos = nmos_array(canvas, pmos.trunk_x("right", 0) + 33, 0)
+    for array in (pmos, nmos):
+        offsets = centroid_offsets(array.groups, array.pitch, array.band_pitch)
+        assert max(offsets.values()) < 1e-6, offsets
     heads_row(canvas, lib, kit, pmos, nmos)
 
     # bias and supply pins
