@@ -406,7 +406,120 @@ schematic with no mismatch.
      - UP and DN low before e2
      - see the range run
 
-6. Status
+6. Layout
+=========
+
+olite_pump_dac is drawn by ``layout/olite_pump_dac.py``, a gdstk script
+that places and routes every device itself, with the device sizes in one
+table at its top. ``make layout`` writes ``build/gds/olite_pump_dac.gds``
+and redraws the picture at the end of this section.
+
+6.1 Floor plan
+--------------
+
+The PMOS sources of the DAC units, the pump and its replica form one array,
+and the NMOS fingers of the diode, the pump sink, the mid-scale sink and the
+trim form another beside it. Both are built of bands one device high, in
+which vertical diffusion strips cross a continuous gate sheet. A tap row lies
+between every two bands, so every source and drain is within a micron of a
+tap. The sheet is contacted at the ends of the band, inside a dummy strip
+with its own poly, and a dummy band lies above and below each array. Every
+dummy has all its terminals on its rail, so LVS drops it.
+
+The PMOS array holds 13 bands of 9 slots, and each slot is a stack of three
+11.3/15 devices side by side. The pump takes the centre slot and 23
+point-symmetric pairs, the replica 22 pairs and a balanced triplet beside
+the centre, and the units six pairs and the reflected triplet. Units 2k and
+2k+1 sit at mirrored slots, so every even code up to 12 is centred, and so
+is full scale. The eight slots left over, at the ends of four bands on each
+side, hold shorted dummy stacks.
+
+The NMOS array holds 7 bands of 258 strips of 0.5/20 devices. A finger is an
+upper and a lower device in neighbouring strips that share the stack
+contact. The diode and the pump sink take pairs of fingers on a
+checkerboard, and the mid-scale sink takes 29 pairs spread evenly over the
+array. The partner of each finger lies at the point-symmetric place with its
+two strips in the opposite order. The trim fills the middle 186 strips of
+the middle band, three parallel chains to a bit, and every bit is split into
+mirrored halves on either side of the centre. With both plans, the centroid
+of every set of devices lies at the centre of its array, which the script
+asserts.
+
+The cascodes, the steering switches and the trim switches stand in one row
+below the arrays, with the kit's inverters for the trim under the trim
+switches. Their sources and drains meet on m2 tracks under the row and their
+bias gates on m2 lanes above it. The array nets reach the row through m3
+trunks beside the arrays and m4 jogs. The two DUMP capacitors of 1 pF stand
+between the arrays.
+
+The pins are labelled on metal in the top cell, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Pins
+     - Metal
+     - Place
+   * - DEN[14:0], DENB[14:0], UP, UPB, DN, DNB, SEN, SENB, TRIM[4:0]
+     - m3
+     - bottom edge, under their switches
+   * - TOP, DUMP, VCP, VCP2
+     - m2
+     - left end of the row's tracks and lanes
+   * - VCN, VCN2
+     - m2
+     - right end of the row's lanes
+   * - VBP, VBN
+     - m4
+     - above the PMOS array (VBN reaches no device in the cell)
+   * - VDD, VSS
+     - m1
+     - left tap column of the PMOS and of the NMOS array
+
+6.2 Results
+-----------
+
+The figures below come from the signoff run of
+``signoff/olite_pump_dac.toml`` of 2026-12-21 12:52, on the extraction
+with capacitance only. The whole loop in ``signoff/olite.toml`` still
+simulates the schematic of this block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Size, bounding box
+     - 622.1 × 296.2 µm
+   * - Area (signoff figure)
+     - 0.184 mm²
+   * - MOSFETs drawn, of which shorted dummies
+     - 2928 and 634, with 2 MIM capacitors
+   * - DRC errors, kit KLayout deck and Magic full rules
+     - 0 and 0
+   * - LVS
+     - match, 297 devices and 239 nets after merging
+   * - Wiring capacitance, all nets (extraction figure)
+     - 21.5 pF
+   * - Wiring capacitance on TOP, of which to DUMP
+     - 95 fF and 41 fF
+   * - DAC unit mismatch sigma, tt, 30 samples (limit 0.5%)
+     - 0.157%, open (section 7)
+
+Most of the wiring capacitance lies between VDD and VSS (11.8 pF), chiefly
+the n-well of the PMOS side against the substrate. The TOP and DUMP tracks run side by side under the whole row of
+small devices, which gives most of TOP's share. The dac_unit bench biases the
+block from olite_bias, which has no layout yet, so its sigma comes from the
+extraction of olite_pump_dac with the schematic of olite_bias, and signoff
+keeps the row open until olite_bias is drawn. The planted fault
+layout_centroid, which ties two units' cascode gates to the wrong bias lines
+in the script, fails LVS as it should.
+
+.. image:: olite_pump_dac_layout.png
+
+7. Status
 =========
 
 Every row and part that is not met or not built yet is listed in

@@ -751,3 +751,31 @@ pairs suggest. The quanta of the later pairs also alternate between about
 VCM + 15.6 mV), where one unit's charge should not change. The cause has
 not been found. The cell keeps 58 fingers, and trim_cover is judged with
 the bench as it stands.
+
+37. Layout rules in the long-device arrays
+==========================================
+
+The first DRC run of the two arrays failed in two places. Where two rail
+contacts stood side by side in a contact row, each had its own m1 jumper to
+the tap row, and the jumpers, the contact bar and the tap row's m1 enclosed
+holes of about 0.1 µm², below the 0.14 µm² that m1 allows (m1.7, found by
+the KLayout deck only). A run of rail contacts now gets one jumper as wide as
+the run. The tap rows' contacts also started 0.06 µm from the li of the tap
+columns at both ends (li.3), and the rows' li now runs into the columns.
+
+38. Layout rules in the row of small devices
+============================================
+
+The row of cascodes and switches under the arrays failed DRC four ways. Each
+device carried its own implant and LVT mark, which left gaps of 0.25 µm
+between neighbours where 0.38 µm is the minimum (psdm.1, lvtn.2). Each head
+now has one implant, and each run of LVT devices one LVT mark. The channel
+under the row had been sized for the four shared tracks, while the heads use
+seven, so the lowest local tracks ran into the tap row (603 m1 spacing marks
+in Magic). The channel now holds seven tracks. The kit's inverters, placed
+1.62 µm apart, kept their own wells 1.24 µm apart (nwell.2a) without taps
+(nwell.4, LU.3), and the TRIM input's m1 ran 0.1 µm from the inverter
+output's (m1.2). The inverters now share one well with an n-tap and a p-tap
+row and common rails, and the output is taken from its li 0.8 µm higher.
+Last, the VSS vias of the DUMP capacitors' bottom plate sat under the
+capacitor (capm.8), and they now stand on a ledge of the plate beside it.

@@ -67,7 +67,7 @@ LAYERS = {
     "psdm": (94, 20), "lvtn": (125, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
-    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "boundary": (235, 4),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
 }
 PINS = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
 
@@ -757,17 +757,17 @@ def unit_head(heads, x, k):
     w_s, l_s, _ = SIZES["unit_switch"]
     w_b, l_b, _ = SIZES["unit_branch"]
     w_c = SIZES["unit_cascode"][0]
-    local = {"sd": 3, "steer": 4, "top_side": 5, "dump_side": 6}
+    local = {"drain": 3, "steer": 4, "top_side": 5, "dump_side": 6}
     names = {key: f"unit{k}_{key}" for key in local}
     slots = {names[key]: index for key, index in local.items()}
-    right, _ = heads.fet(x, "p", True, w_c, [names["sd"], ("VCP", l_c), names["steer"]], slots)
+    right, _ = heads.fet(x, "p", True, w_c, [names["drain"], ("VCP", l_c), names["steer"]], slots)
     right, _ = heads.fet(right + 0.9, "p", False, w_s, [names["top_side"], (f"DENB{k}", l_s), names["steer"]], slots)
     right, _ = heads.fet(right + 1.0, "p", False, w_s, [names["steer"], (f"DEN{k}", l_s), names["dump_side"]], slots)
     right, _ = heads.fet(right + 0.9, "p", True, w_b, [names["top_side"], ("VCP2", l_b), "TOP"], slots)
     right, _ = heads.fet(right + 0.5, "p", True, w_b, [names["dump_side"], ("VCP2", l_b), "DUMP"], slots)
     drop = x - 0.8
-    heads.close({names["sd"]: [drop]})
-    return right, {f"unit{k}_drain": (drop, heads.slot_y(local["sd"]))}
+    heads.close({names["drain"]: [drop]})
+    return right, {names["drain"]: (drop, heads.slot_y(local["drain"]))}
 
 
 def pump_head(heads, x, prefix):
@@ -775,7 +775,7 @@ def pump_head(heads, x, prefix):
     w_c, l_c, nf_c = SIZES[f"{prefix}_cascode"]
     w_s, l_s, nf_s = SIZES[f"{prefix}_switch"]
     w_b, l_b, nf_b = SIZES[f"{prefix}_branch"]
-    drain, steer = f"{prefix}_drain_local", f"{prefix}_steer"
+    drain, steer = f"{prefix}_drain", f"{prefix}_steer"
     slots = {drain: 3, steer: 4, f"{prefix}_top": 5, f"{prefix}_dump": 6, f"{prefix}_side": 5}
 
     right, _ = heads.fet(x, "p", True, w_c / nf_c, fingers(drain, steer, "VCP", l_c, nf_c), slots)
@@ -790,7 +790,7 @@ def pump_head(heads, x, prefix):
                              fingers("ngate", "replica_side", "VCP2", l_b, nf_b), slots)
     drop = x - 0.8
     heads.close({drain: [drop]})
-    return right, {f"{prefix}_drain": (drop, heads.slot_y(3))}
+    return right, {drain: (drop, heads.slot_y(slots[drain]))}
 
 
 def fingers(outer, inner, gate, length, count):

@@ -31,8 +31,9 @@ noted with its cause and fix in `doc/failures.rst`.
 
 The table gives every row of the specification and the project's own rows.
 Each figure names the run that made it. All transistor figures are from the
-schematic with estimated wire loads. No layout has been drawn or extracted
-yet.
+schematic with estimated wire loads, except the last row, which comes from
+the extraction of the drawn pump and DAC. olite_pump_dac is the only block
+drawn so far, and the whole loop still simulates its schematic.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -52,6 +53,7 @@ yet.
 | dac_leak (own) | within ±0.3% of C_T | -0.34 (tt), -0.55 (ss_cold), -0.23% (ff_hot), missed | pump, signoff run of 04:12 |
 | pump_slope_match (own) | within ±0.15% | 0.0074 (tt), 0.0131 (ss_cold), 0.0045% (ff_hot) in magnitude, met | pump, `make slope` of 2026-12-21 |
 | pump_width_bend (own) | at most 0.3 fC | 1.08 (tt), 0.56 (ss_cold), 1.87 fC (ff_hot), missed | pump, signoff run of 04:12 |
+| dac_unit_mismatch, drawn block | sigma at most 0.5% | 0.157% at tt, open until olite_bias is drawn | dac_unit, 30 mismatch samples, olite_pump_dac extracted, signoff run of `signoff/olite_pump_dac.toml` of 2026-12-21 12:52 |
 
 Open rows and parts not built yet are listed, each with its reason, in
 `signoff/pending`.
@@ -68,7 +70,8 @@ Two commands do everything on a fresh machine, from the project's root:
     make            # the main job: the convert bench at tt, mean codes and gain
     make test       # measurement tests, RTL lint and sign-off of every configuration
 
-`.ci/run` checks the tools and runs `make test`. While designing, `make sim
+`.ci/run` checks the tools and runs `make test`, which draws olite_pump_dac
+first with `make layout`. While designing, `make sim
 BENCH=pump CORNER=ss_cold` runs one bench at one corner without mismatch
 (`SAMPLES=8` adds mismatch samples), and `make slope` prints the pump's
 `|I_dn/I_up - 1|` at the three corners.
@@ -78,7 +81,10 @@ BENCH=pump CORNER=ss_cold` runs one bench at one corner without mismatch
 `signoff` is the sign-off command that this project needs and does not
 contain. `signoff run signoff/olite.toml` runs every bench at the typical,
 slow and fast corners and holds each figure to the specification's limits,
-which are locked in `signoff/olite.limits.toml`. The last line of its output
+which are locked in `signoff/olite.limits.toml`. `signoff run
+signoff/olite_pump_dac.toml` signs off the drawn pump and DAC on its own,
+with DRC in the kit's KLayout deck and in Magic, LVS, extraction and the DAC
+unit's mismatch on the extraction. The last line of its output
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, which is the one
 list of what is not met or not built yet.
@@ -88,6 +94,7 @@ list of what is not met or not built yet.
 | Folder | Contents |
 |---|---|
 | `cells/` | one analog leaf cell for each file |
+| `layout/` | the gdstk script that draws olite_pump_dac |
 | `top/` | the analog core with estimated wire loads |
 | `rtl/` | the controller `olite_ctrl` |
 | `benches/` | ngspice decks, the co-simulation adapter and generated stimulus |
