@@ -780,7 +780,7 @@ def pump_head(heads, x, prefix):
 
     right, _ = heads.fet(x, "p", True, w_c / nf_c, fingers(drain, steer, "VCP", l_c, nf_c), slots)
     if prefix == "pump":
-        for gate, side, branch, rail in (("UPB", "pump_top", "TOP", "TOP"), ("UP", "pump_dump", "DUMP", "DUMP")):
+        for gate, side, rail in (("UPB", "pump_top", "TOP"), ("UP", "pump_dump", "DUMP")):
             right, _ = heads.fet(right + 1.2, "p", True, w_s / nf_s, fingers(steer, side, gate, l_s, nf_s), slots)
             right, _ = heads.fet(right + 0.8, "p", True, w_b / nf_b, fingers(rail, side, "VCP2", l_b, nf_b), slots)
     else:
