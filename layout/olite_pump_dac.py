@@ -78,7 +78,8 @@ TAP_H = 0.41         # tap row height
 IMPLANT = 0.125      # implant enclosure of diffusion
 TRACK = 0.6          # m2 track pitch
 TRUNK = 0.9          # m3 trunk pitch
-CHANNEL_SLOTS = 7    # m2 tracks under the small devices
+CHANNEL_SLOTS = 9    # m2 tracks under the small devices
+LOCAL = 5            # first track of a head's own nets
 
 
 def snap(value):
@@ -757,7 +758,7 @@ def unit_head(heads, x, k):
     w_s, l_s, _ = SIZES["unit_switch"]
     w_b, l_b, _ = SIZES["unit_branch"]
     w_c = SIZES["unit_cascode"][0]
-    local = {"drain": 3, "steer": 4, "top_side": 5, "dump_side": 6}
+    local = {"drain": LOCAL, "steer": LOCAL + 1, "top_side": LOCAL + 2, "dump_side": LOCAL + 3}
     names = {key: f"unit{k}_{key}" for key in local}
     slots = {names[key]: index for key, index in local.items()}
     right, _ = heads.fet(x, "p", True, w_c, [names["drain"], ("VCP", l_c), names["steer"]], slots)
@@ -776,7 +777,8 @@ def pump_head(heads, x, prefix):
     w_s, l_s, nf_s = SIZES[f"{prefix}_switch"]
     w_b, l_b, nf_b = SIZES[f"{prefix}_branch"]
     drain, steer = f"{prefix}_drain", f"{prefix}_steer"
-    slots = {drain: 3, steer: 4, f"{prefix}_top": 5, f"{prefix}_dump": 6, f"{prefix}_side": 5}
+    slots = {drain: LOCAL, steer: LOCAL + 1, f"{prefix}_top": LOCAL + 2, f"{prefix}_dump": LOCAL + 3,
+             f"{prefix}_side": LOCAL + 2}
 
     right, _ = heads.fet(x, "p", True, w_c / nf_c, fingers(drain, steer, "VCP", l_c, nf_c), slots)
     if prefix == "pump":
@@ -805,13 +807,13 @@ def diode_head(heads, x):
     w_c, l_c, nf_c = SIZES["diode_cascode"]
     w_s, l_s, _ = SIZES["diode_switch"]
     w_b, l_b, nf_b = SIZES["diode_branch"]
-    slots = {"diode_drain": 3, "diode_steer": 4, "diode_side": 5}
+    slots = {"diode_drain": LOCAL, "diode_steer": LOCAL + 1, "diode_side": LOCAL + 2}
     right, _ = heads.fet(x, "n", True, w_c / nf_c, fingers("diode_drain", "diode_steer", "VCN", l_c, nf_c), slots)
     right, _ = heads.fet(right + 0.8, "n", True, w_s, ["diode_side", ("VDD", l_s), "diode_steer"], slots)
     right, _ = heads.fet(right + 0.8, "n", True, w_b / nf_b, fingers("ngate", "diode_side", "VCN2", l_b, nf_b), slots)
     drop = x - 0.8
     heads.close({"diode_drain": [drop]})
-    return right, {"diode_drain": (drop, heads.slot_y(3))}
+    return right, {"diode_drain": (drop, heads.slot_y(LOCAL))}
 
 
 def sink_head(heads, x):
@@ -819,7 +821,7 @@ def sink_head(heads, x):
     w_c, l_c, nf_c = SIZES["sink_cascode"]
     w_s, l_s, _ = SIZES["sink_switch"]
     w_b, l_b, nf_b = SIZES["sink_branch"]
-    slots = {"sink_drain": 3, "sink_steer": 4, "sink_top": 5, "sink_dump": 6}
+    slots = {"sink_drain": LOCAL, "sink_steer": LOCAL + 1, "sink_top": LOCAL + 2, "sink_dump": LOCAL + 3}
     right, _ = heads.fet(x, "n", True, w_c / nf_c, fingers("sink_drain", "sink_steer", "VCN", l_c, nf_c), slots)
     right, _ = heads.fet(right + 0.8, "n", True, w_s, ["sink_top", ("DN", l_s), "sink_steer"], slots)
     right, _ = heads.fet(right + 1.0, "n", True, w_s, ["sink_steer", ("DNB", l_s), "sink_dump"], slots)
@@ -827,7 +829,7 @@ def sink_head(heads, x):
     right, _ = heads.fet(right + 0.8, "n", True, w_b / nf_b, fingers("DUMP", "sink_dump", "VCN2", l_b, nf_b), slots)
     drop = x - 0.8
     heads.close({"sink_drain": [drop]})
-    return right, {"sink_drain": (drop, heads.slot_y(3))}
+    return right, {"sink_drain": (drop, heads.slot_y(LOCAL))}
 
 
 def midscale_head(heads, x):
@@ -835,7 +837,7 @@ def midscale_head(heads, x):
     w_c, l_c, _ = SIZES["midscale_cascode"]
     w_s, l_s, _ = SIZES["midscale_switch"]
     w_b, l_b, _ = SIZES["midscale_branch"]
-    slots = {"sum": 3, "midscale_steer": 4, "midscale_top": 5, "midscale_dump": 6}
+    slots = {"midscale_steer": LOCAL, "midscale_top": LOCAL + 1, "midscale_dump": LOCAL + 2}
     right, _ = heads.fet(x, "n", True, w_c, ["sum", ("VCN", l_c), "midscale_steer"], slots)
     right, _ = heads.fet(right + 0.8, "n", True, w_s, ["midscale_top", ("SEN", l_s), "midscale_steer"], slots)
     right, _ = heads.fet(right + 1.0, "n", True, w_s, ["midscale_steer", ("SENB", l_s), "midscale_dump"], slots)
@@ -849,13 +851,13 @@ def trim_head(heads, x, bit):
     """Static trim steering of one bit; its gates come up from the inverters."""
     w, l, _ = SIZES["trim_switch"]
     steer = f"trim{bit}_steer"
-    slots = {"sum": 3, steer: 4}
+    slots = {steer: LOCAL}
     right, _ = heads.fet(x, "n", False, w, [steer, (f"trim_off{bit}", l), "DUMP"], slots)
     gap = 3.0 - (right - x)
     right, _ = heads.fet(right + gap, "n", False, w, ["sum", (f"trim_on{bit}", l), steer], slots)
     drop = x - 0.8
     heads.close({steer: [drop]})
-    return right, {steer: (drop, heads.slot_y(4))}
+    return right, {steer: (drop, heads.slot_y(LOCAL))}
 
 
 def inverters(canvas, kit, x_off, x_on, bit, y, y_pin):
@@ -946,25 +948,34 @@ def dump_caps(canvas, pmos, nmos, y_dump):
     canvas.via2(x_tab, y_dump)
 
 
+def pmos_heads(heads, x, drops):
+    """Pump, replica and unit heads from x; returns the right end."""
+    x, found = unit_head(heads, x, 0)
+    drops.update(found)
+    for k in range(1, COUNTS["units"]):
+        x, found = unit_head(heads, x + 3.0, k)
+        drops.update(found)
+    x, found = pump_head(heads, x + 3.0, "replica")
+    drops.update(found)
+    x, found = pump_head(heads, x + 3.0, "pump")
+    drops.update(found)
+    return x
+
+
 def heads_row(canvas, lib, kit, pmos, nmos):
     """All small devices, their channel and lanes, jogs from the trunks, pins."""
     tallest = max(w / nf for name, (w, _, nf) in SIZES.items() if name not in ("unit_source", "finger"))
     y_b = -32.0
-    slots = {"TOP": 0, "DUMP": 1, "ngate": 2, "sum": 3}
+    # TOP keeps a free track between itself and DUMP
+    slots = {"TOP": 0, "DUMP": 2, "ngate": 3, "sum": 4}
     lanes = {"VCP2": 0, "VCN2": 0, "VCP": 1, "VCN": 1, "VSS": 2, "VDD": 3}
     heads = Heads(canvas, y_b, tallest, slots, lanes)
     drops = {}
 
-    # PMOS heads
-    x = pmos.left + 2.0
-    x, found = pump_head(heads, x, "pump")
-    drops.update(found)
-    x, found = pump_head(heads, x + 3.0, "replica")
-    drops.update(found)
-    for k in range(COUNTS["units"]):
-        x, found = unit_head(heads, x + 3.0, k)
-        drops.update(found)
-    p_right = x
+    # PMOS heads at the right end of their side, next to the sink, so TOP stays short
+    scratch = Heads(Canvas(gdstk.Cell("scratch")), y_b, tallest, slots, lanes)
+    width = pmos_heads(scratch, 0.0, {})
+    p_right = pmos_heads(heads, pmos.right - 2.0 - width, drops)
 
     # NMOS heads
     x = nmos.left + 2.0
@@ -973,7 +984,7 @@ def heads_row(canvas, lib, kit, pmos, nmos):
     x, found = sink_head(heads, x + 3.0)
     drops.update(found)
     sum_drop = x + 3.0 - 0.8
-    drops["sum"] = (sum_drop, heads.slot_y(3))
+    drops["sum"] = (sum_drop, heads.slot_y(slots["sum"]))
     x = midscale_head(heads, x + 3.0)
     trims = []
     for bit in range(COUNTS["trim_bits"]):
@@ -989,7 +1000,7 @@ def heads_row(canvas, lib, kit, pmos, nmos):
     x_edge = pmos.trunk_x("left", len(pmos.trunks)) - 2.0
     x_far = nmos.trunk_x("right", len(nmos.trunks)) + 2.0
     ngate_x = nmos.gate_lines["left"][0]
-    ends = heads.draw_row_tracks({"TOP": [x_edge], "DUMP": [x_edge, x_far], "ngate": [ngate_x],
+    ends = heads.draw_row_tracks({"ngate": [ngate_x],
                                   "sum": [sum_drop], "VCP": [x_edge], "VCP2": [x_edge],
                                   "VCN": [x_far], "VCN2": [x_far], "VDD": [x_edge], "VSS": [x_far]})
     for net in ("TOP", "DUMP", "VCP", "VCP2"):
