@@ -464,12 +464,15 @@ The pins are labelled on metal in the top cell, as listed below.
    * - DEN[14:0], DENB[14:0], UP, UPB, DN, DNB, SEN, SENB, TRIM[4:0]
      - m3
      - bottom edge, under their switches
-   * - TOP, DUMP, VCP, VCP2
+   * - TOP, DUMP
      - m2
-     - left end of the row's tracks and lanes
+     - left end of their tracks under the row, below the first DAC unit
+   * - VCP, VCP2
+     - m2
+     - left end of their lanes, at the left edge
    * - VCN, VCN2
      - m2
-     - right end of the row's lanes
+     - right end of their lanes, at the right edge
    * - VBP, VBN
      - m4
      - above the PMOS array (VBN reaches no device in the cell)
@@ -481,7 +484,7 @@ The pins are labelled on metal in the top cell, as listed below.
 -----------
 
 The figures below come from the signoff run of
-``signoff/olite_pump_dac.toml`` of 2026-12-21 12:52, on the extraction
+``signoff/olite_pump_dac.toml`` of 2026-12-21 13:29, on the extraction
 with capacitance only. The whole loop in ``signoff/olite.toml`` still
 simulates the schematic of this block.
 
@@ -492,9 +495,9 @@ simulates the schematic of this block.
    * - Figure
      - Value
    * - Size, bounding box
-     - 622.1 × 296.2 µm
+     - 622.1 × 297.4 µm
    * - Area (signoff figure)
-     - 0.184 mm²
+     - 0.185 mm²
    * - MOSFETs drawn, of which shorted dummies
      - 2928 and 634, with 2 MIM capacitors
    * - DRC errors, kit KLayout deck and Magic full rules
@@ -502,20 +505,25 @@ simulates the schematic of this block.
    * - LVS
      - match, 297 devices and 239 nets after merging
    * - Wiring capacitance, all nets (extraction figure)
-     - 21.5 pF
+     - 21.7 pF
    * - Wiring capacitance on TOP, of which to DUMP
-     - 95 fF and 41 fF
+     - 65 fF and 15 fF
    * - DAC unit mismatch sigma, tt, 30 samples (limit 0.5%)
-     - 0.157%, open (section 7)
+     - 0.183%, open (section 7)
 
 Most of the wiring capacitance lies between VDD and VSS (11.8 pF), chiefly
-the n-well of the PMOS side against the substrate. The TOP and DUMP tracks run side by side under the whole row of
-small devices, which gives most of TOP's share. The dac_unit bench biases the
-block from olite_bias, which has no layout yet, so its sigma comes from the
-extraction of olite_pump_dac with the schematic of olite_bias, and signoff
-keeps the row open until olite_bias is drawn. The planted fault
-layout_centroid, which ties two units' cascode gates to the wrong bias lines
-in the script, fails LVS as it should.
+the n-well of the PMOS side against the substrate. TOP runs under the DAC
+units, the pump and the sinks with a free track between it and DUMP, and its
+share is spread over many neighbouring nets, 15 fF of it to DUMP and 15 fF
+to the rails.
+
+The dac_unit bench biases the block from olite_bias, which has no layout
+yet, so its sigma comes from the extraction of olite_pump_dac with the
+schematic of olite_bias, and signoff keeps the row open until olite_bias is
+drawn. A sigma from 30 samples is known to about ±13%, and a run before the
+PMOS heads moved, with another order of devices in the extraction, gave
+0.157%. The planted fault layout_centroid, which ties two units' cascode
+gates to the wrong bias lines in the script, fails LVS as it should.
 
 .. image:: olite_pump_dac_layout.png
 

@@ -53,7 +53,7 @@ drawn so far, and the whole loop still simulates its schematic.
 | dac_leak (own) | within ±0.3% of C_T | -0.34 (tt), -0.55 (ss_cold), -0.23% (ff_hot), missed | pump, signoff run of 04:12 |
 | pump_slope_match (own) | within ±0.15% | 0.0074 (tt), 0.0131 (ss_cold), 0.0045% (ff_hot) in magnitude, met | pump, `make slope` of 2026-12-21 |
 | pump_width_bend (own) | at most 0.3 fC | 1.08 (tt), 0.56 (ss_cold), 1.87 fC (ff_hot), missed | pump, signoff run of 04:12 |
-| dac_unit_mismatch, drawn block | sigma at most 0.5% | 0.157% at tt, open until olite_bias is drawn | dac_unit, 30 mismatch samples, olite_pump_dac extracted, signoff run of `signoff/olite_pump_dac.toml` of 2026-12-21 12:52 |
+| dac_unit_mismatch, drawn block | sigma at most 0.5% | 0.183% at tt, open until olite_bias is drawn | dac_unit, 30 mismatch samples, olite_pump_dac extracted, signoff run of `signoff/olite_pump_dac.toml` of 2026-12-21 13:29 |
 
 Open rows and parts not built yet are listed, each with its reason, in
 `signoff/pending`.
