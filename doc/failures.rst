@@ -772,10 +772,23 @@ between neighbours where 0.38 µm is the minimum (psdm.1, lvtn.2). Each head
 now has one implant, and each run of LVT devices one LVT mark. The channel
 under the row had been sized for the four shared tracks, while the heads use
 seven, so the lowest local tracks ran into the tap row (603 m1 spacing marks
-in Magic). The channel now holds seven tracks. The kit's inverters, placed
+in Magic). The channel is now sized for every track of the heads. The kit's inverters, placed
 1.62 µm apart, kept their own wells 1.24 µm apart (nwell.2a) without taps
 (nwell.4, LU.3), and the TRIM input's m1 ran 0.1 µm from the inverter
 output's (m1.2). The inverters now share one well with an n-tap and a p-tap
 row and common rails, and the output is taken from its li 0.8 µm higher.
 Last, the VSS vias of the DUMP capacitors' bottom plate sat under the
 capacitor (capm.8), and they now stand on a ledge of the plate beside it.
+
+36. TOP wiring of the first layout
+==================================
+
+The first extraction of the drawn block put 95 fF of wiring on TOP, against
+25 fF that the core's netlist estimates for all of TOP, and 41 fF of it was
+to DUMP. TOP and DUMP ran on neighbouring tracks under the whole row of
+small devices, from a pin at the left edge past the empty part of the row
+to the sinks, with the pump head at the far end from them. The PMOS heads
+now sit at the right end of their side, with the pump next to the gap
+towards the sinks, the pins sit at the tracks' own ends, and a free track
+lies between TOP and DUMP. The extraction then gave 65 fF on TOP and 15 fF
+of it to DUMP.
