@@ -5,6 +5,7 @@
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/olite.toml
+DRAWN_CONFIG := signoff/olite_pump_dac.toml
 CORNER  ?= tt
 BENCH   ?= convert
 SAMPLES ?= 0
@@ -76,14 +77,23 @@ layout: $(VENV)/ready
 # ------------------------------------------------------------------------------
 
 # Every configuration is signed off even when one fails, and the open items
-# are printed last.
+# are printed last. The drawn block's configuration runs beside the others on
+# its own share of the cores: the main configuration leaves most cores idle
+# while its whole-loop runs finish, and each extracted dac_unit run holds
+# about 2.4 GB, so a share of three in eight keeps memory in bounds.
 test: build lint layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; \
+	@cores=$$(nproc); share=$$(( cores * 3 / 8 )); [ $$share -ge 1 ] || share=1; \
+	first=$$(( cores - share )); \
+	taskset -c $$first-$$(( cores - 1 )) signoff run $(DRAWN_CONFIG) > build/signoff_drawn.log 2>&1 & \
+	drawn=$$!; \
+	status=0; \
 	for config in signoff/*.toml; do \
-	    case "$$config" in *.limits.toml) continue ;; esac; \
+	    case "$$config" in *.limits.toml|$(DRAWN_CONFIG)) continue ;; esac; \
 	    signoff run "$$config" || status=1; \
 	done; \
+	wait $$drawn || status=1; \
+	echo; cat build/signoff_drawn.log; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

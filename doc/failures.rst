@@ -780,7 +780,7 @@ row and common rails, and the output is taken from its li 0.8 µm higher.
 Last, the VSS vias of the DUMP capacitors' bottom plate sat under the
 capacitor (capm.8), and they now stand on a ledge of the plate beside it.
 
-36. TOP wiring of the first layout
+39. TOP wiring of the first layout
 ==================================
 
 The first extraction of the drawn block put 95 fF of wiring on TOP, against
