@@ -16,7 +16,7 @@ COSIM_LIB  := build/rtl/olite_ctrl_cosim.so
 EDGES      := benches/stimulus/convert_edges.spice
 LAYOUT     := build/gds/olite_pump_dac.gds
 
-.PHONY: main build rtl stimulus layout lint test signoff sim slope clean
+.PHONY: main build rtl stimulus layout lint test signoff sim slope crossing crossing-table clean
 
 # Post scripts of the benches run as python3, so the clone's environment goes
 # first on the path.
@@ -114,6 +114,38 @@ slope: build
 	    awk -v corner=$$corner -v value=$$value \
 	        'BEGIN { printf "%-8s |I_dn/I_up - 1| = %.4f %%\n", corner, (value < 0 ? -value : value) }'; \
 	done
+
+# ------------------------------------------------------------------------------
+# Crossing corners (outside CI)
+# ------------------------------------------------------------------------------
+
+CROSSING         := runs/olite_crossing.toml
+CROSSING_OUT     := build/crossing
+CROSSING_BENCHES := trim pump retime quantizer edges dac_unit
+CROSSING_CORNERS := ss_hot ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot \
+                    ff_hot_passive_high ss_cold_passive_low tt_res_high_cap_low
+
+# One signoff sim per corner, two benches at a time, each corner in its own
+# folder. signoff sim exits non-zero while a row is missed, so the table
+# decides from each run's figures and signoff's own verdicts.
+crossing: $(VENV)/ready
+	@rm -rf $(CROSSING_OUT) && mkdir -p $(CROSSING_OUT)
+	@git rev-parse HEAD > $(CROSSING_OUT)/commit.txt
+	@git status --porcelain -- cells benches top signoff runs > $(CROSSING_OUT)/changes.txt
+	@for corner in $(CROSSING_CORNERS); do \
+	    start=$$(date +%s); \
+	    signoff sim $(CROSSING) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	        --out $(CROSSING_OUT)/$$corner > $(CROSSING_OUT)/$$corner.log 2>&1; \
+	    echo "$$corner $$(( $$(date +%s) - start ))" >> $(CROSSING_OUT)/wall_seconds.txt; \
+	    echo "$$corner done in $$(( $$(date +%s) - start )) s"; \
+	done
+	$(PYTHON) scripts/crossing_table.py $(CROSSING_OUT) --benches $(CROSSING_BENCHES) \
+	    --corners $(CROSSING_CORNERS)
+
+# the table again from the last run's logs
+crossing-table: $(VENV)/ready
+	$(PYTHON) scripts/crossing_table.py $(CROSSING_OUT) --benches $(CROSSING_BENCHES) \
+	    --corners $(CROSSING_CORNERS)
 
 clean:
 	rm -rf build $(VENV)
