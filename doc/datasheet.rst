@@ -527,7 +527,408 @@ gates to the wrong bias lines in the script, fails LVS as it should.
 
 .. image:: olite_pump_dac_layout.png
 
-7. Status
+7. Crossing corners
+===================
+
+7.1 Corners
+-----------
+
+Each block's shortest bench was run once outside CI at the corners that the
+specification's ranges allow between the sign-off corners. ``make
+crossing`` runs the pump, edges, retime, quantizer, dac_unit and trim
+benches through ``signoff sim`` with ``runs/olite_crossing.toml``, which
+includes the main configuration and adds the corners below. It lies outside
+``signoff/``, so CI does not run it. The transistor crossings keep the
+passives of the sign-off corner on the same side, and sf and fs use nominal
+passives. The corners are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 16 16 16
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors
+     - Capacitors
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+     - high
+   * - ff_hot_low_vdd
+     - ff
+     - 1.62
+     - 85
+     - low
+     - low
+   * - sf_cold, sf_hot
+     - sf
+     - 1.80
+     - −40, 85
+     - nominal
+     - nominal
+   * - fs_cold, fs_hot
+     - fs
+     - 1.80
+     - −40, 85
+     - nominal
+     - nominal
+   * - ff_hot_passive_high
+     - ff
+     - 1.98
+     - 85
+     - high
+     - high
+   * - ss_cold_passive_low
+     - ss
+     - 1.62
+     - −40
+     - low
+     - low
+   * - tt_res_high_cap_low
+     - tt
+     - 1.80
+     - 27
+     - high
+     - low
+
+signoff expressed every corner. For tt_res_high_cap_low the deck that it
+wrote includes the PDK's high-resistance and low-capacitance parameter
+files, the same files as the PDK's own ``hl`` section.
+
+7.2 Results
+-----------
+
+Every figure below comes from one run of ``make crossing`` at commit
+28193f1 on 2026-12-21, from the named bench at the column's corner on the
+schematic with estimated wire loads and no mismatch (``--samples 0``). The
+whole run took 3342 s of wall time with two benches at a time, 282 to 526 s
+per corner. The rows trim_cover and dac_unit_mismatch are judged over
+mismatch samples, so signoff left them out of these runs. A value marked
+"missed" is one that signoff judged against its row and found outside the
+limit. The trim bench's frame charges carry an integration error (failure
+note 40), so its offsets are also given as recomputed with a trapezoidal
+integral, from the same decks run again outside signoff on the same day.
+Those rows are marked "re-run", and their spare steps are nominal, without
+the 8 mismatch samples of the trim_cover row.
+
+The transistor crossings gave the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 10 10 10 10
+
+   * - Figure (bench)
+     - Limit
+     - ss_hot
+     - ff_hot_low_vdd
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+   * - Pump source current (pump), µA
+     -
+     - 49.22
+     - 49.72
+     - 49.54
+     - 49.85
+     - 49.92
+     - 50.63
+   * - Pump sink over source, less 1 (pump), %
+     - ±0.15
+     - −0.238 missed
+     - −0.029
+     - −0.002
+     - −0.017
+     - −0.003
+     - −0.026
+   * - Pump leak, UP and DN of 1 ns (pump), % of C_T
+     - ±0.3
+     - −1.50 missed
+     - −2.42 missed
+     - −0.42 missed
+     - −0.63 missed
+     - −0.59 missed
+     - −1.02 missed
+   * - DAC leak at code 15 (pump), % of C_T
+     - ±0.3
+     - −1.20 missed
+     - −2.08 missed
+     - −0.31 missed
+     - −0.32 missed
+     - −0.42 missed
+     - −0.50 missed
+   * - Spread of a pump pulse's extra charge (pump), fC
+     - 0.3
+     - 0.79 missed
+     - 1.14 missed
+     - 0.70 missed
+     - 1.17 missed
+     - 0.99 missed
+     - 1.69 missed
+   * - Unit pulse charge beyond its current (pump), %
+     -
+     - 0.36
+     - 0.27
+     - −0.06
+     - 3.28
+     - −0.96
+     - 0.51
+   * - DAC unit current (dac_unit), µA
+     -
+     - 1.061
+     - 1.062
+     - 1.056
+     - 1.077
+     - 1.063
+     - 1.080
+   * - Largest DAC pulse-width error (retime), ps
+     - 10
+     - 1.9
+     - 1.7
+     - 1.2
+     - 1.2
+     - 0.9
+     - 1.4
+   * - Stray pulses and uncleared pairs (retime)
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Interval error at +0.8 ns (edges), ps
+     -
+     - 8.6
+     - 9.9
+     - 5.2
+     - 6.7
+     - 2.4
+     - 6.2
+   * - Skew of coincident edges (edges), ps
+     -
+     - 6.5
+     - 6.1
+     - 5.5
+     - 5.2
+     - 3.8
+     - 5.0
+   * - Reset overlap (edges), ps
+     -
+     - 476
+     - 300
+     - 354
+     - 326
+     - 280
+     - 297
+   * - Array LSB step (quantizer), mV
+     -
+     - 5.77
+     - 5.63
+     - 5.71
+     - 5.71
+     - 5.70
+     - 5.71
+   * - Comparator offset, floating TOP (quantizer), mV
+     -
+     - −0.37
+     - −1.43
+     - −0.79
+     - −1.43
+     - −1.11
+     - −1.09
+   * - Decision delay at 0.3 mV (quantizer), ps
+     -
+     - 1084
+     - 734
+     - 752
+     - 726
+     - 761
+     - 762
+   * - SAR errors and missed decisions (quantizer)
+     -
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Offset at trim code 16, TOP at VCM (trim), ps
+     -
+     - 5.7
+     - −40.3
+     - 27.6
+     - −23.0
+     - 20.5
+     - −149.8
+   * - Spare trim steps (trim)
+     - 2, 8 samples
+     - 9.1
+     - −21.1
+     - 6.6
+     - −17.5
+     - 5.5
+     - −56.0
+   * - Offset at VCM (trim, re-run), ps
+     -
+     - −48.8
+     - −13.9
+     - 25.3
+     - −48.5
+     - 23.3
+     - −50.1
+   * - Largest offset of the three TOP levels (trim, re-run), ps
+     -
+     - 61.4
+     - 43.6
+     - 27.5
+     - 59.0
+     - 26.5
+     - 67.9
+   * - Spare trim steps (trim, re-run)
+     - 2, 8 samples
+     - −9.5
+     - −4.3
+     - 7.3
+     - −9.2
+     - 7.6
+     - −11.1
+
+The passive crossings gave the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Figure (bench)
+     - Limit
+     - ff_hot_passive_high
+     - ss_cold_passive_low
+     - tt_res_high_cap_low
+   * - Pump source current (pump), µA
+     -
+     - 51.15
+     - 48.26
+     - 50.22
+   * - Pump sink over source, less 1 (pump), %
+     - ±0.15
+     - −0.002
+     - −0.020
+     - −0.006
+   * - Pump leak, UP and DN of 1 ns (pump), % of C_T
+     - ±0.3
+     - −0.60 missed
+     - −0.79 missed
+     - −0.52 missed
+   * - DAC leak at code 15 (pump), % of C_T
+     - ±0.3
+     - −0.22
+     - −0.48 missed
+     - −0.26
+   * - Spread of a pump pulse's extra charge (pump), fC
+     - 0.3
+     - 2.03 missed
+     - 1.24 missed
+     - 1.05 missed
+   * - Unit pulse charge beyond its current (pump), %
+     -
+     - 2.66
+     - −1.99
+     - 1.30
+   * - DAC unit current (dac_unit), µA
+     -
+     - 1.091
+     - 1.029
+     - 1.071
+   * - Largest DAC pulse-width error (retime), ps
+     - 10
+     - 0.9
+     - 2.2
+     - 1.0
+   * - Stray pulses and uncleared pairs (retime)
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Interval error at +0.8 ns (edges), ps
+     -
+     - 10.8
+     - 13.0
+     - 6.6
+   * - Skew of coincident edges (edges), ps
+     -
+     - 4.4
+     - 7.3
+     - 5.0
+   * - Array LSB step (quantizer), mV
+     -
+     - 5.77
+     - 5.63
+     - 5.63
+   * - Decision delay at 0.3 mV (quantizer), ps
+     -
+     - 561
+     - 1295
+     - 724
+   * - SAR errors and missed decisions (quantizer)
+     -
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Offset at trim code 16, TOP at VCM (trim), ps
+     -
+     - −56.1
+     - −22.7
+     - 12.4
+   * - Spare trim steps (trim)
+     - 2, 8 samples
+     - −10.9
+     - 4.7
+     - −10.0
+   * - Offset at VCM (trim, re-run), ps
+     -
+     - −23.0
+     - −51.6
+     - −22.0
+   * - Largest offset of the three TOP levels (trim, re-run), ps
+     -
+     - 29.2
+     - 59.3
+     - 40.8
+   * - Spare trim steps (trim, re-run)
+     - 2, 8 samples
+     - 3.1
+     - −6.5
+     - −0.1
+
+The retiming, the detector, the quantizer and the DAC units work at every
+crossing corner. The retiming holds its rows, and the SAR frame decides
+every trial correctly with no decision missed. The detector's interval
+error at +0.8 ns and its skews are no larger than at ss_cold, while its
+error at −0.3 ns reaches 6.7 ps at ff_hot_low_vdd against at most 1.9 ps at
+the sign-off corners (edges bench, ``signoff sim`` at tt, ss_cold and
+ff_hot on the same commit). The detector holds no resistor or capacitor of
+the PDK, so its figures at ss_cold_passive_low and ff_hot_passive_high
+equal those at ss_cold and ff_hot.
+
+The pump and DAC do not hold their own rows there. The pump leak and the
+spread of the extra charge miss at every corner, as at the sign-off
+corners, and the DAC leak misses at seven of the nine. Both leaks grow at
+ss_hot and ff_hot_low_vdd, the pump's to −1.50% and −2.42%, because the
+PMOS cascodes leave saturation at 1.62 V and 85 C (failure note 41). At
+ss_hot the pump sink's current also falls 0.24% short of the source's
+(failure note 42). With the trapezoidal integral, the nominal untrimmed
+offset leaves fewer than two spare trim steps at ss_hot, ff_hot_low_vdd,
+sf_hot, fs_hot, ss_cold_passive_low and tt_res_high_cap_low, and, at the
+sign-off corners, at ss_cold (failure notes 40 and 43). The same decks,
+run again in the same way at the sign-off corners, gave 3.4 spare steps at
+tt, −3.2 at ss_cold and 9.5 at ff_hot.
+
+8. Status
 =========
 
 Every row and part that is not met or not built yet is listed in

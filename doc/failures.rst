@@ -792,3 +792,221 @@ now sit at the right end of their side, with the pump next to the gap
 towards the sinks, the pins sit at the tracks' own ends, and a free track
 lies between TOP and DUMP. The extraction then gave 65 fF on TOP and 15 fF
 of it to DUMP.
+
+40. Trim bench charges taken by Simpson's rule
+==============================================
+
+At the crossing corners the trim bench gave a charge step between its
+code 7 and code 8 frames at VCM of 10.51 fC at tt_res_high_cap_low and
+8.38 fC at sf_hot, where one unit delivers about 6.6 fC. At sf_hot, fs_cold
+and tt_res_high_cap_low, and at ff_hot when run again, its offset at VCM lay
+outside the offsets at VCM + 15.6 mV and VCM − 15.6 mV. The decks that
+signoff wrote were run again outside signoff with i(vtop) written out and
+each frame's charge also taken from differences of ``integ(i(vtop))``. The
+bench's own charges were reproduced exactly at all nine crossing corners.
+
+The meter vtop holds TOP against the capacitance of the cells, and after
+every edge the trapezoidal rule leaves a point-to-point oscillation in its
+current, up to ±60 µA between successive 0.1 ns steps at fs_hot (120.0 to
+120.7 ns). ngspice's ``meas ... integ`` applies Simpson's 1/3 and 3/8
+rules wherever successive steps are equal, as they are at the 0.1 ns
+maximum step, and those weights do not cancel the oscillation. A
+trapezoidal sum of the same points cancels it, as the simulator's own
+charge does. Over the bench's window of 27 ns the two differ by +4.8 to
++5.5 fC per frame at fs_hot and by −2.5 to −3.0 fC at ss_hot, or 50 to
+110 ps of offset. With the trapezoidal sum the charge step at VCM lies
+between 6.40 and 6.90 fC at every corner, and the offset at VCM lies
+between those at the other two levels.
+
+The table below gives the bench's figures as printed and as recomputed with
+the trapezoidal sum. The decks for tt, ss_cold and ff_hot are crossing decks
+with the corner lines of their header changed, and the tt deck reproduces
+the −10.2 ps of the datasheet's block table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Offset at VCM, as printed (ps)
+     - Offset at VCM, trapezoidal (ps)
+     - Spare steps, as printed
+     - Spare steps, trapezoidal
+   * - tt
+     - −10.2
+     - −12.9
+     - 4.6
+     - 3.4
+   * - ss_cold
+     - −31.4
+     - −39.3
+     - 0.0
+     - −3.2
+   * - ff_hot
+     - 10.5
+     - 2.3
+     - −18.3
+     - 9.5
+   * - ss_hot
+     - 5.7
+     - −48.8
+     - 9.1
+     - −9.5
+   * - ff_hot_low_vdd
+     - −40.3
+     - −13.9
+     - −21.1
+     - −4.3
+   * - sf_cold
+     - 27.6
+     - 25.3
+     - 6.6
+     - 7.3
+   * - sf_hot
+     - −23.0
+     - −48.5
+     - −17.5
+     - −9.2
+   * - fs_cold
+     - 20.5
+     - 23.3
+     - 5.5
+     - 7.6
+   * - fs_hot
+     - −149.8
+     - −50.1
+     - −56.0
+     - −11.1
+   * - ff_hot_passive_high
+     - −56.1
+     - −23.0
+     - −10.9
+     - 3.1
+   * - ss_cold_passive_low
+     - −22.7
+     - −51.6
+     - 4.7
+     - −6.5
+   * - tt_res_high_cap_low
+     - 12.4
+     - −22.0
+     - −10.0
+     - −0.1
+
+The trim figures of the datasheet's block table and of the trim_cover row
+in the pending list were taken by the bench in the same way. The pump bench
+is not affected, because it takes its charges from ``integ`` and
+``linearize``. The fix is to take each frame's charge in the trim bench from
+differences of ``integ(i(vtop))`` at the window's ends, as in the re-runs.
+It is not applied here, because it moves the trim_cover figures at every
+corner, which then need their mismatch run again.
+
+41. PMOS cascodes out of saturation at 1.62 V and 85 C
+======================================================
+
+The pump leak reached −1.50% of C_T at ss_hot and −2.42% at ff_hot_low_vdd,
+and the DAC leak −1.20% and −2.08%, against −0.55 to −0.60% and −0.23 to
+−0.55% at the sign-off corners. The pump bench's deck at those four corners
+(for ss_cold and ff_hot a crossing deck with the corner lines of its header
+changed) was run outside signoff for operating points with UP on, and with
+one DAC unit on, TOP at 0.85 V. The TOP-side cascodes are compared in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 12 24 12
+
+   * - Corner
+     - Pump branch cascode, Vds and Vdsat (V)
+     - gm/gds
+     - Unit branch cascode, Vds and Vdsat (V)
+     - gm/gds
+   * - ss_cold
+     - 0.254, 0.170
+     - 9.2
+     - 0.208, 0.113
+     - 13.2
+   * - ff_hot
+     - 0.522, 0.261
+     - 17.3
+     - 0.457, 0.166
+     - 43.7
+   * - ss_hot
+     - 0.241, 0.259
+     - 4.0
+     - 0.169, 0.169
+     - 4.1
+   * - ff_hot_low_vdd
+     - 0.206, 0.297
+     - 2.1
+     - 0.132, 0.191
+     - 1.9
+
+VCP is a diode drop below VDD and VCP2 a fixed resistor step below VCP, so
+the branch cascode's source follows VDD down, while its saturation voltage
+grows with temperature from 0.17 V at ss_cold to 0.26 to 0.30 V at 85 C.
+At 1.62 V the pump's stack has 0.77 V between VDD and TOP at 0.85 V. At
+ff_hot_low_vdd the long sources take 0.385 V of it, the source cascode
+0.144 V (in triode, as at every corner, failure note 31) and the switch
+0.034 V, which leaves 0.207 V for a cascode that needs 0.297 V. The stack's
+gain falls, and with it the shielding of the steering node against TOP. The
+NMOS cascodes stay saturated at both corners, with 9 to 28 mV to spare.
+
+Proposed fix, not tried: set VCP2 from a replica of the TOP-side stack with
+its drain at 0.9 V, so that the step below VCP follows the cascodes'
+saturation voltage with temperature, and take back part of the long
+sources' drain drop, which grows from 0.33 V at ss_cold to 0.39 V at
+ff_hot_low_vdd, for example with the lower-overdrive pump source of failure
+note 31. Either must leave the source cascode its room at ss_cold.
+
+42. Pump sink replica out of saturation at ss_hot
+=================================================
+
+At ss_hot the pump sink carried 0.24% less than the pump source
+(pump_slope_match, −0.238%), against at most 0.03% at every other crossing
+corner. The replica of the pump source feeds the NMOS diode, so its drain
+sits at the mirror's gate, 0.905 V at ss_hot, while the pump source drives
+TOP at 0.80 V for this figure. In the operating point of failure note 41
+the replica's branch cascode has a Vds of 0.199 V against a Vdsat of
+0.270 V (gm/gds 2.3), and its source cascode is 0.071 V short of
+saturation. At ss_cold, with the mirror's gate at 0.899 V, the branch
+cascode keeps 0.036 V to spare. The replica then carries 49.10 µA and the
+pump source 49.22 µA.
+
+Proposed fix, not tried: give the replica the room that the pump source has
+at TOP = 0.80 V. The headroom of failure note 41 does this too. Otherwise
+the replica's drain can be brought down toward 0.8 V by lowering the
+mirror's gate voltage with more or wider NMOS fingers at a lower current
+density, at the cost of area.
+
+43. Untrimmed offset beyond the trim range at crossing corners
+==============================================================
+
+With the trapezoidal sum of failure note 40, the trim bench's nominal
+offset at trim code 16 leaves fewer than two spare steps at ss_hot (−9.5),
+ff_hot_low_vdd (−4.3), sf_hot (−9.2), fs_hot (−11.1), ss_cold_passive_low
+(−6.5) and tt_res_high_cap_low (−0.1), and at the sign-off corner ss_cold
+(−3.2), before any mismatch. Two effects add. The offset at VCM spans
+−51.6 ps (ss_cold_passive_low) to +25.3 ps (sf_cold) and moves by about
+73 ps between −40 C and 85 C at sf and at fs, against the 29 ps that the
+offset budget allows at ss_cold with mismatch. The steering leak then makes
+the offset at VCM − 15.6 mV up to 42 ps more negative than at VCM + 15.6 mV
+(ff_hot_low_vdd, failure note 41). Even centred, the trim's 97 ps would not
+cover both.
+
+In calibration routing both pump sides see the same drive windows (the
+edges bench's calibration skew is 4.6 ps at fs_hot and at
+tt_res_high_cap_low). Zero-volt meters at the TOP-side cascode drains, in a
+diagnostic copy of the cell run outside signoff with a trapezoidal sum,
+gave 20.7 fC from UP and 17.6 fC into DN per frame at fs_hot, against 19.6
+and 18.2 fC at tt_res_high_cap_low. The pump's net charge of +3.1 fC
+against +1.4 fC alone moves the offset by −35 ps, more than the −28 ps
+between the two corners. The pump bench shows the same in its short pulses:
+UP and DN pulses of 0.5 ns carry +1.51 and −0.16 fC beyond their currents
+at fs_hot, against −0.47 and +0.88 fC at tt_res_high_cap_low.
+
+Proposed fix, not tried: the spread must shrink before the trim can cover
+these corners. The largest parts found are the pump's charge beyond its
+current in short pulses, which is the open pump_width_bend row (failure
+notes 22 and 27), and the leak at 1.62 V and 85 C, for which failure note
+35 proposes the headroom.

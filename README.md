@@ -74,7 +74,11 @@ Two commands do everything on a fresh machine, from the project's root:
 first with `make layout`. While designing, `make sim
 BENCH=pump CORNER=ss_cold` runs one bench at one corner without mismatch
 (`SAMPLES=8` adds mismatch samples), and `make slope` prints the pump's
-`|I_dn/I_up - 1|` at the three corners.
+`|I_dn/I_up - 1|` at the three corners. `make crossing` runs the block
+benches once at the crossing corners of `runs/olite_crossing.toml`, outside
+CI and in about an hour on two cores, and prints each bench's figures with
+signoff's verdicts per corner. `make crossing-table` prints that table again
+from the last run.
 
 ## Sign-off
 
