@@ -143,11 +143,17 @@ csenb          senb         0 4f
 * the standing current of e0 + 25 to e0 + 38 ns over the rest of the 50 ns.
 * Level and trim changes fall outside both. The charges go to
 * trim_charges.txt, from which olite.trim takes the figures.
+* The meter's current rings from point to point at the 0.1 ns step, and the
+* Simpson weights of meas integ do not cancel that ringing, which moved a
+* frame's charge by up to 5.5 fC. The integral is therefore taken once with
+* integ, which follows the simulator's own trapezoidal rule, and read at the
+* window's ends.
 .options klu
 .control
 save i(vtop)
 
 tran 100p 610n
+let charge = integ(i(vtop))
 
 echo "# frame charge_fc" > trim_charges.txt
 let index = 2
@@ -159,10 +165,13 @@ while index < 12
   set active_from = "$&active_from"
   set active_to = "$&active_to"
   set idle_to = "$&idle_to"
-  meas tran q_active integ i(vtop) from=$active_from to=$active_to
-  meas tran i_idle avg i(vtop) from=$active_to to=$idle_to
-  let charge = 1e15 * (q_active + i_idle * 23e-9)
-  echo "$&index $&charge" >> trim_charges.txt
+  meas tran charge_from find charge at=$active_from
+  meas tran charge_to find charge at=$active_to
+  meas tran charge_idle find charge at=$idle_to
+  let q_active = charge_to - charge_from
+  let i_idle = (charge_idle - charge_to) / 13e-9
+  let frame_charge = 1e15 * (q_active + i_idle * 23e-9)
+  echo "$&index $&frame_charge" >> trim_charges.txt
   let index = index + 1
 end
 .endc
