@@ -182,8 +182,9 @@ below.
 
 The figures below come from the block benches on the schematic with no
 mismatch, in the signoff run of 2026-12-21 04:12 (pump and retime benches)
-and in the ``signoff sim`` run of the trim bench at tt of 2026-12-21 03:38,
-after the last change to the cells that it holds. The DAC unit's mismatch
+and, for the trim bench, in ``signoff sim`` runs of 2026-12-21 13:35 to
+13:43 at the three corners, after the detector's ramp reset delay (failure
+note 34) and the trapezoidal frame charges (failure note 40). The DAC unit's mismatch
 sigma is the exception: it comes from ``signoff sim`` runs of the dac_unit
 bench with 30 mismatch samples at each corner on 2026-12-21, which hold
 unit 8 against the mean of the other 14 at DC. A figure marked "not run"
@@ -256,24 +257,30 @@ bench ran only with mismatch samples, whose figures are in the pending list.
      - 0.9
    * - Offset at trim code 16, TOP at VCM (trim)
      - ps
-     - −10.2
-     - not run
-     - not run
+     - +2.7
+     - −46.0
+     - +3.7
    * - Offset at VCM + 15.6 mV and VCM − 15.6 mV (trim)
      - ps
-     - −1.0, −27.8
-     - not run
-     - not run
+     - +9.8, −10.4
+     - −36.1, −59.9
+     - +12.0, −11.4
    * - Spare trim steps, worst TOP level (trim)
      - steps
-     - 4.6
-     - not run
-     - not run
+     - 10.6
+     - −6.4
+     - 9.9
 
 The pump's sink and source currents match within the 0.15% that the second
 harmonic allows: ``make slope`` (pump bench, schematic, no mismatch, run on
 2026-12-21) printed ``|I_dn/I_up - 1|`` of 0.0074% at tt, 0.0131% at ss_cold
 and 0.0045% at ff_hot.
+
+The offset at ss_cold lies beyond the trim's reach. On the deck of failure
+note 34 each UP pulse falls short of its current by an almost constant
+charge of 0.5 fC at ff_hot, 1.8 fC at tt and 3.9 fC at ss_cold, which the DN
+side does not match, so the untrimmed offset moves by about 50 ps over the
+corners.
 
 The pump and DAC leak and the spread of the extra charge miss the project's
 own limits of 0.3% and 0.3 fC. The trim bench, which drives the pump and DAC
@@ -609,9 +616,12 @@ whole run took 3342 s of wall time with two benches at a time, 282 to 526 s
 per corner. The rows trim_cover and dac_unit_mismatch are judged over
 mismatch samples, so signoff left them out of these runs. A value marked
 "missed" is one that signoff judged against its row and found outside the
-limit. The trim bench's frame charges carry an integration error (failure
-note 40), so its offsets are also given as recomputed with a trapezoidal
-integral, from the same decks run again outside signoff on the same day.
+limit. These runs came before the detector's ramp reset delay (failure
+note 34) and before the trim bench took its frame charges from the
+trapezoidal integral. Their trim charges carry the integration error of
+failure note 40, so the offsets are also given as recomputed with a
+trapezoidal integral, from the same decks run again outside signoff on the
+same day.
 Those rows are marked "re-run", and their spare steps are nominal, without
 the 8 mismatch samples of the trim_cover row.
 

@@ -749,8 +749,15 @@ code 7 frame of that pair took 3.6 and 2.7 fC less than the neighbouring
 pairs suggest. The quanta of the later pairs also alternate between about
 6.0 fC (trim code 31, and VCM - 15.6 mV) and 6.8 fC (trim code 0, and
 VCM + 15.6 mV), where one unit's charge should not change. The cause has
-not been found. The cell keeps 58 fingers, and trim_cover is judged with
-the bench as it stands.
+not been found here. The cell keeps 58 fingers. The first pair's outlier
+came from the integration rule of note 40. With the bench's charges taken
+from the trapezoidal integral, the first pair no longer stands out, but the
+quanta still move with the setting: 6.62, 6.64, 6.28, 6.77 and 6.01 fC for
+the five pairs at tt, and 6.43, 6.45, 6.24, 6.65 and 6.05 fC at ss_cold.
+The 0.76 fC between VCM + 15.6 mV and VCM - 15.6 mV is a charge slope of
+about 24 fF for unit 7 alone, which pulses in every other frame, so its
+drained cascode source returns part of its charge in the next frame. Why
+the pair at trim code 31 differs from the one at code 0 has not been found.
 
 37. Layout rules in the long-device arrays
 ==========================================
@@ -900,6 +907,12 @@ is not affected, because it takes its charges from ``integ`` and
 differences of ``integ(i(vtop))`` at the window's ends, as in the re-runs.
 It is not applied here, because it moves the trim_cover figures at every
 corner, which then need their mismatch run again.
+
+The bench now reads ``integ(i(vtop))`` at each window's ends. With the
+detector of note 34 and 58 mid-scale fingers (``signoff sim`` runs of
+2026-12-21 13:35 to 13:43, no mismatch), it gave offsets at VCM of +2.7 ps
+(tt), +3.7 ps (ff_hot) and −46.0 ps (ss_cold), and 10.6, 9.9 and −6.4 spare
+steps.
 
 41. PMOS cascodes out of saturation at 1.62 V and 85 C
 ======================================================
