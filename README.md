@@ -37,22 +37,23 @@ drawn so far, and the whole loop still simulates its schematic.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| function_typical | mean-code error at most 0.5 LSB at tt | 0.293 LSB, met | convert, tt, signoff run of 2026-12-21 04:12 |
-| function | mean-code error at most 0.75 LSB | 0.293 (tt), 0.335 (ss_cold), 0.706 LSB (ff_hot), met | convert; tt from the signoff run of 04:12, ss_cold and ff_hot from `signoff sim` runs of 07:28 |
-| gain_error | at most 4% | 3.45 (tt), 3.32 (ss_cold), 8.88% (ff_hot), missed at ff_hot | convert, the same runs |
-| power | at most 1000 µW at tt | 353 µW, met | convert, tt, signoff run of 04:12 |
-| trim_cover | at least 2 spare steps | -37.2 to +10.3 steps over 22 runs, two ff_hot runs without a value, missed | trim, three corners with 8 mismatch samples, signoff run of 04:12 |
+| function_typical | mean-code error at most 0.5 LSB at tt | 0.182 LSB, met | convert, tt, `signoff sim` run of 2026-12-21 11:50 |
+| function | mean-code error at most 0.75 LSB | 0.182 (tt), 0.267 (ss_cold), 0.571 LSB (ff_hot), met | convert, `signoff sim` runs of 2026-12-21 11:50 at the three corners |
+| gain_error | at most 4% | 1.78 (tt), 3.21 (ss_cold), 5.88% (ff_hot), missed at ff_hot | convert, the same runs |
+| power | at most 1000 µW at tt | 401 µW, met | convert, tt, the same run |
+| trim_cover | at least 2 spare steps | 10.6 (tt), -6.4 (ss_cold), 9.9 steps (ff_hot) without mismatch, missed at ss_cold | trim, `signoff sim` runs of 2026-12-21 13:35 to 13:43; the CI run adds 8 mismatch samples at each corner |
 | dac_unit_mismatch | sigma at most 0.5% | 0.153 (tt), 0.177 (ss_cold), 0.140% (ff_hot), met | dac_unit, 30 mismatch samples, `signoff sim` runs of 2026-12-21 |
 | offset_calibrated, sndr, sndr_stretch, offset_untrimmed | 10 ps, 58 dB, 66 dB, 40.6 ps | not built | model bench (not built) |
 | model_agreement | at most 2% of full scale | not built | agree bench (not built) |
 | logic_bench, logic_reset | no failures, no unknown outputs | not built | controller benches (not built) |
 | flow_violations, setup_slack, hold_slack | none, at least 0 ns | not built | OpenROAD flow (not built) |
-| retime_width (own) | at most 10 ps | 2.1 ps at ss_cold, met | retime, three corners, signoff run of 04:12 |
+| retime_width (own) | at most 10 ps | 2.1 ps at ss_cold, met | retime, three corners, signoff run of 04:12, and ss_cold again by `signoff sim` at 12:57 |
 | retime_stray, retime_powerup (own) | none | none, met | retime, signoff run of 04:12 |
-| pump_leak (own) | within ±0.3% of C_T | -0.58 (tt) to -0.60% (ss_cold), missed | pump, signoff run of 04:12 |
-| dac_leak (own) | within ±0.3% of C_T | -0.34 (tt), -0.55 (ss_cold), -0.23% (ff_hot), missed | pump, signoff run of 04:12 |
+| pump_leak (own) | within ±0.3% of C_T | -0.58 (tt), -0.60 (ss_cold), -0.55% (ff_hot), missed | pump, `signoff sim` runs of 2026-12-21 11:02 to 12:57 |
+| dac_leak (own) | within ±0.3% of C_T | -0.34 (tt), -0.55 (ss_cold), -0.23% (ff_hot), missed | pump, the same runs |
 | pump_slope_match (own) | within ±0.15% | 0.0074 (tt), 0.0131 (ss_cold), 0.0045% (ff_hot) in magnitude, met | pump, `make slope` of 2026-12-21 |
-| pump_width_bend (own) | at most 0.3 fC | 1.08 (tt), 0.56 (ss_cold), 1.87 fC (ff_hot), missed | pump, signoff run of 04:12 |
+| pump_width_bend (own) | at most 0.3 fC | 1.08 (tt), 0.56 (ss_cold), 1.87 fC (ff_hot), missed | pump, the same runs |
+| gain_window (own) | gain from 0.965 to 0.985 | 0.982 (tt), 0.968 (ss_cold), 0.941 (ff_hot), missed at ff_hot | convert, `signoff sim` runs of 2026-12-21 11:50 |
 | dac_unit_mismatch, drawn block | sigma at most 0.5% | 0.183% at tt, open until olite_bias is drawn | dac_unit, 30 mismatch samples, olite_pump_dac extracted, signoff run of `signoff/olite_pump_dac.toml` of 2026-12-21 13:29 |
 
 Open rows and parts not built yet are listed, each with its reason, in
