@@ -15,8 +15,14 @@ COSIM      := benches/cosim/olite_ctrl_cosim.sv
 COSIM_LIB  := build/rtl/olite_ctrl_cosim.so
 EDGES      := benches/stimulus/convert_edges.spice
 LAYOUT     := build/gds/olite_pump_dac.gds
+RANGE_EDGES := benches/stimulus/range_edges.spice
 
-.PHONY: main build rtl stimulus layout lint test signoff sim slope crossing crossing-table clean
+RANGE_CONFIG  := runs/olite_range.toml
+RANGE_DIR     := build/range
+RANGE_CORNERS := tt ss_cold ff_hot tt_res_high_cap_low
+RANGE_JOBS    ?= 3
+
+.PHONY: main build rtl stimulus layout lint test signoff sim slope range crossing crossing-table clean
 
 # Post scripts of the benches run as python3, so the clone's environment goes
 # first on the path.
@@ -63,6 +69,11 @@ stimulus: $(VENV)/ready
 	$(PYTHON) benches/stimulus/edges.py --first-e0 23.75 \
 	    --segment 16:-0.8 --segment 16:0.3 --segment 17:0.8 --output $(EDGES)
 	git diff --exit-code -- $(EDGES) 2>/dev/null || { echo "$(EDGES) differs from its generator"; exit 1; }
+	$(PYTHON) benches/stimulus/edges.py --first-e0 23.75 \
+	    --segment 12:0.0 --segment 12:1.0:2.5 --segment 12:-1.0:2.5 --segment 12:1.0:3.5 --segment 12:-1.0:3.5 \
+	    --segment 12:1.1 --segment 12:-1.1 --segment 1:0.5:3.0:stop-missing --segment 11:0.5 \
+	    --output $(RANGE_EDGES)
+	git diff --exit-code -- $(RANGE_EDGES) 2>/dev/null || { echo "$(RANGE_EDGES) differs from its generator"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Layout of the pump and DAC
@@ -146,6 +157,46 @@ crossing: $(VENV)/ready
 crossing-table: $(VENV)/ready
 	$(PYTHON) scripts/crossing_table.py $(CROSSING_OUT) --benches $(CROSSING_BENCHES) \
 	    --corners $(CROSSING_CORNERS)
+
+# Range run, outside sign-off
+# ------------------------------------------------------------------------------
+
+# Every corner runs the trim bench, takes the trim code that nulls its offset,
+# then runs the whole loop with that code. Corners run side by side, one
+# ngspice each, and the table is printed even when a corner fails.
+range:
+	@rm -rf $(RANGE_DIR)
+	@$(MAKE) --no-print-directory -k -j$(RANGE_JOBS) $(addprefix range-,$(RANGE_CORNERS)); \
+	status=$$?; \
+	$(PYTHON) -m olite.range --summary \
+	    $(foreach corner,$(RANGE_CORNERS),$(corner)=$(RANGE_DIR)/$(corner)/figures.log) || status=1; \
+	exit $$status
+
+# The trim bench runs from the sign-off configuration where that has the corner.
+range_trim_config = $(if $(filter tt_res_high_cap_low,$(1)),$(RANGE_CONFIG),$(CONFIG))
+
+range-%: build
+	@mkdir -p $(RANGE_DIR)/$*
+	@cd $(RANGE_DIR)/$* && rm -rf trim range figures.log
+	@begin=$$(date +%s); \
+	signoff sim $(call range_trim_config,$*) trim --corner $* --samples 0 --out $(RANGE_DIR)/$*/trim \
+	    > $(RANGE_DIR)/$*/trim.log 2>&1; \
+	charges=$$(ls $(RANGE_DIR)/$*/trim/spec/trim/*/trim_charges.txt 2>/dev/null | head -n 1); \
+	[ -n "$$charges" ] || { cat $(RANGE_DIR)/$*/trim.log; echo "$*: the trim bench wrote no charges"; exit 1; }; \
+	$(PYTHON) -m olite.range --trim-code $$charges > $(RANGE_DIR)/$*/trim_code.log || exit 1; \
+	code=$$(sed -n 's/^trim_code = //p' $(RANGE_DIR)/$*/trim_code.log); \
+	middle=$$(date +%s); \
+	echo "$*: trim code $$code after $$((middle - begin)) s, range bench started"; \
+	signoff sim $(RANGE_CONFIG) range --corner $* --samples 0 --at trim_in=$$code --out $(RANGE_DIR)/$*/range \
+	    > $(RANGE_DIR)/$*/range.log 2>&1; \
+	end=$$(date +%s); \
+	post=$$(ls $(RANGE_DIR)/$*/range/spec/range/*/post.log 2>/dev/null | head -n 1); \
+	[ -n "$$post" ] && grep -q '^cases = ' $$post \
+	    || { tail -n 20 $(RANGE_DIR)/$*/range.log; echo "$*: the range bench gave no figures"; exit 1; }; \
+	{ cat $(RANGE_DIR)/$*/trim_code.log $$post; \
+	  echo "trim_wall_s = $$((middle - begin))"; echo "range_wall_s = $$((end - middle))"; } \
+	    > $(RANGE_DIR)/$*/figures.log; \
+	echo "$*: range bench done after $$((end - middle)) s"
 
 clean:
 	rm -rf build $(VENV)

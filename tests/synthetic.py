@@ -78,3 +78,88 @@ def write_wrdata(path, time, signals, names):
     for name in names:
         columns += [time * 1e-9, signals[name]]
     np.savetxt(path, np.column_stack(columns))
+
+
+def loop_record(schedule, gain=1.0, offset_ns=0.0, step_q=1.0, edge_check=True, delay=0.4, step=0.02):
+    """Waveforms of an ideal converter with the controller's checks, reset frame first.
+
+    schedule lists (interval_ns, centre_ns, stop_present) for every frame after
+    the reset frame. A missing STOP leaves the pump on for 39 q. The range check,
+    the overload reset after four failed checks, the edge check and the invalid
+    frames follow the controller's frame sequence.
+    """
+    frames = len(schedule) + 1
+    time = np.arange(0, (frames + 1) * FRAME + 5, step)
+    names = ["clk", "start", "stop", "top", "frame", "valid", "code3", "code2", "code1", "code0",
+             "overload", "edge_fault", "top_rst"]
+    signals = {name: np.zeros_like(time) for name in names}
+
+    phase = np.mod(time - 5.0, PERIOD)
+    signals["clk"] = np.where((time >= 5.0) & (phase < PERIOD / 2), VDD, 0.0)
+
+    def pulse(name, begin, end, level=VDD):
+        signals[name][(time >= begin) & (time < end)] = level
+
+    signals["top"][:] = VCM
+    pulse("frame", 5.0 + delay, 5.0 + PERIOD + delay)
+    pulse("top_rst", 5.0 + delay, 5.0 + FRAME + delay)
+
+    charge, previous_code = 0.0, 0
+    dac_next, bad_next = False, True
+    out_of_range, range_count = False, 0
+    codes = []
+    for index, (interval, centre, stop_present) in enumerate(schedule, 1):
+        e0 = 5.0 + index * FRAME
+        e1, e2, e6, e7 = e0 + PERIOD, e0 + 2 * PERIOD, e0 + 6 * PERIOD, e0 + 7 * PERIOD
+
+        # Slot 0
+        if dac_next:
+            charge += previous_code - 7.5
+        rest = charge
+        frame_bad, bad_next = bad_next, False
+        overload = out_of_range
+        trip = out_of_range and range_count == 3
+        range_count = 0 if trip or not out_of_range else range_count + 1
+
+        # Pump and trials
+        charge -= 7.5 * gain * (interval + offset_ns) if stop_present else 39.0
+        pumped = charge
+        level = 8.0 - charge / step_q
+        code = int(np.clip(np.floor(level), 0, 15))
+        fault = edge_check and not stop_present
+        valid = not (frame_bad or fault)
+
+        # Slot 7
+        reset = fault or trip
+        if reset:
+            bad_next, out_of_range, dac_next = True, False, False
+            charge = 0.0
+        else:
+            out_of_range = (code == 15 and level >= 16) or (code == 0 and level < 0)
+            dac_next = True
+        previous_code = code
+        codes.append(code if valid else None)
+
+        pulse("frame", e0 + delay, e1 + delay)
+        first, second = e1 + centre - interval / 2, e1 + centre + interval / 2
+        pulse("start", first, e1 + 14)
+        if stop_present:
+            pulse("stop", second, e1 + 14)
+        if valid:
+            pulse("valid", e6 + delay, e7 + delay)
+            for bit in range(4):
+                if code >> bit & 1:
+                    pulse(f"code{bit}", e6 + delay, e6 + FRAME + delay)
+        if overload:
+            pulse("overload", e0 + delay, e0 + FRAME + delay)
+        if fault:
+            pulse("edge_fault", e2 + delay, e2 + FRAME + delay)
+        if reset:
+            pulse("top_rst", e7 + delay, e0 + FRAME + delay)
+
+        pulse("top", e0 + 0.5, e1 + 2.0, VCM + rest * LSB_V)
+        pulse("top", e1 + 2.0, e2 + 0.3, VCM + pumped * LSB_V)
+        pulse("top", e2 + 0.3, e2 + 5.0, VCM + (pumped + 8 * step_q) * LSB_V)
+        pulse("top", e2 + 5.0, e7 + 0.5, VCM + pumped * LSB_V)
+        pulse("top", e7 + 0.5, e0 + FRAME + 0.5, VCM + (0.0 if reset else pumped) * LSB_V)
+    return time, signals, codes

@@ -1,0 +1,119 @@
+Olite range bench: whole circuit at the range ends, overload and a missing STOP
+
+* ------------------------------------------------------------------------------
+* range.sp   Whole converter at full scale, overload and edge fault
+* ------------------------------------------------------------------------------
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/top/olite_core.spice
+.include $ROOT/benches/stimulus/range_edges.spice
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+* trim_in is the trim code held by TRIM_LOAD. bridge_delay is the controller's
+* clock-to-output delay through a clock buffer, the flip-flop and an output
+* buffer, from the kit's Liberty as estimated for the convert bench: 0.86 ns
+* at tt, 1.66 ns at ss_cold and 0.59 ns at ff_hot, chosen by the supply.
+.param trim_in      = 16
+.param bridge_delay = {vdd < 1.7 ? 1.66n : (vdd > 1.9 ? 0.59n : 0.86n)}
+
+.param trim_bit4 = {floor(trim_in / 16) - 2 * floor(trim_in / 32)}
+.param trim_bit3 = {floor(trim_in / 8) - 2 * floor(trim_in / 16)}
+.param trim_bit2 = {floor(trim_in / 4) - 2 * floor(trim_in / 8)}
+.param trim_bit1 = {floor(trim_in / 2) - 2 * floor(trim_in / 4)}
+.param trim_bit0 = {floor(trim_in) - 2 * floor(trim_in / 2)}
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+
+Vsupply   vdd_source 0    {vdd}
+Rsupply   vdd_source vdd  0.2
+Vrefp     refp_source 0   0.85
+Rrefp     refp_source refp 50
+Vrefn     refn_source 0   0.75
+Rrefn     refn_source refn 50
+Vvcm      vcm_source 0    0.80
+Rvcm      vcm_source vcm  10
+Iref      vdd iref        10u
+Rref      vdd iref        10meg
+
+* ------------------------------------------------------------------------------
+* Clock, reset and inputs
+* ------------------------------------------------------------------------------
+* First rising edge of CLK at 5 ns; RST_N is released mid-period, so e0 of the
+* reset frame is the edge at 23.75 ns.
+
+Vclk      clk_source 0    pulse(0 {vdd} 4.95n 0.1n 0.1n 3.025n 6.25n)
+Rclk      clk_source clk  50
+Vrst      rst_source 0    pwl(0 0 20.45n 0 20.55n {vdd})
+Rrst      rst_source rst_n 50
+Vtrimload trim_load 0     {vdd}
+Vlow      low 0           0
+Rstart    start_source start 50
+Rstop     stop_source stop   50
+
+Vtrim4    trim_in4 0      {vdd * trim_bit4}
+Vtrim3    trim_in3 0      {vdd * trim_bit3}
+Vtrim2    trim_in2 0      {vdd * trim_bit2}
+Vtrim1    trim_in1 0      {vdd * trim_bit1}
+Vtrim0    trim_in0 0      {vdd * trim_bit0}
+
+* ------------------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------------------
+
+Xcore vdd 0 iref refp vcm refn start stop clk rst_n
++ arm cal dac_en0 dac_en1 dac_en2 dac_en3 dac_en4 dac_en5 dac_en6 dac_en7 dac_en8 dac_en9 dac_en10 dac_en11 dac_en12 dac_en13 dac_en14 sink_en
++ trim0 trim1 trim2 trim3 trim4 bp0 bp1 bp2 bp3 bp4 top_rst comp_en
++ cmp up dn olite_core
+
+* ------------------------------------------------------------------------------
+* Controller
+* ------------------------------------------------------------------------------
+* The input bridges carry the delay, so the RTL samples at the CLK edge and its
+* outputs follow bridge_delay later.
+
+Ainputs [clk rst_n low trim_load trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 cmp start stop up dn]
++ [d_clk d_rst_n d_cal_req d_trim_load d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0
++  d_cmp d_start d_stop d_up d_dn] input_bridge
+.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={bridge_delay} fall_delay={bridge_delay}
+
+Actrl [d_clk d_rst_n d_cal_req d_trim_load d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0
++  d_cmp d_start d_stop d_up d_dn]
++ [d_arm d_cal d_dac_en14 d_dac_en13 d_dac_en12 d_dac_en11 d_dac_en10 d_dac_en9 d_dac_en8 d_dac_en7 d_dac_en6 d_dac_en5 d_dac_en4 d_dac_en3 d_dac_en2 d_dac_en1 d_dac_en0 d_sink_en d_top_rst d_comp_en
++  d_bp4 d_bp3 d_bp2 d_bp1 d_bp0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++  d_code3 d_code2 d_code1 d_code0 d_valid d_frame d_cal_busy d_overload d_edge_fault] controller
+.model controller d_cosim simulation="$ROOT/build/rtl/olite_ctrl_cosim.so" delay=1e-12
+
+Aoutputs [d_arm d_cal d_dac_en14 d_dac_en13 d_dac_en12 d_dac_en11 d_dac_en10 d_dac_en9 d_dac_en8 d_dac_en7 d_dac_en6 d_dac_en5 d_dac_en4 d_dac_en3 d_dac_en2 d_dac_en1 d_dac_en0 d_sink_en d_top_rst d_comp_en
++  d_bp4 d_bp3 d_bp2 d_bp1 d_bp0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++  d_code3 d_code2 d_code1 d_code0 d_valid d_frame d_overload d_edge_fault]
++ [arm cal dac_en14 dac_en13 dac_en12 dac_en11 dac_en10 dac_en9 dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0 sink_en top_rst comp_en
++  bp4 bp3 bp2 bp1 bp0 trim4 trim3 trim2 trim1 trim0
++  code3 code2 code1 code0 valid frame overload edge_fault] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+* The stimulus holds 96 frames after the reset frame, and the run stops 21.25 ns
+* after e0 of the last, which closes the last window's residue.
+
+.options klu bypass=1
+
+.save v(clk) v(start) v(stop) v(xcore.top) v(frame) v(valid)
++ v(code3) v(code2) v(code1) v(code0) v(overload) v(edge_fault) v(top_rst)
+
+.csparam trim_code = {trim_in}
+.csparam bridge_delay_ns = {bridge_delay * 1e9}
+
+.control
+echo "trim_code = $&trim_code"
+echo "bridge_delay_ns = $&bridge_delay_ns"
+tran 1n 4845n
+wrdata range_record.txt v(clk) v(start) v(stop) v(xcore.top) v(frame) v(valid) v(code3) v(code2) v(code1) v(code0) v(overload) v(edge_fault) v(top_rst)
+.endc
+
+.end
