@@ -163,7 +163,9 @@ crossing-table: $(VENV)/ready
 
 # Every corner runs the trim bench, takes the trim code that nulls its offset,
 # then runs the whole loop with that code. Corners run side by side, one
-# ngspice each, and the table is printed even when a corner fails.
+# ngspice each, and the table is printed even when a corner fails. TRIM_IN=N
+# holds the code instead, for example `make range-ss_cold TRIM_IN=6
+# RANGE_DIR=build/range_trim6`.
 range:
 	@rm -rf $(RANGE_DIR)
 	@$(MAKE) --no-print-directory -k -j$(RANGE_JOBS) $(addprefix range-,$(RANGE_CORNERS)); \
@@ -179,11 +181,15 @@ range-%: build
 	@mkdir -p $(RANGE_DIR)/$*
 	@cd $(RANGE_DIR)/$* && rm -rf trim range figures.log
 	@begin=$$(date +%s); \
-	signoff sim $(call range_trim_config,$*) trim --corner $* --samples 0 --out $(RANGE_DIR)/$*/trim \
-	    > $(RANGE_DIR)/$*/trim.log 2>&1; \
-	charges=$$(ls $(RANGE_DIR)/$*/trim/spec/trim/*/trim_charges.txt 2>/dev/null | head -n 1); \
-	[ -n "$$charges" ] || { cat $(RANGE_DIR)/$*/trim.log; echo "$*: the trim bench wrote no charges"; exit 1; }; \
-	$(PYTHON) -m olite.range --trim-code $$charges > $(RANGE_DIR)/$*/trim_code.log || exit 1; \
+	if [ -n "$(TRIM_IN)" ]; then \
+	    echo "trim_code = $(TRIM_IN)" > $(RANGE_DIR)/$*/trim_code.log; \
+	else \
+	    signoff sim $(call range_trim_config,$*) trim --corner $* --samples 0 --out $(RANGE_DIR)/$*/trim \
+	        > $(RANGE_DIR)/$*/trim.log 2>&1; \
+	    charges=$$(ls $(RANGE_DIR)/$*/trim/spec/trim/*/trim_charges.txt 2>/dev/null | head -n 1); \
+	    [ -n "$$charges" ] || { cat $(RANGE_DIR)/$*/trim.log; echo "$*: the trim bench wrote no charges"; exit 1; }; \
+	    $(PYTHON) -m olite.range --trim-code $$charges > $(RANGE_DIR)/$*/trim_code.log || exit 1; \
+	fi; \
 	code=$$(sed -n 's/^trim_code = //p' $(RANGE_DIR)/$*/trim_code.log); \
 	middle=$$(date +%s); \
 	echo "$*: trim code $$code after $$((middle - begin)) s, range bench started"; \
@@ -193,7 +199,7 @@ range-%: build
 	post=$$(ls $(RANGE_DIR)/$*/range/spec/range/*/post.log 2>/dev/null | head -n 1); \
 	[ -n "$$post" ] && grep -q '^cases = ' $$post \
 	    || { tail -n 20 $(RANGE_DIR)/$*/range.log; echo "$*: the range bench gave no figures"; exit 1; }; \
-	{ cat $(RANGE_DIR)/$*/trim_code.log $$post; \
+	{ cat $(RANGE_DIR)/$*/trim_code.log $$post; grep -h '^bridge_delay_ns = ' $$(dirname $$post)/run.log; \
 	  echo "trim_wall_s = $$((middle - begin))"; echo "range_wall_s = $$((end - middle))"; } \
 	    > $(RANGE_DIR)/$*/figures.log; \
 	echo "$*: range bench done after $$((end - middle)) s"

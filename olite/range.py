@@ -7,9 +7,10 @@ The record holds the convert bench's signals and OVERLOAD, EDGE_FAULT and
 TOP_RST. A case is a run of frames at one input time and edge centre, or a
 frame with STOP missing together with the frames after it. Cases within the
 converter's range (at most 1 ns) must keep OVERLOAD, EDGE_FAULT and TOP_RST
-low and give a valid code in every measured frame. Cases beyond it must trip
-the overload reset, and a missing STOP must fault that frame alone, leave that
-frame and the next invalid, and convert again after the two settling frames.
+low, give a valid code in every measured frame and a mean code within the
+DAC's range. Cases beyond it must raise OVERLOAD for four frames in a row, and
+a missing STOP must fault that frame alone, leave that frame and the next
+invalid, and convert again after the two settling frames.
 """
 
 import argparse
@@ -31,6 +32,8 @@ MEASURED_FRAMES = 8
 RANGE_FRAMES = 4
 DEFAULT_CENTRE_NS = 3.0
 SAME_TIME_NS = 0.02
+LOWEST_CODE = 0
+HIGHEST_CODE = 15
 
 # The specification's mean-code limit at every corner (function row) serves as
 # the bound on the conversion after a missing STOP.
@@ -52,6 +55,7 @@ class Frame:
     overload: bool
     edge_fault: bool
     top_reset: bool
+    complete: bool
     check_failed: bool | None = None
 
     @property
@@ -96,7 +100,8 @@ def find_frames(record):
             stop_missing=len(starts) == 1 and len(stops) == 0,
             overload=bool(record.at("overload", base.e1 + OVERLOAD_AFTER_E1_NS) > level),
             edge_fault=bool(record.at("edge_fault", e3 + EDGE_FAULT_AFTER_E3_NS) > level),
-            top_reset=len(resets) > 0))
+            top_reset=len(resets) > 0,
+            complete=bool(record.time[-1] >= base.e0 + 8 * period)))
 
     # A frame's range check shows on OVERLOAD in the frame after it
     for frame, after in zip(frames[:-1], frames[1:]):
@@ -206,18 +211,21 @@ def case_figures(frames, case, scale):
     if case.kind != "overload":
         mean = window_mean(frames, measured_first, scale)
 
+    # A mean code beyond the DAC's range means the top plate keeps gaining
+    # charge, so that case overloads later even where OVERLOAD stayed low.
     if case.kind == "range":
         measured = frames[measured_first:measured_first + MEASURED_FRAMES]
         result["invalid_frames"] = sum(not frame.valid for frame in measured)
         passed = known and mean is not None and result["overload_frames"] == 0 \
-            and result["top_resets"] == 0 and result["edge_fault_frames"] == 0
+            and result["top_resets"] == 0 and result["edge_fault_frames"] == 0 \
+            and LOWEST_CODE <= mean <= HIGHEST_CODE
     elif case.kind == "overload":
-        result["invalid_frames"] = sum(not frame.valid for frame in case.frames)
+        result["invalid_frames"] = sum(not frame.valid for frame in case.frames if frame.complete)
         result["range_resets"] = range_resets(frames, case)
-        passed = result["range_resets"] >= 1 and result["edge_fault_frames"] == 0
+        passed = result["overload_run"] >= RANGE_FRAMES and result["edge_fault_frames"] == 0
     else:
         fault = case.frames[0]
-        result["invalid_frames"] = sum(not frame.valid for frame in case.frames)
+        result["invalid_frames"] = sum(not frame.valid for frame in case.frames if frame.complete)
         passed = (fault.edge_fault and fault.top_reset and result["edge_fault_frames"] == 1
                   and result["top_resets"] == 1 and result["invalid_frames"] == 2
                   and len(case.frames) > 2 and not case.frames[1].valid
@@ -288,6 +296,10 @@ def trim_code(charges):
 # ------------------------------------------------------------------------------
 
 FIGURE_LINE = re.compile(r"^([A-Za-z0-9_]+) = ([-+0-9.eE]+|nan|inf)$")
+RUN_FIGURES = [("trim_code", "trim code", ".0f", ""),
+               ("bridge_delay_ns", "bridge delay", ".2f", " ns"),
+               ("trim_wall_s", "trim bench", ".0f", " s"),
+               ("range_wall_s", "range bench", ".0f", " s")]
 TABLE_FIGURES = ["overload_frames", "overload_run", "range_resets", "top_resets",
                  "edge_fault_frames", "invalid_frames", "mean_code"]
 
@@ -333,6 +345,13 @@ def summary(runs):
     widths = [max(len(row[k]) for row in rows + [header]) for k in range(len(header))]
     lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
              for row in [header] + rows]
+
+    lines.append("")
+    for corner, found in runs.items():
+        found = found or {}
+        settings = [f"{label} {found[key]:{form}}{unit}" for key, label, form, unit in RUN_FIGURES
+                    if key in found]
+        lines.append(f"{corner}: " + (", ".join(settings) if settings else "no run"))
     return "\n".join(lines), failed
 
 

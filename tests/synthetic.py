@@ -80,7 +80,7 @@ def write_wrdata(path, time, signals, names):
     np.savetxt(path, np.column_stack(columns))
 
 
-def loop_record(schedule, gain=1.0, offset_ns=0.0, step_q=1.0, edge_check=True, delay=0.4, step=0.02):
+def loop_record(schedule, gain=1.0, offset_ns=0.0, step_q=1.0, edge_check=True, delay=0.4, step=0.05):
     """Waveforms of an ideal converter with the controller's checks, reset frame first.
 
     schedule lists (interval_ns, centre_ns, stop_present) for every frame after

@@ -17,17 +17,25 @@ CASES = ["zero_ns", "plus_1p0_ns_centre_2p5", "minus_1p0_ns_centre_2p5", "plus_1
          "minus_1p0_ns_centre_3p5", "plus_1p1_ns", "minus_1p1_ns", "stop_missing"]
 
 
-def measure(schedule=SCHEDULE, **options):
+def measure(schedule=SCHEDULE, cut_ns=None, **options):
     time, signals, _ = loop_record(schedule, **options)
+    if cut_ns is not None:
+        keep = time < time[-1] - cut_ns
+        time, signals = time[keep], {name: values[keep] for name, values in signals.items()}
     frames = range_run.find_frames(Record(time, signals))
     result, _, _ = range_run.figures(frames)
     return result
 
 
+@pytest.fixture(scope="module")
+def nominal():
+    return measure(gain=0.975, step_q=1.26)
+
+
 # Cases and their figures
 
-def test_every_case_is_found_and_passes():
-    result = measure(gain=0.975, step_q=1.26)
+def test_every_case_is_found_and_passes(nominal):
+    result = nominal
     assert [name[:-len("_passed")] for name in result if name.endswith("_passed")] == CASES
     assert result["cases_failed"] == 0
     for case in CASES[:5]:
@@ -36,23 +44,23 @@ def test_every_case_is_found_and_passes():
         assert result[f"{case}_invalid_frames"] == 0
 
 
-def test_full_scale_mean_codes_are_corrected():
-    result = measure(gain=0.975, step_q=1.26)
+def test_full_scale_mean_codes_are_corrected(nominal):
+    result = nominal
     assert result["plus_1p0_ns_centre_2p5_mean_code"] == pytest.approx(7.5 + 7.5 * 0.975, abs=1e-6)
     assert result["minus_1p0_ns_centre_3p5_mean_code"] == pytest.approx(7.5 - 7.5 * 0.975, abs=1e-6)
     assert result["stop_missing_mean_code"] == pytest.approx(7.5 + 7.5 * 0.975 * 0.5, abs=1e-6)
 
 
-def test_overload_trips_after_four_checks():
-    result = measure(gain=0.975, step_q=1.26)
+def test_overload_trips_after_four_checks(nominal):
+    result = nominal
     for case in ("plus_1p1_ns", "minus_1p1_ns"):
         assert result[f"{case}_overload_run"] == 4
         assert result[f"{case}_range_resets"] >= 1
         assert result[f"{case}_invalid_frames"] == result[f"{case}_top_resets"]
 
 
-def test_missing_stop_faults_one_frame_and_voids_two():
-    result = measure(gain=0.975, step_q=1.26)
+def test_missing_stop_faults_one_frame_and_voids_two(nominal):
+    result = nominal
     assert result["stop_missing_edge_fault_frames"] == 1
     assert result["stop_missing_invalid_frames"] == 2
     assert result["stop_missing_top_resets"] == 1
@@ -67,10 +75,24 @@ def test_gain_above_range_overloads_full_scale():
     assert result["cases_failed"] > 0
 
 
+def test_mean_beyond_full_scale_fails_before_overload():
+    result = measure(gain=1.004, step_q=1.26)
+    assert result["plus_1p0_ns_centre_3p5_overload_frames"] == 0
+    assert result["plus_1p0_ns_centre_3p5_mean_code"] > 15
+    assert result["plus_1p0_ns_centre_3p5_passed"] == 0
+
+
 def test_low_gain_misses_the_overload():
     result = measure(gain=0.9, step_q=1.26)
     assert result["plus_1p1_ns_passed"] == 0
+    assert result["plus_1p1_ns_overload_run"] < 4
     assert result["plus_1p1_ns_range_resets"] == 0
+
+
+def test_last_frame_cut_short_is_not_counted_invalid():
+    result = measure(gain=0.975, step_q=1.26, cut_ns=30.0)
+    assert result["stop_missing_invalid_frames"] == 2
+    assert result["stop_missing_passed"] == 1
 
 
 def test_missing_edge_check_fails_the_case():
