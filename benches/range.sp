@@ -42,8 +42,8 @@ Rref      vdd iref        10meg
 * ------------------------------------------------------------------------------
 * Clock, reset and inputs
 * ------------------------------------------------------------------------------
-* First rising edge of CLK at 5 ns; RST_N is released mid-period, so e0 of the
-* reset frame is the edge at 23.75 ns.
+* CLK first rises at 5 ns. RST_N is released mid-period, so e0 of the reset
+* frame is the edge at 23.75 ns.
 
 Vclk      clk_source 0    pulse(0 {vdd} 4.95n 0.1n 0.1n 3.025n 6.25n)
 Rclk      clk_source clk  50
