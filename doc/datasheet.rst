@@ -413,6 +413,186 @@ schematic with no mismatch.
      - UP and DN low before e2
      - see the range run
 
+5.4 Range
+---------
+
+The range bench runs the whole circuit as the convert bench does, on the
+schematic with no mismatch, through one stimulus of 96 frames after the reset
+frame that holds every case. Its bridges carry the controller's whole output
+path, a clock buffer, the flip-flop and an output buffer, which the kit's
+Liberty puts at 0.86 ns at tt, 1.66 ns at ss_cold and 0.59 ns at ff_hot.
+OVERLOAD, EDGE_FAULT and TOP_RST are read in every frame. TRIM_LOAD holds
+TRIM_IN at the code that nulls the trim bench's offset at the same corner,
+taken from the offset at code 16 and the step between codes 0 and 31. The
+fourth corner has typical transistors with res high and cap low, where the
+quantizer's step is smallest against q. It is given to ``signoff sim`` in
+``runs/olite_range.toml``, and the deck then holds the PDK's sections for
+res high with cap low.
+
+The cases and the condition that each must meet are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 56
+
+   * - Case
+     - Frames
+     - Condition
+   * - zero input
+     - 12
+     - OVERLOAD, EDGE_FAULT and TOP_RST low. The mean code gives the offset
+       left after the trim.
+   * - +1.0 and −1.0 ns at the early end of the window, earlier edge at
+       e1 + 2 ns
+     - 12 each
+     - OVERLOAD, EDGE_FAULT and TOP_RST low in every frame, a valid code in
+       the 8 frames after 4 settling frames, and their mean code within 0 to
+       15
+   * - +1.0 and −1.0 ns at the late end, later edge at e1 + 4 ns
+     - 12 each
+     - as at the early end
+   * - +1.1 and −1.1 ns, centred at e1 + 3 ns
+     - 12 each
+     - OVERLOAD high in four frames in a row, after which the controller
+       closes TOP_RST
+   * - STOP missing in one frame, then +0.5 ns
+     - 1 and 11
+     - EDGE_FAULT in that frame alone, VALID low in it and in the next
+       frame, and the mean code of the 8 frames after the two settling
+       frames within 0.75 LSB of ideal
+
+A frame's range check is read from OVERLOAD in the frame after it. Mean
+codes are corrected by the top plate's residue as in the convert bench. A
+corrected mean beyond 15 or below 0 means that the top plate gains charge in
+every frame, so that case would overload later even where OVERLOAD stayed
+low within its 12 frames. Each edge of the stimulus begins at the time given
+and crosses mid-supply about 50 ps later, so the early end is taken 50 ps
+inside the window and the late end 50 ps beyond it. Both ends are run at
+every corner, and at ss_cold they meet the controller's 1.66 ns path.
+
+The trim codes are given in the table below. They come from the trim bench
+as ``make range`` ran it at each corner, on the schematic with no mismatch.
+At ff_hot and at the fourth corner the pair at code 16 had not settled
+(failure note 44), so the offset at code 16 was interpolated between codes 0
+and 31. The offset left in the loop is (m − 7.5) × 133.3 ps for the mean code
+m at zero input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 12 12 15 15
+
+   * - Corner
+     - Trim bench offset at code 16 (ps)
+     - Step (ps)
+     - TRIM_IN
+     - Mean code at zero input
+     - Offset left in the loop (ps)
+   * - tt
+     - −10.2
+     - 2.93
+     - 19
+     - 7.575
+     - +10.0
+   * - ss_cold
+     - −31.4
+     - 2.94
+     - 27
+     - 7.917
+     - +55.7
+   * - ff_hot
+     - −35.9 (pair at code 16: +10.5)
+     - 2.66
+     - 29
+     - 7.468
+     - −4.3
+   * - tt, res high, cap low
+     - −22.3 (pair at code 16: +12.4)
+     - 2.91
+     - 24
+     - 7.790
+     - +38.7
+
+The results are given in the table below. Every figure comes from the range
+bench in ``make range`` of 2026-12-21, on the schematic with no mismatch, at
+the corner of its column. A mean code is given with its ideal in the first
+column, and a case that missed its condition is marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+     - tt, res high, cap low
+   * - +1.0 ns, early end (ideal 15)
+     - 14.796
+     - 15.130, range check failed in 2 frames, missed
+     - 14.365
+     - 14.735
+   * - −1.0 ns, early end (ideal 0)
+     - 0.333
+     - 0.306
+     - 0.506
+     - 0.382
+   * - +1.0 ns, late end (ideal 15)
+     - 14.759
+     - 15.135, missed
+     - 14.478
+     - 14.845
+   * - −1.0 ns, late end (ideal 0)
+     - 0.125
+     - 0.401
+     - 0.411
+     - 0.257
+   * - +1.1 ns, frames with OVERLOAD high and TOP_RST closures
+     - 5 and 1
+     - 7 and 1
+     - 7 and 1
+     - 8 and 2
+   * - −1.1 ns, frames with OVERLOAD high and TOP_RST closures
+     - 5 and 1
+     - 4 and 0 (closed in the next frame)
+     - 4 and 1
+     - 4 and 1
+   * - STOP missing, mean code after it (ideal 11.25)
+     - 11.035
+     - 11.630
+     - 11.042
+     - 11.109
+
+Every case met its condition except +1.0 ns at ss_cold. EDGE_FAULT stayed low
+in every frame but the one with STOP missing, at both window ends and at
+every corner, including ss_cold with the 1.66 ns path. The frame with STOP
+missing and the frame after it had no VALID strobe, and every later frame
+whose strobe fell within the run was valid. At −1.1 ns at ss_cold the fourth
+failed check fell on the last frame of the case, so TOP_RST closed in the
+frame with STOP missing.
+
+At ss_cold the trim bench's code left +55.7 ps in the loop, so +1.0 ns
+overfilled the DAC at both window ends (failure note 45). A second run at
+ss_cold held TRIM_IN at 6 (``make range-ss_cold TRIM_IN=6``). It gave 7.323
+at zero input (−23.5 ps), 14.798 and 14.799 at +1.0 ns, −0.061 and 0.047 at
+−1.0 ns (early and late end), and OVERLOAD stayed low in every frame of
+those cases. The ±1.1 ns cases and the missing STOP passed as in the first
+run. The −1.0 ns early end is then below 0 by less than the 0.2 code to
+which these mean codes are settled (failure note 33). Between −1.0 and
++1.0 ns the loop spans 14.82 and 14.86 codes at the early end at ss_cold and
+14.73 and 14.75 at the late end (first and second run), so both ends fit the
+DAC's range only while the offset after calibration stays within about ±9 ps
+at the early end and ±17 ps at the late end. The span is 14.46 and 14.63 codes at tt, 13.86 and 14.07 at
+ff_hot, and 14.35 and 14.59 with res high and cap low (early and late end).
+
+Each whole run took 3445 to 3486 s of wall time at tt, ss_cold and ff_hot
+side by side, 3107 s at the fourth corner and 3200 s for the second ss_cold
+run, or 640 to 720 s per simulated µs, and each trim bench took 228 to
+281 s. The post script was corrected after the first three runs had
+finished (the last frame, cut short by the end of the run, had been counted
+invalid, and the bound on the mean code was added) and was run again on
+their records. The simulations were not repeated.
+
 6. Layout
 =========
 

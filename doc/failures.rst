@@ -1023,3 +1023,74 @@ these corners. The largest parts found are the pump's charge beyond its
 current in short pulses, which is the open pump_width_bend row (failure
 notes 22 and 27), and the leak at 1.62 V and 85 C, for which failure note
 35 proposes the headroom.
+
+44. Trim bench's first frame unsettled with cap low
+===================================================
+
+In the trim runs of ``make range`` (schematic, no mismatch), the pair at
+trim code 16 with TOP at VCM gave a quantum of 11.75 fC at ff_hot and
+10.51 fC with typical transistors, res high and cap low, against 5.9 to
+6.9 fC for every other pair of those runs and of the tt and ss_cold runs.
+The code 8 frame of that pair agrees within 0.1 fC with the charge that the
+pairs at codes 0 and 31 imply, but the code 7 frame before it, the first
+measured frame of the bench, is 5.3 fC low at ff_hot and 4.1 fC low at the
+other corner. The pair's offset (+10.5 and +12.4 ps) then lies outside the
+offsets of the same code with TOP 15.6 mV above and below VCM (−22.9 and
+−48.6 ps, −10.3 and −37.9 ps), and the offset no longer moves steadily with
+the trim code. Both corners have cap low. The cause has not been traced. A
+bench with more frames before the first pair would show whether the bias
+or the DUMP decoupling is still settling, and has not been run. The
+signoff run's trim_cover figures at ff_hot use the same first pair.
+
+The range run therefore takes the offset at code 16 from the pairs at codes
+0 and 31 wherever the pair at code 16 departs from the other pairs' median
+quantum by more than 20%. At ff_hot that gave −35.9 ps and code 29, and the
+loop at zero input then gave a mean code of 7.468 (−4.3 ps). The pair at
+code 16 would have called for code 12, about 45 ps away.
+
+45. Full scale overloads at ss_cold with the trim bench's code
+==============================================================
+
+The range run at ss_cold held TRIM_IN at 27, the code that nulls the trim
+bench's offset (−31.4 ps at code 16, step 2.94 ps). The loop at zero input
+then gave a mean code of 7.917, so +55.7 ps was left. At +1.0 ns the range
+check failed in the last two of the 12 frames at the early window end, and
+the corrected mean code was 15.130 there and 15.135 at the late end, so the
+top plate gained about 0.13 q per frame at both ends. Every other case at
+ss_cold passed, both window ends raised no EDGE_FAULT with the controller's
+1.66 ns path, and −1.0 ns gave 0.306 and 0.401.
+
+Taken with the trim bench's step, the loop's own offset at code 16 is
+about +23 ps at ss_cold, close to the +19 to +21 ps that the convert bench's
+mean codes at code 16 give. The trim bench's offset at code 16 then lies
+54 ps below the loop's at ss_cold, 11 ps at tt, 3 ps at ff_hot and 38 ps
+with res high and cap low, so the two corners with res high differ most. A
+copy of the range deck with CAL held high and 20 frames at zero input
+(``signoff sim`` at tt and ss_cold, with TRIM_IN at 19 and 27) gave mean
+codes of 7.490 and 7.958 over frames 5 to 18, against 7.575 and 7.917 in
+normal routing. The difference therefore lies between the trim bench and
+the loop, not between the detector's two routings, and the controller's own
+search, which runs in the loop, would land well below code 27. The trim
+bench holds TOP with a meter, while in the loop the array's trials move TOP
+by tens of millivolts in slots 2 to 6, and the drain of note 28 follows TOP.
+Whether that causes the difference has not been checked.
+
+A second run at ss_cold held TRIM_IN at 6 (``make range-ss_cold
+TRIM_IN=6``), where the loop's offset in calibration routing at code 27
+and the trim bench's step put the loop's null. It gave 7.323 at zero input (−23.5 ps), so the loop's
+offset moved by 3.77 ps per code between the two runs, against the trim
+bench's 2.94 ps, and its null lies near code 12. Every case passed but
+−1.0 ns at the early end, whose corrected mean code was −0.061 with OVERLOAD
+low in every frame. That is within the 0.2 code to which these means are
+settled (note 33). A third run with TRIM_IN at 12 ended on a SIGTERM from
+outside the run after 3.78 of its 4.85 µs and was not repeated. Between −1.0 and +1.0 ns the loop spans 14.82 to 14.86 codes at
+the early end and 14.73 to 14.75 at the late end at ss_cold, so the offset
+after calibration must stay within about ±9 ps for both ends to fit the
+DAC's 0 to 15. The span is 13.86 to 14.07 codes at ff_hot, so the loop's
+full-scale gain runs from about 0.92 at ff_hot to 0.99 at ss_cold, against
+0.965 to 0.985 in the architecture's gain budget. Two fixes are proposed,
+and neither has been made. The trim bench must reproduce the loop's offset
+at every corner before its code can stand in for the search, or the range
+run must take its code from a loop run in calibration routing. The pump's
+gain must spread less over the corners, so that ss_cold keeps range at
++1.0 ns with the calibrated residue while ff_hot meets the gain row.
