@@ -416,6 +416,12 @@ schematic with no mismatch.
 5.4 Range
 ---------
 
+The tables of this section, except the last, come from ``make range`` runs
+of 2026-12-21 between 11:05 and 13:40, on the circuit before the detector's
+reset delay became a current ramp (failure note 34) and with the trim
+bench's charges still taken by Simpson's rule (failure note 40). The last
+table gives the run on the present circuit.
+
 The range bench runs the whole circuit as the convert bench does, on the
 schematic with no mismatch, through one stimulus of 96 frames after the reset
 frame that holds every case. Its bridges carry the controller's whole output
