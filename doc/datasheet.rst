@@ -599,6 +599,66 @@ finished (the last frame, cut short by the end of the run, had been counted
 invalid, and the bound on the mean code was added) and was run again on
 their records. The simulations were not repeated.
 
+The table below gives ``make range`` on the present circuit, started at
+2026-12-21 13:43 with the trim codes of the trapezoidal trim bench, on the
+schematic with no mismatch. The post script of the present revision was run
+again on its records, as printed by ``olite.range --summary``.
+
+::
+
+   corner               case                     overload frames  overload run  range resets  top resets  edge fault frames  invalid frames  mean code  result
+   tt                   zero_ns                  0                0                           0           0                  0               7.485      pass
+   tt                   plus_1p0_ns_centre_2p5   0                0                           0           0                  0               14.813     pass
+   tt                   minus_1p0_ns_centre_2p5  0                0                           0           0                  0               0.398      pass
+   tt                   plus_1p0_ns_centre_3p5   0                0                           0           0                  0               14.970     pass
+   tt                   minus_1p0_ns_centre_3p5  3                3                           0           0                  0               -0.059     FAIL
+   tt                   plus_1p1_ns              5                4             1             1           0                  1                          pass
+   tt                   minus_1p1_ns             7                4             1             1           0                  1                          pass
+   tt                   stop_missing             0                0                           1           1                  2               11.064     pass
+   ss_cold              zero_ns                  0                0                           0           0                  0               7.977      pass
+   ss_cold              plus_1p0_ns_centre_2p5   0                0                           0           0                  0               15.038     FAIL
+   ss_cold              minus_1p0_ns_centre_2p5  0                0                           0           0                  0               0.490      pass
+   ss_cold              plus_1p0_ns_centre_3p5   4                4                           0           0                  0               15.305     FAIL
+   ss_cold              minus_1p0_ns_centre_3p5  0                0                           1           0                  0               0.800      FAIL
+   ss_cold              plus_1p1_ns              7                4             1             1           0                  1                          pass
+   ss_cold              minus_1p1_ns             0                0             0             0           0                  0                          FAIL
+   ss_cold              stop_missing             0                0                           1           1                  2               11.775     pass
+   ff_hot               zero_ns                  0                0                           0           0                  0               7.325      pass
+   ff_hot               plus_1p0_ns_centre_2p5   0                0                           0           0                  0               14.463     pass
+   ff_hot               minus_1p0_ns_centre_2p5  4                4                           1           0                  1                          FAIL
+   ff_hot               plus_1p0_ns_centre_3p5   0                0                           0           0                  0               14.221     pass
+   ff_hot               minus_1p0_ns_centre_3p5  2                2                           0           0                  0               0.134      FAIL
+   ff_hot               plus_1p1_ns              8                4             2             2           0                  1                          pass
+   ff_hot               minus_1p1_ns             8                4             2             2           0                  2                          pass
+   ff_hot               stop_missing             0                0                           1           1                  2               10.807     pass
+   tt_res_high_cap_low  zero_ns                  0                0                           0           0                  0               7.402      pass
+   tt_res_high_cap_low  plus_1p0_ns_centre_2p5   0                0                           0           0                  0               14.840     pass
+   tt_res_high_cap_low  minus_1p0_ns_centre_2p5  0                0                           0           0                  0               -0.024     FAIL
+   tt_res_high_cap_low  plus_1p0_ns_centre_3p5   0                0                           0           0                  0               14.754     pass
+   tt_res_high_cap_low  minus_1p0_ns_centre_3p5  0                0                           0           0                  0               0.061      pass
+   tt_res_high_cap_low  plus_1p1_ns              9                4             2             2           0                  2                          pass
+   tt_res_high_cap_low  minus_1p1_ns             8                4             2             2           0                  1                          pass
+   tt_res_high_cap_low  stop_missing             0                0                           1           1                  2               11.080     pass
+
+   tt: trim code 15, bridge delay 0.86 ns
+   ss_cold: trim code 31, bridge delay 1.66 ns
+   ff_hot: trim code 15, bridge delay 0.59 ns
+   tt_res_high_cap_low: trim code 17, bridge delay 0.86 ns
+
+   8 case(s) failed
+
+Eight cases failed. EDGE_FAULT stayed low at both window ends at every
+corner, with the 1.66 ns output path at ss_cold, and every missing STOP
+passed. The loop's offset at zero input differs from the trim bench's:
+with TRIM_IN 15 it is −2.0 ps at tt but −23.3 ps at ff_hot, and at ss_cold
+the bench's offset of −46 ps asks for more than code 31 gives, and the
+loop is left at +63.6 ps. Full scale then overfills the DAC on the side of
+the offset. At tt the span between −1.0 and +1.0 ns is 14.42 codes at the
+early window end and 15.03 at the late end, so the gain grows by about 4%
+across the window, and −1.0 ns at the late end overloads. At ss_cold −1.1 ns
+raised no OVERLOAD, since the offset of +63.6 ps keeps it within range
+(failure note 46).
+
 6. Layout
 =========
 

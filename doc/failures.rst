@@ -1094,3 +1094,18 @@ at every corner before its code can stand in for the search, or the range
 run must take its code from a loop run in calibration routing. The pump's
 gain must spread less over the corners, so that ss_cold keeps range at
 +1.0 ns with the calibrated residue while ff_hot meets the gain row.
+46. Range run on the present circuit
+====================================
+
+``make range`` on the circuit with the ramp reset delay and the trapezoidal
+trim bench (started 2026-12-21 13:43, schematic, no mismatch) failed eight
+cases (datasheet, section Range). Two causes stand out. The loop's offset
+at zero input is not the trim bench's: with the bench's codes it was
+−2.0 ps at tt, −23.3 ps at ff_hot and +63.6 ps at ss_cold, where the bench
+asked for more than code 31 gives. And the gain at tt grows by about 4%
+between the early and the late window end (14.42 against 15.03 codes from
+−1.0 to +1.0 ns), so the late end at −1.0 ns overloads even with the offset
+trimmed. Neither has been traced yet. The range run on the circuit before
+the ramp delay had failed only at ss_cold (note 45). The first runs at this
+stop came with the trim bench's Simpson-rule codes and were stopped and
+started again after note 40's fix.

@@ -41,7 +41,7 @@ drawn so far, and the whole loop still simulates its schematic.
 | function | mean-code error at most 0.75 LSB | 0.182 (tt), 0.267 (ss_cold), 0.571 LSB (ff_hot), met | convert, `signoff sim` runs of 2026-12-21 11:50 at the three corners |
 | gain_error | at most 4% | 1.78 (tt), 3.21 (ss_cold), 5.88% (ff_hot), missed at ff_hot | convert, the same runs |
 | power | at most 1000 µW at tt | 401 µW, met | convert, tt, the same run |
-| trim_cover | at least 2 spare steps | 10.6 (tt), -6.4 (ss_cold), 9.9 steps (ff_hot) without mismatch, missed at ss_cold | trim, `signoff sim` runs of 2026-12-21 13:35 to 13:43; the CI run adds 8 mismatch samples at each corner |
+| trim_cover | at least 2 spare steps | 10.6 (tt), -6.4 (ss_cold), 9.9 steps (ff_hot) without mismatch; -18.7 to +11.6 steps with 8 mismatch samples at each corner, 8 of 24 below 2, missed | trim, `signoff sim` runs of 2026-12-21 13:35 to 13:43, and the CI run of 2026-12-21 on a clean clone |
 | dac_unit_mismatch | sigma at most 0.5% | 0.153 (tt), 0.177 (ss_cold), 0.140% (ff_hot), met | dac_unit, 30 mismatch samples, `signoff sim` runs of 2026-12-21 |
 | offset_calibrated, sndr, sndr_stretch, offset_untrimmed | 10 ps, 58 dB, 66 dB, 40.6 ps | not built | model bench (not built) |
 | model_agreement | at most 2% of full scale | not built | agree bench (not built) |
@@ -53,6 +53,7 @@ drawn so far, and the whole loop still simulates its schematic.
 | dac_leak (own) | within ±0.3% of C_T | -0.34 (tt), -0.55 (ss_cold), -0.23% (ff_hot), missed | pump, the same runs |
 | pump_slope_match (own) | within ±0.15% | 0.0074 (tt), 0.0131 (ss_cold), 0.0045% (ff_hot) in magnitude, met | pump, `make slope` of 2026-12-21 |
 | pump_width_bend (own) | at most 0.3 fC | 1.08 (tt), 0.56 (ss_cold), 1.87 fC (ff_hot), missed | pump, the same runs |
+| range run (own, no row) | ±1.0 ns converts with OVERLOAD low, ±1.1 ns raises it, a missing STOP recovers, both window ends convert | 8 cases missed over four corners, every missing STOP and window end without EDGE_FAULT | `make range` of 2026-12-21 13:43, schematic, datasheet section 5.4 |
 | gain_window (own) | gain from 0.965 to 0.985 | 0.982 (tt), 0.968 (ss_cold), 0.941 (ff_hot), missed at ff_hot | convert, `signoff sim` runs of 2026-12-21 11:50 |
 | dac_unit_mismatch, drawn block | sigma at most 0.5% | 0.183% at tt, open until olite_bias is drawn | dac_unit, 30 mismatch samples, olite_pump_dac extracted, signoff run of `signoff/olite_pump_dac.toml` of 2026-12-21 13:29 |
 
