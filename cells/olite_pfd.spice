@@ -38,8 +38,11 @@ xboth       sense_dn sense_up VSS VSS VDD VDD both     sky130_fd_sc_hd__nor2_1
 * sense gate's input instead, so the ramp follows C (VDD - Vth) / I and moves
 * far less over the corners than the gates around it. The current source
 * always conducts, and its cascode keeps the source's large drain out of the
-* ramp. Overlap 0.63, 0.71 and 1.06 ns at ff_hot, tt and ss_cold.
-xramp_source   ramp_stack   VBN          VSS          VSS  sky130_fd_pr__nfet_01v8      w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58  m=40 mult=40  $ 40 uA, VBN finger density
+* ramp. Overlap 0.63, 0.71 and 1.06 ns at ff_hot, tt and ss_cold. With its
+* gate on VBN the LVT cascode leaves the source drains at only 46 to 60 mV
+* over the corners, so the sources sit near triode and carry less than the
+* 40 uA of their fingers; the cascode needs a gate above VBN.
+xramp_source   ramp_stack   VBN          VSS          VSS  sky130_fd_pr__nfet_01v8      w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58  m=40 mult=40  $ 40 fingers of VBN density
 xramp_cascode  ramp_tail    VBN          ramp_stack   VSS  sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58              $ keeps the source drains still
 xramp_on       ramp         both         ramp_tail    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58               $ discharges the ramp
 xramp_off      VDD          both_b       ramp_tail    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58               $ idle path

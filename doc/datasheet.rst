@@ -411,7 +411,8 @@ schematic with no mismatch.
    * - detector reset overlap (edges, run of 11:44)
      - 1.06 ns
      - UP and DN low before e2
-     - see the range run
+     - held: no EDGE_FAULT at the late window end with the 1.66 ns path
+       (range run, section 5.4)
 
 5.4 Range
 ---------

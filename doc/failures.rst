@@ -1109,3 +1109,18 @@ trimmed. Neither has been traced yet. The range run on the circuit before
 the ramp delay had failed only at ss_cold (note 45). The first runs at this
 stop came with the trim bench's Simpson-rule codes and were stopped and
 started again after note 40's fix.
+
+47. Ramp source of the reset delay near triode
+==============================================
+
+An operating point of olite_bias and olite_pfd alone, outside signoff, idle
+(both low), put the drains of the ramp's 40 source fingers at 46 mV
+(ss_cold), 53 mV (tt) and 60 mV (ff_hot), with VBN at 0.678, 0.621 and
+0.572 V. The LVT cascode's gate sits on VBN, so it takes almost all of
+VBN as its own gate-source voltage, and the 4/4 sources run near triode,
+below the 40 uA that their fingers would carry. The overlap figures of note
+34 were measured with the circuit as it is, but the ramp's current then
+depends on the cascode's threshold as well. A cascode gate above VBN (for
+example from a diode stack fed by VBN's own current) is the fix, and the
+edges and convert benches must be run again after it. Not done yet.
+
