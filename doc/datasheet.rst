@@ -149,7 +149,7 @@ below.
    * - olite_pfd
      - gated mux2 routing for calibration, two dfrtp flip-flops reset
        together while ARM is low or after a ramp delay, in which a steered
-       and cascoded 40 uA from VBN discharges the sense gate's input, a NAND
+       and cascoded current from 40 VBN fingers discharges the sense gate's input, a NAND
        latch on each side so that one switch of each pump pair is always on
    * - olite_retime
      - an open and a close dfrbp flip-flop on one clock buffer, shared by
