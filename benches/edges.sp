@@ -44,7 +44,7 @@ rstop       stop_src stop 50
 * Devices under test
 * ------------------------------------------------------------------------------
 xbias       vdd vss iref vbp vcp vcp2 vbn vcn vcn2 olite_bias
-xpfd        vdd vss vbn start stop arm cal up upb dn dnb olite_pfd
+xpfd        vdd vss vbn vcn start stop arm cal up upb dn dnb olite_pfd
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -67,13 +67,14 @@ vknown      known_src 0 pwl(0 0 3.95n 0 4.05n {vdd} 4.75n {vdd} 4.85n 0)
 rknown      known_src known 50
 cknown      known 0 5f
 
-* Steps of 100 ps with reltol 1e-4 agree with 2 ps steps within about 2 ps on
-* skews and 6 ps on absolute widths, at a tenth of the run time.
+* Steps of 10 ps agree with 5 ps steps within 0.1 ps on the skews at ss_cold.
+* Steps of 100 ps scattered them by about 1 ps, as much as the mismatch rows
+* allow.
 .option reltol=1e-4
 
 .control
-save v(vdd) v(known) v(up) v(upb) v(dn) v(dnb) i(vdd)
-tran 100p 109.5n
+save v(vdd) v(known) v(up) v(upb) v(dn) v(dnb) i(vdd) v(xpfd.ramp_stack)
+tran 10p 109.5n
 
 let half = 0.5*v(vdd)[0]
 let ps = 1e12
@@ -147,10 +148,19 @@ meas tran upb3 trig v(upb) val=$&half td=89n fall=1 targ v(upb) val=$&half td=89
 let pfd_skew_ps = 0.5*(dn3 + dnb3 - up3 - upb3)*ps
 echo "pfd_skew_ps = $&pfd_skew_ps"
 
+* skew that no trim search sees
+let skew_difference_ps = pfd_skew_ps - cal_skew_ps
+echo "skew_difference_ps = $&skew_difference_ps"
+
 * window 4, STOP missing, so DN ends when ARM falls
 meas tran dn4 trig v(dn) val=$&half td=101.5n rise=1 targ v(dn) val=$&half td=101.5n fall=1
 let dn_missing_stop_ps = dn4*ps
 echo "dn_missing_stop_ps = $&dn_missing_stop_ps"
+
+* reset ramp source drains while idle
+meas tran ramp_drain find v(xpfd.ramp_stack) at=60n
+let ramp_drain_mv = 1000*ramp_drain
+echo "ramp_drain_mv = $&ramp_drain_mv"
 
 * supply current over frame 0
 meas tran idd avg i(vdd) from=8.25n to=58.25n

@@ -76,7 +76,7 @@ rtrim4         msb_src      trim4        50
 * ------------------------------------------------------------------------------
 xbias          vdd vss iref vbp vcp vcp2 vbn vcn vcn2 olite_bias
 
-xpfd           vdd vss vbn start stop arm cal up upb dn dnb olite_pfd
+xpfd           vdd vss vbn vcn start stop arm cal up upb dn dnb olite_pfd
 
 xretime        vdd vss clk rst_n
 +              dac_en0 dac_en1 dac_en2 dac_en3 dac_en4 dac_en5 dac_en6 dac_en7

@@ -1,78 +1,96 @@
 * ------------------------------------------------------------------------------
 * olite_pfd.spice   Phase-frequency detector with calibration routing
 * ------------------------------------------------------------------------------
-.subckt olite_pfd VDD VSS VBN START STOP ARM CAL UP UPB DN DNB
+.subckt olite_pfd VDD VSS VBN VCN START STOP ARM CAL UP UPB DN DNB
 
 * ------------------------------------------------------------------------------
 * Calibration routing
 * ------------------------------------------------------------------------------
-* The unselected data pin of each mux is held low by gating. A data pin that
-* switches beside the selected one shares charge with the mux's inner node,
-* which moved the DN edge by 7 ps at ss_cold when both DN pins carried START.
-xgate_norm  CAL START VSS VSS VDD VDD start_normal    sky130_fd_sc_hd__and2b_1
-xgate_stop  CAL STOP  VSS VSS VDD VDD stop_normal     sky130_fd_sc_hd__and2b_1
-xgate_cal   CAL START VSS VSS VDD VDD start_cal       sky130_fd_sc_hd__and2_1
+* START and STOP each pass their own series switch. In calibration STOP's
+* switch opens and a third switch of the same size joins START to STOP's node,
+* so both modes pass every gate after these nodes and the search nulls the
+* whole skew. LVT devices keep overdrive at mid-rail at ss_cold.
+xstart_n       start_node   start_gate_n START        VSS  sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ always on, matches the STOP path
+xstart_p       start_node   start_gate_p START        VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58  $ always on, 0.35 is the LVT minimum
+xstop_n        stop_node    stop_gate_n  STOP         VSS  sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ opens in calibration
+xstop_p        stop_node    stop_gate_p  STOP         VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58
+xjoin_n        stop_node    join_gate_n  START        VSS  sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ same size as the STOP switch
+xjoin_p        stop_node    join_gate_p  START        VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.35 ad=3.48  as=3.48  pd=24.58 ps=24.58
 
-xmux_dn     start_normal start_cal CAL VSS VSS VDD VDD clk_dn  sky130_fd_sc_hd__mux2_1
-xmux_up     stop_normal  start_cal CAL VSS VSS VDD VDD clk_up  sky130_fd_sc_hd__mux2_1
+* Every switch gate has its own driver of the same size, because an edge
+* through a switch kicks its gates by its channel charge. With START's gates
+* tied to the rails and the other two sharing one inverter, the two nodes
+* rose 12 ps apart at ss_cold.
+xcal_invert    CAL          VSS VSS VDD VDD cal_b                   sky130_fd_sc_hd__inv_1
+xstart_on_n    VSS          VSS VSS VDD VDD start_gate_n            sky130_fd_sc_hd__inv_2
+xstart_on_p    VDD          VSS VSS VDD VDD start_gate_p            sky130_fd_sc_hd__inv_2
+xstop_gate_n   CAL          VSS VSS VDD VDD stop_gate_n             sky130_fd_sc_hd__inv_2
+xstop_gate_p   cal_b        VSS VSS VDD VDD stop_gate_p             sky130_fd_sc_hd__inv_2
+xjoin_gate_n   cal_b        VSS VSS VDD VDD join_gate_n             sky130_fd_sc_hd__inv_2
+xjoin_gate_p   CAL          VSS VSS VDD VDD join_gate_p             sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
-* Detector flip-flops and reset
+* Arming gates
 * ------------------------------------------------------------------------------
-xflop_dn    clk_dn VDD reset_b VSS VSS VDD VDD q_dn  sky130_fd_sc_hd__dfrtp_1
-xflop_up    clk_up VDD reset_b VSS VSS VDD VDD q_up  sky130_fd_sc_hd__dfrtp_1
+* No flip-flop stands in the matched paths, because the kit's flip-flops keep
+* small inner devices at every drive strength. Each edge sets its side through
+* one wide NAND, armed by ARM and held off by done_b once the pulses have
+* ended, so an input that stays high past the reset cannot set it again. The
+* edge takes pin A, next to the output, on both sides.
+xset_dn0       start_node   done_b ARM VSS VSS VDD VDD set_dn_b   sky130_fd_sc_hd__nand3_4
+xset_dn1       start_node   done_b ARM VSS VSS VDD VDD set_dn_b   sky130_fd_sc_hd__nand3_4
+xset_up0       stop_node    done_b ARM VSS VSS VDD VDD set_up_b   sky130_fd_sc_hd__nand3_4
+xset_up1       stop_node    done_b ARM VSS VSS VDD VDD set_up_b   sky130_fd_sc_hd__nand3_4
 
-* The reset logic is fed through its own inverters because the second input
-* of a NAND to rise sees Miller charge, which slowed whichever drive fired
-* second by about 5 ps.
-xsense_dn   q_dn VSS VSS VDD VDD sense_dn              sky130_fd_sc_hd__inv_1
-xsense_up   q_up VSS VSS VDD VDD sense_up              sky130_fd_sc_hd__inv_1
-xboth       sense_dn sense_up VSS VSS VDD VDD both     sky130_fd_sc_hd__nor2_1
+* ------------------------------------------------------------------------------
+* Reset
+* ------------------------------------------------------------------------------
+* Each side is sensed through its own inverter, so the reset gate loads both
+* set nodes alike.
+xsense_dn      set_dn_b     VSS VSS VDD VDD sense_dn                sky130_fd_sc_hd__inv_1
+xsense_up      set_up_b     VSS VSS VDD VDD sense_up                sky130_fd_sc_hd__inv_1
+xboth          sense_dn sense_up VSS VSS VDD VDD both               sky130_fd_sc_hd__and2_1
 
-* ------------------------------------------------------------------------------
-* Reset delay
-* ------------------------------------------------------------------------------
-* A gate delay left the overlap at 0.22 ns at ff_hot, where the pump's charge
-* still bends with pulse width, and it grows about 2.3 times by ss_cold, where
-* UP and DN must fall before e2. A steered current from VBN discharges the
-* sense gate's input instead, so the ramp follows C (VDD - Vth) / I and moves
-* far less over the corners than the gates around it. The current source
-* always conducts, and its cascode keeps the source's large drain out of the
-* ramp. Overlap 0.63, 0.71 and 1.06 ns at ff_hot, tt and ss_cold. With its
-* gate on VBN the LVT cascode leaves the source drains at only 46 to 60 mV
-* over the corners, so the sources sit near triode and carry less than the
-* 40 uA of their fingers; the cascode needs a gate above VBN.
+* A steered current from VBN discharges the sense gate's input, so the
+* overlap follows C (VDD - Vth) / I and moves far less over the corners than
+* a chain of gates. The cascode sits at the pump sink cascode's density on
+* VCN, which holds the source drains at about 0.4 V where the fingers are
+* saturated.
 xramp_source   ramp_stack   VBN          VSS          VSS  sky130_fd_pr__nfet_01v8      w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58  m=40 mult=40  $ 40 fingers of VBN density
-xramp_cascode  ramp_tail    VBN          ramp_stack   VSS  sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58              $ keeps the source drains still
+xramp_cascode  ramp_tail    VCN          ramp_stack   VSS  sky130_fd_pr__nfet_01v8_lvt  w=38   l=1    ad=5.51  as=6.96  pd=1.9   ps=21.8  nf=8         $ sink cascode density at 40 uA
 xramp_on       ramp         both         ramp_tail    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58               $ discharges the ramp
 xramp_off      VDD          both_b       ramp_tail    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58               $ idle path
 xramp_charge   ramp         both         VDD          VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58               $ precharge while both is low
 xramp_invert   both         VSS VSS VDD VDD both_b                  sky130_fd_sc_hd__inv_1
 xramp_sense    ramp         VSS VSS VDD VDD both_delayed            sky130_fd_sc_hd__inv_1
 
-* ARM low holds both flip-flops in reset
-xreset      both_delayed ARM VSS VSS VDD VDD reset_b   sky130_fd_sc_hd__nor2b_1
+* Done latch, set by the delayed overlap and cleared while ARM is low
+xdone_set      both_delayed done     VSS VSS VDD VDD done_latch     sky130_fd_sc_hd__nor2_1
+xdone_hold     done_latch   ARM      VSS VSS VDD VDD done           sky130_fd_sc_hd__nor2b_1
+
+* Both pulses end on done_b's edge at the NANDs' B pins, so that edge must be
+* steep: a slow edge turns each NAND's threshold mismatch into skew.
+xdone_drive    done_latch   VSS VSS VDD VDD done_b                  sky130_fd_sc_hd__buf_16
 
 * ------------------------------------------------------------------------------
 * Steering drives
 * ------------------------------------------------------------------------------
 * Each side sets a NAND latch, so one switch of a pair is on before the other
-* turns off. Both latches are set by falling inputs at both edges, and UP and
-* DN lose the same split-inverter delay, which cancels in the net charge. DN
-* buffers the latch outputs, which are never low together, as the NMOS sink
-* needs. UP inverts them, so its outputs are never high together. The DN
-* buffers keep the controller's sampling load off the latch, because 2 fF on
-* one latch output alone shifted the DN window by 11 ps at ss_cold.
-xsplit_dn   q_dn     VSS VSS VDD VDD dn_split              sky130_fd_sc_hd__inv_1
-xlatch_dn   dn_split dn_low VSS VSS VDD VDD dn_high        sky130_fd_sc_hd__nand2_2
-xlatch_dnb  q_dn     dn_high VSS VSS VDD VDD dn_low        sky130_fd_sc_hd__nand2_2
-xdrive_dn   dn_high  VSS VSS VDD VDD DN                    sky130_fd_sc_hd__buf_4
-xdrive_dnb  dn_low   VSS VSS VDD VDD DNB                   sky130_fd_sc_hd__buf_4
+* turns off. DN buffers the latch outputs, which are never low together, as
+* the NMOS sink needs. UP inverts them, so its outputs are never high
+* together. The DN buffers keep the controller's sampling load off the latch,
+* because 2 fF on one latch output alone shifted the DN window by 11 ps at
+* ss_cold.
+xsplit_dn      set_dn_b     VSS VSS VDD VDD dn_split                sky130_fd_sc_hd__inv_8
+xlatch_dn      set_dn_b dn_low   VSS VSS VDD VDD dn_high            sky130_fd_sc_hd__nand2_8
+xlatch_dnb     dn_split dn_high  VSS VSS VDD VDD dn_low             sky130_fd_sc_hd__nand2_8
+xdrive_dn      dn_high      VSS VSS VDD VDD DN                      sky130_fd_sc_hd__buf_16
+xdrive_dnb     dn_low       VSS VSS VDD VDD DNB                     sky130_fd_sc_hd__buf_16
 
-xsplit_up   q_up     VSS VSS VDD VDD up_split              sky130_fd_sc_hd__inv_1
-xlatch_up   up_split up_low VSS VSS VDD VDD up_high        sky130_fd_sc_hd__nand2_2
-xlatch_upb  q_up     up_high VSS VSS VDD VDD up_low        sky130_fd_sc_hd__nand2_2
-xdrive_up   up_low   VSS VSS VDD VDD UP                    sky130_fd_sc_hd__inv_4
-xdrive_upb  up_high  VSS VSS VDD VDD UPB                   sky130_fd_sc_hd__inv_4
+xsplit_up      set_up_b     VSS VSS VDD VDD up_split                sky130_fd_sc_hd__inv_8
+xlatch_up      set_up_b up_low   VSS VSS VDD VDD up_high            sky130_fd_sc_hd__nand2_8
+xlatch_upb     up_split up_high  VSS VSS VDD VDD up_low             sky130_fd_sc_hd__nand2_8
+xdrive_up      up_low       VSS VSS VDD VDD UP                      sky130_fd_sc_hd__inv_8
+xdrive_upb     up_high      VSS VSS VDD VDD UPB                     sky130_fd_sc_hd__inv_8
 
 .ends

@@ -13,7 +13,7 @@
 
 Xbias   VDD VSS IREF VBP VCP VCP2 VBN VCN VCN2 olite_bias
 
-Xpfd    VDD VSS VBN START STOP ARM CAL UP UPB DN DNB olite_pfd
+Xpfd    VDD VSS VBN VCN START STOP ARM CAL UP UPB DN DNB olite_pfd
 
 Xretime VDD VSS CLK RST_N DAC_EN0 DAC_EN1 DAC_EN2 DAC_EN3 DAC_EN4 DAC_EN5 DAC_EN6 DAC_EN7 DAC_EN8 DAC_EN9 DAC_EN10 DAC_EN11 DAC_EN12 DAC_EN13 DAC_EN14 SINK_EN
 + DEN0 DEN1 DEN2 DEN3 DEN4 DEN5 DEN6 DEN7 DEN8 DEN9 DEN10 DEN11 DEN12 DEN13 DEN14
