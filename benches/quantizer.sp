@@ -42,13 +42,15 @@ rlo     lo_s    lo     50
 * ------------------------------------------------------------------------------
 * Comparator alone
 * ------------------------------------------------------------------------------
-* The first run ramps TOP from 5 mV below REFP to 5 mV above it in 300 ns,
-* about 0.33 mV per decision on the frame enable. The second and third runs
-* step TOP 1 mV and 0.3 mV above and below the trip point in alternate
+* The first run ramps TOP from 15 mV below REFP to 15 mV above it in 600 ns,
+* which finds the trip point of a mismatch sample to within 0.5 mV. A short
+* run then ramps TOP from 0.7 mV below that point to 0.7 mV above it in
+* 120 ns, about 0.07 mV per decision in slots 2 to 5. The last two runs step
+* TOP 1 mV and 0.3 mV above and below the fine trip point in alternate
 * periods, so CMP toggles after every decision in slots 2 to 5.
 
 voffb   topb_o  refp_s  0
-vtb     topb_q  topb_o  pulse(-5m 5m 0 300n 1n 1u 2u)
+vtb     topb_q  topb_o  pulse(-15m 15m 0 600n 1n 1u 2u)
 rtopb   topb_q  topb    50
 xcb     vddc 0 topb refp_b clk en_f cmpb olite_comp
 xlb     cmpb 0 0 vdd vdd cmpb_l sky130_fd_sc_hd__inv_1
@@ -63,8 +65,9 @@ xlb     cmpb 0 0 vdd vdd cmpb_l sky130_fd_sc_hd__inv_1
 * 119.05 ns         BP2 and BP0 return, TOP three units below VCM
 * 125.3 ns          0.7 q from a 1.067 uA pulse, so every trial has margin
 * 125 to 175 ns     one frame, trials 8, 12, 10, 11, then the slot 7 check
-* 181.55 ns         BP4, BP2 and BP1 at REFP, TOP about 4 mV below REFP
-* 187.5 ns          TOP ramped by 80 nA across REFP, comparator on every period
+* 181.55 ns         BP4 and BP1 at REFP, TOP about 15 mV below REFP
+* 187.5 ns          TOP ramped by 120 nA across REFP, comparator on every period,
+*                   to at least 11 mV above it by 600 ns
 
 vrst    rst_s  0  pwl(0 {vdd} 25.3n {vdd} 25.4n 0 94.05n 0 94.15n {vdd}
 +                     112.8n {vdd} 112.9n 0)
@@ -73,8 +76,7 @@ vbp1    bp1_s  0  pwl(0 0 37.8n 0 37.9n {vdd} 50.3n {vdd} 50.4n 0
 +                     156.55n 0 156.65n {vdd} 162.8n {vdd} 162.9n 0
 +                     181.55n 0 181.65n {vdd})
 vbp2    bp2_s  0  pwl(0 0 87.8n 0 87.9n {vdd} 119.05n {vdd} 119.15n 0
-+                     150.3n 0 150.4n {vdd} 162.8n {vdd} 162.9n 0
-+                     181.55n 0 181.65n {vdd})
++                     150.3n 0 150.4n {vdd} 162.8n {vdd} 162.9n 0)
 vbp3    bp3_s  0  pwl(0 0 144.05n 0 144.15n {vdd} 150.3n {vdd} 150.4n 0)
 vbp4    bp4_s  0  pwl(0 0 62.8n 0 62.9n {vdd} 81.55n {vdd} 81.65n 0
 +                     137.8n 0 137.9n {vdd} 162.8n {vdd} 162.9n 0
@@ -83,7 +85,7 @@ ven3    en3_s  0  pwl(0 0 137.8n 0 137.9n {vdd} 162.8n {vdd} 162.9n 0
 +                     169.05n 0 169.15n {vdd} 175.3n {vdd} 175.4n 0
 +                     181.55n 0 181.65n {vdd})
 itop    0      top  pwl(0 0 125.3n 0 125.4n 1.067u 129.675n 1.067u 129.775n 0
-+                         187.5n 0 187.6n 80n)
++                         187.5n 0 187.6n 120n)
 
 rrst    rst_s  rst  50
 rbp0    bp0_s  bp0  50
@@ -115,14 +117,15 @@ xlk     vdd 0 lo lo lo lo lo lo refp_l refn_l vcm_l toplk olite_cdac
 .save i(vtlk)
 
 .control
-tran 50p 300n
+tran 50p 600n
 
 * ------------------------------------------------------------------------------
 * Trip point, TOP through 50 ohm
 * ------------------------------------------------------------------------------
 * The trip point lies between the last decision that gave 0 and the first
 * that gave 1. TOP is sampled 0.1 ns before the falling edges of CLK that
-* started those two, ahead of any strobe charge.
+* started those two, ahead of any strobe charge. This coarse point centres
+* the fine ramp further down.
 
 meas tran t_up when v(cmpb)=0.9 rise=1 from=20n
 meas tran s_hi when v(xcb.stb)=0.9 rise=last from=20n to=$&t_up
@@ -136,9 +139,7 @@ meas tran v_hi find v(topb) at=$&a_hi
 meas tran r_hi find v(refp_b) at=$&a_hi
 meas tran v_lo find v(topb) at=$&a_lo
 meas tran r_lo find v(refp_b) at=$&a_lo
-let offset = (v_hi - r_hi + v_lo - r_lo)/2
-let comp_offset_mv = 1e3*offset
-echo "comp_offset_mv = $&comp_offset_mv"
+let offset_coarse = (v_hi - r_hi + v_lo - r_lo)/2
 
 * ------------------------------------------------------------------------------
 * Array steps
@@ -172,6 +173,21 @@ end
 let settle_ps = 1e12*(t_settle - t_b4)
 echo "settle_ps = $&settle_ps"
 
+* BP4 back to REFN, settled against TOP just before BP2 and BP0 rise
+meas tran t_b4f when v(bp4)=0.9 fall=1 from=80n
+meas tran v_b4end find v(top) at=87.75n
+let band_lo = v_b4end - 0.5m
+let band_hi = v_b4end + 0.5m
+meas tran v_b4fmin min v(top) from=$&t_b4f to=87.75n
+meas tran t_fin when v(top)=$&band_hi cross=last from=$&t_b4f to=87.75n
+let t_settle = t_fin
+if v_b4fmin lt band_lo
+  meas tran t_fout when v(top)=$&band_lo cross=last from=$&t_b4f to=87.75n
+  let t_settle = t_fout
+end
+let settle_fall_ps = 1e12*(t_settle - t_b4f)
+echo "settle_fall_ps = $&settle_fall_ps"
+
 * ------------------------------------------------------------------------------
 * Trip point and kickback, floating TOP
 * ------------------------------------------------------------------------------
@@ -189,6 +205,8 @@ meas tran r_hi find v(refp) at=$&a_hi
 meas tran v_lo find v(top) at=$&a_lo
 meas tran r_lo find v(refp) at=$&a_lo
 let offset_float = (v_hi - r_hi + v_lo - r_lo)/2
+let float_gave_1 = v_hi - r_hi
+let float_gave_0 = v_lo - r_lo
 let comp_offset_float_mv = 1e3*offset_float
 echo "comp_offset_float_mv = $&comp_offset_float_mv"
 
@@ -209,8 +227,10 @@ echo "kickback_residual_mv = $&kickback_residual_mv"
 * SAR frame
 * ------------------------------------------------------------------------------
 * Each decision is read from the controller's flip-flop late in the period
-* after its strobe, and judged against TOP - REFP at the strobe less the
-* floating offset. The code counts the trials kept.
+* after its strobe, and judged against TOP - REFP at the strobe. An input
+* above the ramp's first 1 must give 1 and one below its last 0 must give 0,
+* while one between the two can't be judged and counts as right. The code
+* counts the trials kept.
 
 let sar_code = 0
 let sar_errors = 0
@@ -234,9 +254,16 @@ while index lt 5
   meas tran r_in find v(refp) at=$&t_strobe
   meas tran v_q find v(qc) at=$&t_read
   let decision = v_q gt 0.9
-  let expected = v_in - r_in gt offset_float
-  if decision ne expected
-    let sar_errors = sar_errors + 1
+  let input = v_in - r_in
+  if input ge float_gave_1
+    if decision eq 0
+      let sar_errors = sar_errors + 1
+    end
+  end
+  if input le float_gave_0
+    if decision eq 1
+      let sar_errors = sar_errors + 1
+    end
   end
   if decision eq 0
     let sar_code = sar_code + weights[index]
@@ -250,9 +277,33 @@ echo "sar_errors = $&sar_errors"
 * Leakage onto TOP
 * ------------------------------------------------------------------------------
 
-meas tran i_lk avg i(vtlk) from=280n to=300n
+meas tran i_lk avg i(vtlk) from=580n to=600n
 let leak_na = 1e9*abs(i_lk)
 echo "leak_na = $&leak_na"
+
+* ------------------------------------------------------------------------------
+* Trip point, fine ramp
+* ------------------------------------------------------------------------------
+
+alter voffb dc = $&offset_coarse
+alter @vtb[pulse] = [ -0.7m 0.7m 20n 120n 1n 1u 2u ]
+tran 50p 150n
+
+meas tran t_up when v(cmpb)=0.9 rise=1 from=20n
+meas tran s_hi when v(xcb.stb)=0.9 rise=last from=20n to=$&t_up
+meas tran c_hi when v(clk)=0.9 fall=last from=20n to=$&s_hi
+let a_hi = c_hi - 0.1n
+let t_prev = s_hi - 1n
+meas tran s_lo when v(xcb.stb)=0.9 rise=last from=20n to=$&t_prev
+meas tran c_lo when v(clk)=0.9 fall=last from=20n to=$&s_lo
+let a_lo = c_lo - 0.1n
+meas tran v_hi find v(topb) at=$&a_hi
+meas tran r_hi find v(refp_b) at=$&a_hi
+meas tran v_lo find v(topb) at=$&a_lo
+meas tran r_lo find v(refp_b) at=$&a_lo
+let offset = (v_hi - r_hi + v_lo - r_lo)/2
+let comp_offset_mv = 1e3*offset
+echo "comp_offset_mv = $&comp_offset_mv"
 
 * ------------------------------------------------------------------------------
 * Supply current and decision delay, 1 mV around the trip point
