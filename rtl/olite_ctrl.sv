@@ -78,7 +78,8 @@ module olite_ctrl (
         endcase
     end
 
-    assign edges_ok     = start & stop & ~up & ~dn;
+    // STOP's own switch is open in calibration, so only START is checked then
+    assign edges_ok     = start & (stop | cal) & ~up & ~dn;
     assign out_of_range = (check_high & cmp) | (check_low & ~cmp);
     assign sum_next     = code_sum + $signed({5'd0, decided, 1'b0}) - 10'sd15;
 

@@ -61,12 +61,13 @@ module olite_ctrl_tb;
             charge = charge - input_q;
     end
 
-    // Detector: edges in slot 1, and the detector is back at rest by e2
+    // Detector: edges in slot 1, and the detector is back at rest by e2.
+    // STOP stays low in calibration, where its switch is open.
     always @(posedge clk) begin
         if (frame) begin
             #3;
             start = 1'b1;
-            stop  = ~missing_stop;
+            stop  = ~missing_stop & ~cal;
         end
     end
     always @(posedge clk) begin
