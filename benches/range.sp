@@ -90,10 +90,16 @@ Actrl [d_clk d_rst_n d_cal_req d_trim_load d_trim_in4 d_trim_in3 d_trim_in2 d_tr
 Aoutputs [d_arm d_cal d_dac_en14 d_dac_en13 d_dac_en12 d_dac_en11 d_dac_en10 d_dac_en9 d_dac_en8 d_dac_en7 d_dac_en6 d_dac_en5 d_dac_en4 d_dac_en3 d_dac_en2 d_dac_en1 d_dac_en0 d_sink_en d_top_rst d_comp_en
 +  d_bp4 d_bp3 d_bp2 d_bp1 d_bp0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 +  d_code3 d_code2 d_code1 d_code0 d_valid d_frame d_overload d_edge_fault]
-+ [arm cal dac_en14 dac_en13 dac_en12 dac_en11 dac_en10 dac_en9 dac_en8 dac_en7 dac_en6 dac_en5 dac_en4 dac_en3 dac_en2 dac_en1 dac_en0 sink_en top_rst comp_en
-+  bp4 bp3 bp2 bp1 bp0 trim4 trim3 trim2 trim1 trim0
++ [arm_source cal_source dac_en14_source dac_en13_source dac_en12_source dac_en11_source dac_en10_source dac_en9_source
++  dac_en8_source dac_en7_source dac_en6_source dac_en5_source dac_en4_source dac_en3_source dac_en2_source
++  dac_en1_source dac_en0_source sink_en_source top_rst_source comp_en_source
++  bp4_source bp3_source bp2_source bp1_source bp0_source trim4_source trim3_source trim2_source trim1_source trim0_source
 +  code3 code2 code1 code0 valid frame overload edge_fault] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* Each line that reaches the core passes the output resistance of the cell
+* that drives it in the routed controller, and its route to the pin.
+.include $ROOT/benches/controller_drive.spice
 
 * ------------------------------------------------------------------------------
 * Run
