@@ -106,15 +106,19 @@ def find_frames(record):
     return frames
 
 
-def volts_per_quantum(frames):
-    """Slope of the top plate's step over the DAC slot against (previous code - 7.5)."""
+def volts_per_quantum(frames, min_spread=4):
+    """Slope of the top plate's step over the DAC slot against (previous code - 7.5).
+
+    Near zero input the codes dither over one step only, so a caller may accept
+    a spread of one code: the DAC's step is exact there, as it is elsewhere.
+    """
     returned, steps = [], []
     for previous, frame in zip(frames[:-1], frames[1:]):
         if previous.code is None or frame.code is None:
             continue
         returned.append(previous.code - MID_CODE)
         steps.append(frame.top_rest - frame.top_before_dac)
-    if len(returned) < 8 or np.ptp(returned) < 4:
+    if len(returned) < 8 or np.ptp(returned) < min_spread:
         raise RecordError("too few frames or codes to fit the top plate's volts per quantum")
     slope, _ = np.polyfit(returned, steps, 1)
     if not slope > 0:
@@ -135,9 +139,10 @@ def group_by_interval(frames):
     return groups
 
 
-def measure_windows(frames, settle=SETTLE_FRAMES, measured=MEASURED_FRAMES):
+def measure_windows(frames, settle=SETTLE_FRAMES, measured=MEASURED_FRAMES, scale=None):
     """One corrected mean code for every run of frames at one input time."""
-    scale = volts_per_quantum(frames)
+    if scale is None:
+        scale = volts_per_quantum(frames)
     windows = []
     for group in group_by_interval(frames):
         if len(group) < settle + measured:
