@@ -16,13 +16,14 @@ COSIM_LIB  := build/rtl/olite_ctrl_cosim.so
 EDGES      := benches/stimulus/convert_edges.spice
 LAYOUT     := build/gds/olite_pump_dac.gds
 RANGE_EDGES := benches/stimulus/range_edges.spice
+CALLOOP_EDGES := benches/stimulus/calloop_edges.spice
 
 RANGE_CONFIG  := runs/olite_range.toml
 RANGE_DIR     := build/range
 RANGE_CORNERS := tt ss_cold ff_hot tt_res_high_cap_low
 RANGE_JOBS    ?= 3
 
-.PHONY: main build rtl stimulus layout lint test signoff sim slope range crossing crossing-table clean
+.PHONY: main build rtl stimulus layout lint test signoff sim slope range calloop crossing crossing-table clean
 
 # Post scripts of the benches run as python3, so the clone's environment goes
 # first on the path.
@@ -74,6 +75,8 @@ stimulus: $(VENV)/ready
 	    --segment 12:1.1 --segment 12:-1.1 --segment 1:0.5:3.0:stop-missing --segment 11:0.5 \
 	    --output $(RANGE_EDGES)
 	git diff --exit-code -- $(RANGE_EDGES) 2>/dev/null || { echo "$(RANGE_EDGES) differs from its generator"; exit 1; }
+	$(PYTHON) benches/stimulus/edges.py --first-e0 23.75 --segment 30:0.0 --output $(CALLOOP_EDGES)
+	git diff --exit-code -- $(CALLOOP_EDGES) 2>/dev/null || { echo "$(CALLOOP_EDGES) differs from its generator"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Layout of the pump and DAC
@@ -92,16 +95,21 @@ layout: $(VENV)/ready
 # its own share of the cores: the main configuration leaves most cores idle
 # while its whole-loop runs finish, and each extracted dac_unit run holds
 # about 2.4 GB, so a share of three in eight keeps memory in bounds.
+# Each configuration's CPU time (user and system, its simulations included)
+# goes to build/cpu/, which .ci/run prints.
 test: build lint layout
 	$(PYTHON) -m pytest -q tests
-	@cores=$$(nproc); share=$$(( cores * 3 / 8 )); [ $$share -ge 1 ] || share=1; \
+	@rm -rf build/cpu && mkdir -p build/cpu; \
+	cores=$$(nproc); share=$$(( cores * 3 / 8 )); [ $$share -ge 1 ] || share=1; \
 	first=$$(( cores - share )); \
-	taskset -c $$first-$$(( cores - 1 )) signoff run $(DRAWN_CONFIG) > build/signoff_drawn.log 2>&1 & \
+	taskset -c $$first-$$(( cores - 1 )) /usr/bin/time -f "%U %S" -o build/cpu/olite_pump_dac.txt \
+	    signoff run $(DRAWN_CONFIG) > build/signoff_drawn.log 2>&1 & \
 	drawn=$$!; \
 	status=0; \
 	for config in signoff/*.toml; do \
 	    case "$$config" in *.limits.toml|$(DRAWN_CONFIG)) continue ;; esac; \
-	    signoff run "$$config" || status=1; \
+	    name=$$(basename "$$config" .toml); \
+	    /usr/bin/time -f "%U %S" -o build/cpu/$$name.txt signoff run "$$config" || status=1; \
 	done; \
 	wait $$drawn || status=1; \
 	echo; cat build/signoff_drawn.log; \
@@ -203,6 +211,29 @@ range-%: build
 	  echo "trim_wall_s = $$((middle - begin))"; echo "range_wall_s = $$((end - middle))"; } \
 	    > $(RANGE_DIR)/$*/figures.log; \
 	echo "$*: range bench done after $$((end - middle)) s"
+
+# ------------------------------------------------------------------------------
+# Loop in calibration routing (outside CI)
+# ------------------------------------------------------------------------------
+
+# The whole loop with CAL held high and the trim held at CALLOOP_TRIM, at the
+# three corners side by side, for comparison with the trim bench's offset at
+# the same code.
+CALLOOP_DIR     := build/calloop
+CALLOOP_CORNERS := tt ss_cold ff_hot
+CALLOOP_TRIM    ?= 16
+
+calloop: build
+	@rm -rf $(CALLOOP_DIR) && mkdir -p $(CALLOOP_DIR)
+	@for corner in $(CALLOOP_CORNERS); do \
+	    signoff sim $(RANGE_CONFIG) calloop --corner $$corner --samples 0 --at trim_in=$(CALLOOP_TRIM) \
+	        --out $(CALLOOP_DIR)/$$corner > $(CALLOOP_DIR)/$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(CALLOOP_CORNERS); do \
+	    post=$$(ls $(CALLOOP_DIR)/$$corner/spec/calloop/*/post.log 2>/dev/null | head -n 1); \
+	    echo "== $$corner"; \
+	    if [ -n "$$post" ]; then cat $$post; else tail -n 5 $(CALLOOP_DIR)/$$corner.log; fi; \
+	done
 
 clean:
 	rm -rf build $(VENV)
