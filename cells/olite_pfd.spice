@@ -55,9 +55,13 @@ xboth          sense_dn sense_up VSS VSS VDD VDD both               sky130_fd_sc
 * overlap follows C (VDD - Vth) / I and moves far less over the corners than
 * a chain of gates. The cascode sits at the pump sink cascode's density on
 * VCN, which holds the source drains at about 0.4 V where the fingers are
-* saturated.
+* saturated. Its gate is fed through an RC of its own, because the cascode's
+* channel charge changes at every reset and kicked the pump sink's VCN by
+* 13.6 mV at ff_hot while the pulses overlapped.
 xramp_source   ramp_stack   VBN          VSS          VSS  sky130_fd_pr__nfet_01v8      w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58  m=40 mult=40  $ 40 fingers of VBN density
-xramp_cascode  ramp_tail    VCN          ramp_stack   VSS  sky130_fd_pr__nfet_01v8_lvt  w=38   l=1    ad=5.51  as=6.96  pd=1.9   ps=21.8  nf=8         $ sink cascode density at 40 uA
+xramp_cascode  ramp_tail    ramp_bias    ramp_stack   VSS  sky130_fd_pr__nfet_01v8_lvt  w=38   l=1    ad=5.51  as=6.96  pd=1.9   ps=21.8  nf=8         $ sink cascode density at 40 uA
+xramp_filter   VCN          ramp_bias    VSS               sky130_fd_pr__res_high_po_0p35 l=100                                          $ about 100 kohm, no DC current
+xramp_hold     ramp_bias    VSS          sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                           $ 0.8 pF, holds the kick local
 xramp_on       ramp         both         ramp_tail    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58               $ discharges the ramp
 xramp_off      VDD          both_b       ramp_tail    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58               $ idle path
 xramp_charge   ramp         both         VDD          VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58               $ precharge while both is low
