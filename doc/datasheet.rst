@@ -101,8 +101,8 @@ the frame is listed in the table below.
    * - 1
      - detector armed. START and STOP rise between e1 + 2 ns and e1 + 4 ns.
    * - 2
-     - START and STOP must be high and the detector reset, else EDGE_FAULT.
-       MSB trial, strobe at mid-slot.
+     - START and STOP must be high (START alone in calibration) and the
+       detector reset, else EDGE_FAULT. MSB trial, strobe at mid-slot.
    * - 3 to 5
      - previous decision read, next trial set
    * - 6
@@ -120,7 +120,10 @@ REFN until TOP_RST opens.
 3.2 Calibration
 ---------------
 
-After reset, or after a CAL_REQ pulse, one frame holds the top plate at VCM
+In calibration the detector's STOP switch opens and a third switch of the
+same size joins START to STOP's node, so START sets both sides through the
+same gates as conversion, and the STOP pin is ignored. After reset, or after
+a CAL_REQ pulse, one frame holds the top plate at VCM
 and the next two frames settle it to the quantizer's centre, the second with
 the DAC active. None of them is counted. The search then starts at trim code
 16 and decides one bit every 24 frames on the sign of the sum of
@@ -147,10 +150,12 @@ below.
        of about 0.2 V from each to the branch-cascode lines VCP2 and VCN2,
        decoupled bias lines
    * - olite_pfd
-     - gated mux2 routing for calibration, two dfrtp flip-flops reset
-       together while ARM is low or after a ramp delay, in which a steered
-       and cascoded current from 40 VBN fingers discharges the sense gate's input, a NAND
-       latch on each side so that one switch of each pump pair is always on
+     - three equal LVT transmission gates at the inputs for calibration
+       routing, each gate line with its own driver, two nand3_4 gates on
+       each side set by the edge and armed by ARM, a done latch that ends
+       both pulses after a ramp delay (a steered current from 40 VBN
+       fingers under a cascode on filtered VCN), a NAND latch and drivers
+       on each side so that one switch of each pump pair is always on
    * - olite_retime
      - an open and a close dfrbp flip-flop on one clock buffer, shared by
        every steering pair, a NOR latch for each unit and a NAND latch for
@@ -182,9 +187,8 @@ below.
 
 The figures below come from the block benches on the schematic with no
 mismatch, in the signoff run of 2026-12-21 04:12 (pump and retime benches)
-and, for the trim bench, in ``signoff sim`` runs of 2026-12-21 13:35 to
-13:43 at the three corners, after the detector's ramp reset delay (failure
-note 34) and the trapezoidal frame charges (failure note 40). The DAC unit's mismatch
+and, for the trim bench, in ``signoff sim`` runs of 2026-12-21 19:50 at the
+three corners, on the rebuilt detector of failure notes 48 to 54. The DAC unit's mismatch
 sigma is the exception: it comes from ``signoff sim`` runs of the dac_unit
 bench with 30 mismatch samples at each corner on 2026-12-21, which hold
 unit 8 against the mean of the other 14 at DC. A figure marked "not run"
@@ -257,30 +261,34 @@ bench ran only with mismatch samples, whose figures are in the pending list.
      - 0.9
    * - Offset at trim code 16, TOP at VCM (trim)
      - ps
-     - +2.7
-     - −46.0
-     - +3.7
+     - −4.3
+     - +58.2
+     - −46.7
    * - Offset at VCM + 15.6 mV and VCM − 15.6 mV (trim)
      - ps
-     - +9.8, −10.4
-     - −36.1, −59.9
-     - +12.0, −11.4
+     - +4.5, −20.2
+     - +64.0, +50.3
+     - −38.9, −65.9
+   * - Trim step (trim)
+     - ps
+     - 2.94
+     - 3.02
+     - 2.69
    * - Spare trim steps, worst TOP level (trim)
      - steps
-     - 10.6
-     - −6.4
-     - 9.9
+     - 7.2
+     - −4.8
+     - −11.9
 
 The pump's sink and source currents match within the 0.15% that the second
 harmonic allows: ``make slope`` (pump bench, schematic, no mismatch, run on
 2026-12-21) printed ``|I_dn/I_up - 1|`` of 0.0074% at tt, 0.0131% at ss_cold
 and 0.0045% at ff_hot.
 
-The offset at ss_cold lies beyond the trim's reach. On the deck of failure
-note 34 each UP pulse falls short of its current by an almost constant
-charge of 0.5 fC at ff_hot, 1.8 fC at tt and 3.9 fC at ss_cold, which the DN
-side does not match, so the untrimmed offset moves by about 50 ps over the
-corners.
+The offset at ss_cold and ff_hot lies beyond the trim's reach. With the old
+detector it was +2.7, −46.0 and +3.7 ps at tt, ss_cold and ff_hot, so the
+rebuilt detector moved it by about +104 ps at ss_cold and −50 ps at ff_hot
+(failure note 56).
 
 The pump and DAC leak and the spread of the extra charge miss the project's
 own limits of 0.3% and 0.3 fC. The trim bench, which drives the pump and DAC
@@ -296,12 +304,13 @@ The whole circuit is simulated on transistors by the convert bench, with the
 controller's RTL in d_cosim and TRIM_IN held at 16. It runs 4 settling
 frames and 12 measured frames at each of −0.8, +0.3 and +0.8 ns, and each
 mean code is corrected by the top plate's residue at the window's ends,
-converted to charge with the plate's own volts per quantum. The figures
-below are from the schematic with no mismatch, in ``signoff sim`` runs of
-2026-12-21 11:50 at the three corners, after the detector's reset delay
-became a steered current ramp (failure note 34). The bridges carry the
-controller's clock-to-output delay of each corner (0.8 ns at ss_cold and
-0.27 ns at ff_hot, against 0.4 ns at tt).
+converted to charge with the plate's own volts per quantum. The bridges carry
+the controller's clock-to-output delay of each corner (0.8 ns at ss_cold and
+0.27 ns at ff_hot, against 0.4 ns at tt), and every control line reaches the
+core through the output resistance of a buf_1 at the run's corner (6.1, 9.8
+and 4.96 kΩ at tt, ss_cold and ff_hot) and a 15 fF route. The figures below
+are from the schematic with no mismatch, in ``signoff sim`` runs of
+2026-12-21 19:50 at the three corners, on the rebuilt detector.
 
 .. list-table::
    :header-rows: 1
@@ -314,55 +323,55 @@ controller's clock-to-output delay of each corner (0.8 ns at ss_cold and
      - ff_hot
    * - Mean code at −0.8 ns (ideal 1.50)
      -
-     - 1.531
-     - 1.767
-     - 1.634
+     - 1.668
+     - 1.681
+     - 1.577
    * - Mean code at +0.3 ns (ideal 9.75)
      -
-     - 9.778
-     - 9.737
-     - 9.329
+     - 9.646
+     - 10.005
+     - 9.471
    * - Mean code at +0.8 ns (ideal 13.50)
      -
-     - 13.318
-     - 13.382
-     - 12.928
+     - 13.220
+     - 13.495
+     - 13.189
    * - Largest mean-code error (LSB)
      - 0.5 at tt, 0.75
-     - 0.182
-     - 0.267
-     - 0.571
+     - 0.280
+     - 0.256
+     - 0.310
    * - Gain
      - 0.965 to 0.985 (plan)
-     - 0.982
+     - 0.963
+     - 0.985
      - 0.968
-     - 0.941
    * - Gain error (%)
      - 4
-     - 1.78
-     - 3.21
-     - 5.88
+     - 3.73
+     - 1.55
+     - 3.24
    * - Quantizer step (q)
      -
-     - 1.34
+     - 1.35
      - 1.65
      - 1.14
    * - Supply power (µW)
      - 1000 at tt
-     - 401
-     - 338
-     - 469
+     - 448
+     - 376
+     - 529
 
-The gain error misses its limit at ff_hot. The loop gives 1 to 3% less gain
-than the pump and DAC benches predict, about the share of the loop leak
-through the drained cascode sources (failure notes 28 and 34), and the mean
-codes are settled to about 0.2 code only (failure note 33). The quantizer
-steps come from the quantizer bench, which does not hold the detector.
-The controller's own power from the flow is not yet estimated. The first 400 ns of the convert bench at tt took 640 s of one
-core per simulated µs on their own and about 790 s of wall time with three
-runs side by side (failure note 32). With the range and crossing runs beside
-them, each convert run of 2026-12-21 11:50 took about 1500 s of CPU and 31
-minutes of wall time.
+The gain error is met at every corner, and the gain misses the plan's window
+at tt by 0.002. The mean codes are settled to about 0.2 code only (failure
+note 33), which is 1.5% of gain: the same deck at tt gave a gain of 0.982
+before the detector was rebuilt and 0.988 on the rebuilt detector before the
+filter of failure note 54. The tight reference run that bounds this error has not been run
+yet. The quantizer steps come from the quantizer bench, which does not hold
+the detector. Supply power rose by 47 µW at tt, most of it the reset ramp's
+full 40 µA (failure note 52). The controller's own power from the flow is not
+yet estimated. Each convert run took about 1430 s of CPU with eight other
+runs on the eight cores.
 
 The plot below shows the top plate and the code stream of the run at tt,
 with each window's corrected mean in red and the ideal mean dashed.
@@ -373,8 +382,8 @@ with each window's corrected mean in red and the ideal mean dashed.
 ----------------------------------
 
 Each block was checked at ss_cold on its own bench before the whole loop ran
-there. The table gives the ``signoff sim`` runs of 2026-12-21 12:57 on the
-schematic with no mismatch.
+there. The table gives ``signoff sim`` runs of 2026-12-21 on the schematic
+with no mismatch, at the times named.
 
 .. list-table::
    :header-rows: 1
@@ -392,14 +401,21 @@ schematic with no mismatch.
      - +0.0004%
      - stacks in saturation
      - held
-   * - comparator decision after its strobe, worst of six (quantizer)
-     - 1089 ps
-     - 3125 ps half period
+   * - comparator decision at 0.3 mV after its strobe (quantizer, run of
+       18:41)
+     - 1274 ps
+     - 1800 ps, the half period less the controller's capture
      - held
-   * - bottom plates settled to 0.5 mV after the MSB trial (quantizer)
+   * - bottom plates settled to 0.5 mV after BP4 rises (quantizer, run of
+       18:41)
      - 980 ps
-     - 3125 ps to the strobe
+     - 1250 ps, the half period less the controller's output path
      - held
+   * - bottom plates settled to 0.5 mV after BP4 falls (quantizer, run of
+       18:41)
+     - 1173 ps
+     - 1250 ps
+     - held, 77 ps to spare
    * - SAR codes wrong over the bench's trials (quantizer)
      - 0
      - 0
@@ -408,11 +424,12 @@ schematic with no mismatch.
      - 2.1 ps
      - 10 ps
      - held
-   * - detector reset overlap (edges, run of 11:44)
-     - 1.06 ns
-     - UP and DN low before e2
-     - held: no EDGE_FAULT at the late window end with the 1.66 ns path
-       (range run, section 5.4)
+   * - detector reset overlap (edges, run of 19:20)
+     - 1.36 ns
+     - 1.6 ns, UP and DN low before e2
+     - held: UP falls about 0.6 ns before e2 after a STOP at the window's
+       late end. The range run has not been repeated on the rebuilt
+       detector.
 
 5.4 Range
 ---------
@@ -659,6 +676,92 @@ early window end and 15.03 at the late end, so the gain grows by about 4%
 across the window, and −1.0 ns at the late end overloads. At ss_cold −1.1 ns
 raised no OVERLOAD, since the offset of +63.6 ps keeps it within range
 (failure note 46).
+
+5.5 Detector
+------------
+
+The detector's rows are judged on the edges bench with 8 mismatch samples at
+tt and ss_cold, on the schematic, in ``signoff sim`` runs of 2026-12-21
+19:20 (the ramp cascode's gate then sat on VCN directly, which the filter of
+failure note 54 leaves unchanged on this bench). The skew is the DN window
+less the UP window at coincident edges in conversion, and the skew difference
+is that skew less the same figure in calibration routing, which no trim
+search sees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (edges)
+     - Limit
+     - tt
+     - ss_cold
+   * - Skew sigma, 8 samples
+     - 7 ps
+     - 2.5 ps
+     - 4.8 ps
+   * - Skew difference, mean ± 3 sigma, 8 samples
+     - ±2 ps
+     - −0.90 to +0.73 ps
+     - −1.16 to +0.63 ps
+   * - Skew without mismatch
+     -
+     - +4.0 ps
+     - +6.8 ps
+   * - Reset overlap without mismatch
+     - 500 to 1600 ps
+     - 775 ps
+     - 1358 ps
+   * - Ramp source drain, idle
+     -
+     - 388 mV
+     - 355 mV
+
+At ff_hot the overlap is 683 ps, the skew +2.5 ps and the ramp source's
+drain 405 mV. The skew without mismatch is common to both modes, so the
+search nulls it. The old detector, with an and2b gate, a mux and a dfrtp_1
+flip-flop on each side, had a skew sigma of 16.5 ps at tt and 35.2 ps at
+ss_cold.
+
+5.6 Calibration loop
+--------------------
+
+``make calloop`` runs the whole loop with CAL held high at the core's pin,
+STOP held low and the trim held at code 16, and takes the mean code of 24
+frames after 4 settling frames, corrected by the top plate's residue. The
+table below sets it against the trim bench at the same code, both on the
+schematic without mismatch, in runs of 2026-12-21 19:50. Offsets are given
+in ps of input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Loop in calibration routing (calloop)
+     - −9.3
+     - +10.2
+     - −38.1
+   * - Trim bench, TOP at VCM (trim)
+     - −4.3
+     - +58.2
+     - −46.7
+   * - Difference in trim steps
+     - −1.7
+     - −15.9
+     - +3.2
+   * - Loop's top plate at rest against VCM
+     - −1.0 mV
+     - −0.6 mV
+     - −0.1 mV
+
+Only tt agrees within about one step. The loop's mean codes carry the
+convert deck's settling of about 0.2 code (27 ps). The cause of the
+difference at ss_cold is not found yet (failure note 55), so the trim bench's
+spare steps stand for the loop's only at tt.
 
 6. Layout
 =========

@@ -222,3 +222,119 @@ the table below. No limit of the specification was eased.
      - dac_unit_mismatch row of the dac_unit bench, met with a sigma of
        0.153% at tt, 0.177% at ss_cold and 0.140% at ff_hot over 30
        samples on the schematic, and the sndr row (pending).
+
+3. Revision after the range and crossing runs
+=============================================
+
+The range run, the crossing runs and a clean clone's CI run were read against
+the plan, and the detector's skews were measured with mismatch samples for
+the first time. The findings below were shown with their failing cases, and
+the plan was changed for each. No limit of the specification was eased. A
+cover that has not run yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 8 29 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - Conversion and calibration reached the detector's flip-flops through
+       different gates, and the difference of their skews had a sigma of
+       9.1 ps at tt and 19.8 ps at ss_cold, which no trim search sees.
+     - high
+     - Calibration is routed at the detector's inputs by three equal
+       switches, and no gate stands between those nodes and the setting
+       NANDs.
+     - calibration_blind_skew row of the edges bench, met (3 sigma band
+       −1.16 to +0.63 ps at ss_cold and −0.90 to +0.73 ps at tt, 8 samples,
+       schematic); offset_calibrated row (pending).
+   * - R22
+     - The loop's gain grew by 4% between the window's early and late ends
+       at tt.
+     - medium
+     - The cause is to be found with a block bench of the pump's pulses at
+       both window ends and removed.
+     - the range run at both window ends; not run since the detector was
+       rebuilt (pending range_run).
+   * - R23
+     - At the trim bench's nulling code the loop sat at −2.0, −23.3 and
+       +63.6 ps at tt, ff_hot and ss_cold.
+     - medium
+     - The loop in calibration routing at a held trim code is compared with
+       the trim bench at the same code.
+     - ``make calloop`` against the trim bench, recorded at the three
+       corners: 1.7, 15.9 and 3.2 trim steps apart at tt, ss_cold and
+       ff_hot, cause at ss_cold not found (pending calibration_loop).
+   * - R24
+     - The reset ramp's sources sat at 46 to 60 mV of drain, near triode.
+     - low
+     - The ramp's cascode takes VCN at the pump sink cascode's density.
+     - reset_overlap row and ramp_drain_mv of the edges bench (355 to
+       405 mV over the corners).
+   * - R25
+     - The decks' bridges drove the core's control pins with 0 Ω.
+     - low
+     - Each line passes buf_1's output resistance at the run's corner and
+       a 15 fF route, in the convert and range decks.
+     - convert bench at the three corners; the edges and trim benches still
+       drive through 50 Ω.
+   * - R26
+     - A clean clone's CI took about 290 CPU-minutes, about 145 minutes on
+       2 cores, past the 120-minute limit.
+     - high
+     - A CPU budget of at most 200 CPU-minutes, and .ci/run prints its wall
+       and CPU time and each configuration's.
+     - the CPU time that .ci/run prints.
+   * - R27
+     - The convert bench's mean codes moved by up to 0.18 code with a
+       shorter step and 0.32 code with a relaxed XSPICE tolerance.
+     - medium
+     - A tight reference run, and CI's setting within 0.05 code of it.
+     - not run yet (pending convert_accuracy).
+   * - R28
+     - The detector's skew between its paths had a sigma of 16.5 ps at tt
+       and 35.2 ps at ss_cold.
+     - high
+     - A detector of wide kit gates without flip-flops in the matched paths.
+     - detector_skew row of the edges bench, met (4.8 ps at ss_cold and
+       2.5 ps at tt, 8 samples, schematic); trim_cover row.
+   * - R29
+     - The offset budget was counted in nominal trim steps and left out the
+       top plate's level, and at ss_cold the systematic offset alone was
+       −46 ps.
+     - high
+     - The budget is counted in measured steps (34.6 ps), with lines for the
+       systematic offset and the level.
+     - trim_cover row (pending).
+   * - R30
+     - Joining STOP's node to START while STOP's own path stayed connected
+       would fight the STOP driver.
+     - high
+     - STOP passes its own switch, which opens in calibration, and the
+       controller's edge check takes START alone in calibration.
+     - the edges bench's calibration window with STOP driven, the trim bench
+       with STOP held low, and the controller's testbench.
+   * - R31
+     - The first CPU budget left out runs that signoff makes.
+     - high
+     - The budget counts every run, fault and sample at CI's load.
+     - the CPU time that .ci/run prints.
+   * - R32
+     - The speed target was set at a setting whose mean codes are 0.18 code
+       from a tighter run.
+     - medium
+     - The speed is timed at the setting that keeps the mean codes within
+       0.05 code of the tight reference.
+     - not run yet (pending convert_accuracy and cpu_budget).
+   * - R33
+     - Once the benches simulate the extraction, a schematic patch no longer
+       reaches what is simulated, and the circuit faults pass.
+     - high
+     - A fault on a drawn block patches the layout script and the schematic,
+       with a build step that redraws and extracts.
+     - not built yet: the main configuration still simulates the schematic
+       (pending extracted_core).

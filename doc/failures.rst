@@ -1124,3 +1124,153 @@ depends on the cascode's threshold as well. A cascode gate above VBN (for
 example from a diode stack fed by VBN's own current) is the fix, and the
 edges and convert benches must be run again after it. Not done yet.
 
+
+48. Detector skew mismatch filled the trim range
+================================================
+
+The edges bench with 8 mismatch samples (schematic) gave the skew between the
+detector's two paths a sigma of 16.5 ps at tt and 35.2 ps at ss_cold, against
+a budget of 7 ps at ss_cold. Conversion passed an and2b gate, a mux and a
+dfrtp_1 flip-flop on each side, and calibration a shared and2 gate and the
+muxes' other inputs. The kit's flip-flops keep small inner devices at every
+drive strength (dfrtp_1 alone is 19.9 ps sigma at ss_cold), so no sizing of
+that path could meet the budget.
+
+The detector was rebuilt without flip-flops. Each side is set by two nand3_4
+gates in parallel, armed by ARM and held off by a done latch once the pulses
+have ended, so an input that stays high cannot set it again. The split
+inverter, the NAND latch and the drivers were raised to inv_8, nand2_8,
+buf_16 and inv_8. With 8 samples at ss_cold the sigma fell to 8.7 ps with
+the first sizes, and a run that measured each stage's edges in every sample
+showed the end of the pulses spreading most: done_b came from a nor2_1 that
+drove the eight NAND inputs with a slow edge, which turned each NAND's
+threshold mismatch into skew. A buf_16 on done_b brought the sigma to 4.8 ps
+at ss_cold and 2.5 ps at tt (edges bench, 8 samples, ``signoff sim`` runs of
+2026-12-21 19:20).
+
+The first sample-by-sample rerun of the decks outside signoff gave other
+skews than signoff's, because signoff sets ``ngbehavior=hsa``, which changes
+how the kit's mismatch parameters are drawn. The diagnostic runs were
+repeated with the same setting, and then agreed to the digit.
+
+49. Calibration blind to the gates in front of its routing point
+================================================================
+
+Conversion and calibration reached the flip-flops through different gates,
+so the difference of their skews (9.1 ps sigma at tt, 19.8 ps at ss_cold)
+stayed after any trim search. Calibration is now routed at the detector's
+inputs by three LVT transmission gates of equal size: START's switch is
+always on, STOP's opens in calibration and the third joins START to STOP's
+node.
+
+In the first cut, START's switch had its gates tied to the rails and the
+other two shared one inv_1 on each gate line. An input edge kicked the shared
+gate lines by up to 0.2 V through the switches' channel charge, so the two
+nodes rose 12 ps apart at ss_cold. Every switch gate now has its own inv_2,
+START's from the rails, and the nodes rise 2.4 ps apart with a sigma of
+0.2 ps. The conversion skew less the calibration skew is −0.27 ps mean and
+0.29 ps sigma at ss_cold over 8 samples (3 sigma band −1.16 to +0.63 ps),
+within the 2 ps row.
+
+50. Edge check asked for STOP in calibration
+============================================
+
+The controller's edge check at e2 asked for START and STOP high in every
+frame. With STOP's switch open in calibration, a STOP pin held low (as the
+trim bench holds it) would raise EDGE_FAULT in every frame and restart the
+search forever. The check now takes START alone while CAL is high, and the
+controller's testbench holds STOP low through its whole calibration, which
+the previous controller failed.
+
+51. Edges bench step too coarse for the skew rows
+=================================================
+
+At 100 ps steps the edges bench scattered the skews by about 1 ps from run
+to run of slightly different decks, as much as the 2 ps row on the skew
+difference allows. At 10 ps steps the skews agree with 5 ps steps within
+0.1 ps at ss_cold, so the bench now steps at 10 ps.
+
+52. Reset ramp cascode on VCN
+=============================
+
+The ramp's LVT cascode (note 47) now takes its gate from VCN at the pump
+sink cascode's density (38/1, eight fingers, for 40 µA), so the source
+fingers' drains sit at 355, 388 and 405 mV at ss_cold, tt and ff_hot (edges
+bench, ramp_drain_mv), where the 4/4 fingers are saturated. The full 40 µA
+now flows. With the larger gates of note 48 it raised the edges bench's
+supply current from 54.6 to 79.5 µA at tt, and the reset overlap is 1358, 775 and 683 ps at ss_cold, tt and ff_hot, within
+the reset_overlap row of 500 to 1600 ps. At ss_cold the done latch and its
+buffer add about 0.4 ns to the overlap, so UP still falls about 0.6 ns before
+e2 after a STOP at the window's late end.
+
+53. Quantizer offset search out of range under mismatch
+=======================================================
+
+With 2 mismatch samples at ss_cold the quantizer bench failed in both: the
+floating top plate's trip point was −6.5 and −3.8 mV, outside the 6 mV ramp
+of its offset search. The comparator's ramp now spans ±15 mV over 600 ns,
+followed by a fine ramp of ±0.7 mV about the coarse point, and the floating
+ramp starts about 15 mV below REFP. A trial counts as wrong only when its
+input lies outside the bracket of the ramp's last 0 and first 1.
+
+54. Reset ramp kicked the pump sink's cascode bias
+==================================================
+
+With the ramp's cascode gate on VCN (note 52), the untrimmed offset moved
+to −19.5, −54.4 and −59.3 ps at tt, ss_cold and ff_hot on the trim bench
+(no mismatch, ``signoff sim`` runs of 2026-12-21 19:38), against +2.7,
+−46.0 and +3.7 ps before, and the convert bench at ss_cold missed the
+function row with 0.83 LSB. The ramp's tail falls from about 0.64 V to
+ground at every reset, so the cascode's channel charge changes while the
+pulses overlap, and the edges bench showed VCN, the pump sink's cascode
+bias, pulled down by 13.6 mV at ff_hot. The cascode's gate now takes VCN
+through about 100 kΩ of high-resistance poly and holds 0.8 pF of MIM
+capacitance of its own, which left a kick of 0.06 mV on VCN and the overlap
+unchanged.
+
+55. Trim bench against the loop in calibration routing
+======================================================
+
+``make calloop`` ran the whole loop with CAL held high at the core's pin,
+STOP held low and the trim held at code 16, at the three corners without
+mismatch (schematic, runs of 2026-12-21 19:50, about 1450 s of CPU each),
+and took the mean code of 24 frames after 4 settling frames, corrected by the
+top plate's residue. The trim bench at the same code and circuit (runs of
+19:50) gave the offsets below, in ps of input.
+
+=========  ============  ==========  ===========  ==================
+Corner     Trim bench    Loop        Difference   Loop's TOP at rest
+=========  ============  ==========  ===========  ==================
+tt         −4.3          −9.3        −5.0         −1.0 mV
+ss_cold    +58.2         +10.2       −48.0        −0.6 mV
+ff_hot     −46.7         −38.1       +8.6         −0.1 mV
+=========  ============  ==========  ===========  ==================
+
+The difference is 1.7, 15.9 and 3.2 trim steps, so only tt agrees within
+about one step. The loop's top plate rests within 1 mV of VCM, where the
+bench measures, so the rest level does not explain it. Between the pulses
+the loop's top plate rises by up to 52 mV during the SAR trials, which the
+bench's fixed levels never do. The trim bench at ss_cold with its top plate
+replaying the loop's own waveform of a code 7 and a code 8 frame gave
++80.0 ps, further from the loop, so the swing is not the cause either. The
+loop's mean codes are settled to about 0.2 code (27 ps, failure note 33),
+which covers tt and ff_hot but not ss_cold. The cause at ss_cold is not found
+yet. A tight reference run of the calibration loop, and the bench driven
+with the loop's controller timing (ARM 1.66 ns after the edge through
+9.8 kΩ at ss_cold, against 0.4 ns through 50 Ω in the bench), are the next
+steps.
+
+56. Untrimmed offset moved with the detector's drivers
+======================================================
+
+The rebuilt detector moved the trim bench's untrimmed offset from −46.0 to
++58.2 ps at ss_cold and from +3.7 to −46.7 ps at ff_hot, and trim_cover
+fell to −4.8 and −11.9 spare steps there. With the old drivers (buf_4 and
+inv_4 in place of buf_16 and inv_8) and every other part of the new
+detector, the offsets were +28.4 ps at ss_cold and −21.0 ps at ff_hot (trim
+bench, runs of 2026-12-21 20:10), so the drivers' edge rate into the pump's
+steering switches accounts for about 30 ps of the shift. The small drivers
+cannot stay, because the detector's skew sigma rose to 10.1 ps at ss_cold
+with them (edges bench, 8 samples). The pump's UP and DN turn-on and
+turn-off charges must be balanced against the drive edges by design, which
+belongs to the pump.
