@@ -1274,3 +1274,37 @@ cannot stay, because the detector's skew sigma rose to 10.1 ps at ss_cold
 with them (edges bench, 8 samples). The pump's UP and DN turn-on and
 turn-off charges must be balanced against the drive edges by design, which
 belongs to the pump.
+
+57. dac_unit bench over its CPU share on the extraction
+=======================================================
+
+Each extracted dac_unit sample took about 2.4 CPU-minutes, 16 operating
+points of 2,928 MOSFETs each sent straight to gmin stepping by ``noopiter``.
+Under signoff's ``ngbehavior=hsa`` a DC sweep also restarts every point from
+gmin stepping, so it carries nothing from one point to the next. The bench
+now solves one operating point with every pair in DUMP and then one
+transient of 500 s steps with backward Euler, in which unit k alone is
+steered into TOP for its own 1 ks period. Every timepoint is then the DC
+solution that Newton reaches from the one before, the drives switch through
+their kit inverters on exponential edges, which set no breakpoints, and the
+bench prints the largest change over each period's last step as
+unit_settle_ppm and withholds its figures at 1 ppm or more. unit_error_pct
+agreed with the old bench to 1e-6 relative on 4 extracted samples at tt and
+2 at each other corner. A sample now takes 19 to 26 s on the extraction and
+about 2 s on the schematic, against a target of 10 s: loading the extracted
+netlist alone takes 9 to 16 s, which a merged extraction would cut.
+
+58. Controller drive added to the whole-loop decks
+==================================================
+
+The convert and range decks drove the core's control pins straight from
+XSPICE bridges with 0 Ω. Every such line is a register output in
+``olite_ctrl``, so each now passes the output resistance of a buf_1, the
+stock flow's port buffer, measured on the kit cell at each corner as the
+mean of its rising and falling switching resistance (6.14, 9.80 and
+4.96 kΩ at tt, ss_cold and ff_hot), and a 15 fF route. At tt the convert
+bench's gain moved from 0.982 to 0.995 with the resistor and route and to
+0.976 with the resistor alone, on the old detector. The three runs part
+during the first frame's pump pulse, while every control line is static, so
+the shift lies within the deck's settling of about 0.2 code (note 33), not
+in the drive.
