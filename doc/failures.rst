@@ -1305,6 +1305,7 @@ mean of its rising and falling switching resistance (6.14, 9.80 and
 4.96 kΩ at tt, ss_cold and ff_hot), and a 15 fF route. At tt the convert
 bench's gain moved from 0.982 to 0.995 with the resistor and route and to
 0.976 with the resistor alone, on the old detector. The three runs part
-during the first frame's pump pulse, while every control line is static, so
-the shift lies within the deck's settling of about 0.2 code (note 33), not
-in the drive.
+during the first frame's pump pulse, while every control line is static,
+which points to the deck's settling of about 0.2 code (note 33) rather than
+to the drive. The tight reference run that would settle this has not been
+run.
