@@ -681,12 +681,10 @@ raised no OVERLOAD, since the offset of +63.6 ps keeps it within range
 ------------
 
 The detector's rows are judged on the edges bench with 8 mismatch samples at
-tt and ss_cold, on the schematic, in ``signoff sim`` runs of 2026-12-21
-19:20 (the ramp cascode's gate then sat on VCN directly, which the filter of
-failure note 54 leaves unchanged on this bench). The skew is the DN window
-less the UP window at coincident edges in conversion, and the skew difference
-is that skew less the same figure in calibration routing, which no trim
-search sees.
+tt and ss_cold, on the schematic, in the CI run of 2026-12-21 20:45 on a
+clean clone. The skew is the DN window less the UP window at coincident edges
+in conversion, and the skew difference is that skew less the same figure in
+calibration routing, which no trim search sees.
 
 .. list-table::
    :header-rows: 1
@@ -698,30 +696,32 @@ search sees.
      - ss_cold
    * - Skew sigma, 8 samples
      - 7 ps
-     - 2.5 ps
-     - 4.8 ps
+     - 2.7 ps
+     - 5.6 ps
    * - Skew difference, mean ± 3 sigma, 8 samples
      - ±2 ps
-     - −0.90 to +0.73 ps
-     - −1.16 to +0.63 ps
+     - −0.81 to +0.55 ps
+     - −1.28 to +0.82 ps
    * - Skew without mismatch
      -
      - +4.0 ps
-     - +6.8 ps
+     - +6.9 ps
    * - Reset overlap without mismatch
      - 500 to 1600 ps
      - 775 ps
      - 1358 ps
    * - Ramp source drain, idle
      -
-     - 388 mV
-     - 355 mV
+     - 389 mV
+     - 357 mV
 
 At ff_hot the overlap is 683 ps, the skew +2.5 ps and the ramp source's
 drain 405 mV. The skew without mismatch is common to both modes, so the
 search nulls it. The old detector, with an and2b gate, a mux and a dfrtp_1
 flip-flop on each side, had a skew sigma of 16.5 ps at tt and 35.2 ps at
-ss_cold.
+ss_cold. Sampled with 8 draws, a sigma is known to about ±25%, so the runs
+of failure note 48, whose netlists drew other mismatch, gave 4.8 ps at
+ss_cold for the same circuit before the filter of failure note 54.
 
 5.6 Calibration loop
 --------------------

@@ -250,8 +250,9 @@ cover that has not run yet says so.
        switches, and no gate stands between those nodes and the setting
        NANDs.
      - calibration_blind_skew row of the edges bench, met (3 sigma band
-       −1.16 to +0.63 ps at ss_cold and −0.90 to +0.73 ps at tt, 8 samples,
-       schematic); offset_calibrated row (pending).
+       −1.28 to +0.82 ps at ss_cold and −0.81 to +0.55 ps at tt, 8 samples,
+       schematic, CI run of 2026-12-21 20:45); offset_calibrated row
+       (pending).
    * - R22
      - The loop's gain grew by 4% between the window's early and late ends
        at tt.
@@ -288,7 +289,8 @@ cover that has not run yet says so.
      - high
      - A CPU budget of at most 200 CPU-minutes, and .ci/run prints its wall
        and CPU time and each configuration's.
-     - the CPU time that .ci/run prints.
+     - the CPU time that .ci/run prints: 126 CPU-minutes and 1112 s of
+       wall time on 8 cores (CI run of 2026-12-21 20:45).
    * - R27
      - The convert bench's mean codes moved by up to 0.18 code with a
        shorter step and 0.32 code with a relaxed XSPICE tolerance.
@@ -300,8 +302,9 @@ cover that has not run yet says so.
        and 35.2 ps at ss_cold.
      - high
      - A detector of wide kit gates without flip-flops in the matched paths.
-     - detector_skew row of the edges bench, met (4.8 ps at ss_cold and
-       2.5 ps at tt, 8 samples, schematic); trim_cover row.
+     - detector_skew row of the edges bench, met (5.6 ps at ss_cold and
+       2.7 ps at tt, 8 samples, schematic, CI run of 2026-12-21 20:45);
+       trim_cover row (pending).
    * - R29
      - The offset budget was counted in nominal trim steps and left out the
        top plate's level, and at ss_cold the systematic offset alone was
