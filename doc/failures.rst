@@ -1309,3 +1309,24 @@ during the first frame's pump pulse, while every control line is static,
 which points to the deck's settling of about 0.2 code (note 33) rather than
 to the drive. The tight reference run that would settle this has not been
 run.
+
+59. Trim bench's own tolerance
+==============================
+
+A revision of the trim bench, tried while this tree's figures were taken
+and not yet part of it, showed that the committed bench's frame charges are
+settled only to about 0.5 fC, about 10 ps of offset: it runs at ngspice's
+default reltol of 1e-3, and at reltol=1e-4 every frame's charge stayed within
+0.02 fC of a run at chgtol=1e-17. Integrating the saved meter current after
+the run also disagreed with the simulator's own integration by up to
+0.05 fC a frame, because the first step after each breakpoint is a backward
+Euler step, which a capacitor on a current-controlled source follows exactly.
+With both changes, fewer frames and code 31 measured last (its long finger
+chains settle over four frames), the revision gave untrimmed offsets of
++2.6, +23.1 and −25.4 ps and 12.9, 7.3 and 4.1 spare steps at tt, ss_cold
+and ff_hot without mismatch, in about 2.3 to 2.5 CPU-minutes a run. Against
+those figures the calibration loop of note 55 sits 12 to 13 ps below the
+bench at all three corners. The revision is not committed, because it
+changes the charge file that ``make range`` reads for its trim code and
+breaks that reader's tests, and it still takes more than the 1 CPU-minute a
+run that architecture section 5 gives the trim bench.
