@@ -288,7 +288,8 @@ and 0.0045% at ff_hot.
 The offset at ss_cold and ff_hot lies beyond the trim's reach. With the old
 detector it was +2.7, −46.0 and +3.7 ps at tt, ss_cold and ff_hot, so the
 rebuilt detector moved it by about +104 ps at ss_cold and −50 ps at ff_hot
-(failure note 56).
+(failure note 56). The trim bench's frame charges are settled to about
+0.5 fC, 10 ps of offset, at its present tolerance (failure note 59).
 
 The pump and DAC leak and the spread of the extra charge miss the project's
 own limits of 0.3% and 0.3 fC. The trim bench, which drives the pump and DAC
