@@ -22,12 +22,12 @@ xjoin_p        stop_node    join_gate_p  START        VDD  sky130_fd_pr__pfet_01
 * tied to the rails and the other two sharing one inverter, the two nodes
 * rose 12 ps apart at ss_cold.
 xcal_invert    CAL          VSS VSS VDD VDD cal_b                   sky130_fd_sc_hd__inv_1
-xstart_on_n    VSS          VSS VSS VDD VDD start_gate_n            sky130_fd_sc_hd__inv_2
-xstart_on_p    VDD          VSS VSS VDD VDD start_gate_p            sky130_fd_sc_hd__inv_2
-xstop_gate_n   CAL          VSS VSS VDD VDD stop_gate_n             sky130_fd_sc_hd__inv_2
-xstop_gate_p   cal_b        VSS VSS VDD VDD stop_gate_p             sky130_fd_sc_hd__inv_2
-xjoin_gate_n   cal_b        VSS VSS VDD VDD join_gate_n             sky130_fd_sc_hd__inv_2
-xjoin_gate_p   CAL          VSS VSS VDD VDD join_gate_p             sky130_fd_sc_hd__inv_2
+xstart_on_n    VSS          VSS VSS VDD VDD start_gate_n            sky130_fd_sc_hd__inv_2  $ one per switch gate
+xstart_on_p    VDD          VSS VSS VDD VDD start_gate_p            sky130_fd_sc_hd__inv_2  $ one per switch gate
+xstop_gate_n   CAL          VSS VSS VDD VDD stop_gate_n             sky130_fd_sc_hd__inv_2  $ one per switch gate
+xstop_gate_p   cal_b        VSS VSS VDD VDD stop_gate_p             sky130_fd_sc_hd__inv_2  $ one per switch gate
+xjoin_gate_n   cal_b        VSS VSS VDD VDD join_gate_n             sky130_fd_sc_hd__inv_2  $ one per switch gate
+xjoin_gate_p   CAL          VSS VSS VDD VDD join_gate_p             sky130_fd_sc_hd__inv_2  $ one per switch gate
 
 * ------------------------------------------------------------------------------
 * Arming gates
@@ -37,10 +37,10 @@ xjoin_gate_p   CAL          VSS VSS VDD VDD join_gate_p             sky130_fd_sc
 * one wide NAND, armed by ARM and held off by done_b once the pulses have
 * ended, so an input that stays high past the reset cannot set it again. The
 * edge takes pin A, next to the output, on both sides.
-xset_dn0       start_node   done_b ARM VSS VSS VDD VDD set_dn_b   sky130_fd_sc_hd__nand3_4
-xset_dn1       start_node   done_b ARM VSS VSS VDD VDD set_dn_b   sky130_fd_sc_hd__nand3_4
-xset_up0       stop_node    done_b ARM VSS VSS VDD VDD set_up_b   sky130_fd_sc_hd__nand3_4
-xset_up1       stop_node    done_b ARM VSS VSS VDD VDD set_up_b   sky130_fd_sc_hd__nand3_4
+xset_dn0       start_node   done_b ARM VSS VSS VDD VDD set_dn_b   sky130_fd_sc_hd__nand3_4  $ two in parallel, each copy its own draw
+xset_dn1       start_node   done_b ARM VSS VSS VDD VDD set_dn_b   sky130_fd_sc_hd__nand3_4  $ two in parallel, each copy its own draw
+xset_up0       stop_node    done_b ARM VSS VSS VDD VDD set_up_b   sky130_fd_sc_hd__nand3_4  $ two in parallel, each copy its own draw
+xset_up1       stop_node    done_b ARM VSS VSS VDD VDD set_up_b   sky130_fd_sc_hd__nand3_4  $ two in parallel, each copy its own draw
 
 * ------------------------------------------------------------------------------
 * Reset
@@ -74,7 +74,7 @@ xdone_hold     done_latch   ARM      VSS VSS VDD VDD done           sky130_fd_sc
 
 * Both pulses end on done_b's edge at the NANDs' B pins, so that edge must be
 * steep: a slow edge turns each NAND's threshold mismatch into skew.
-xdone_drive    done_latch   VSS VSS VDD VDD done_b                  sky130_fd_sc_hd__buf_16
+xdone_drive    done_latch   VSS VSS VDD VDD done_b                  sky130_fd_sc_hd__buf_16  $ drives eight NAND inputs
 
 * ------------------------------------------------------------------------------
 * Steering drives
@@ -85,16 +85,16 @@ xdone_drive    done_latch   VSS VSS VDD VDD done_b                  sky130_fd_sc
 * together. The DN buffers keep the controller's sampling load off the latch,
 * because 2 fF on one latch output alone shifted the DN window by 11 ps at
 * ss_cold.
-xsplit_dn      set_dn_b     VSS VSS VDD VDD dn_split                sky130_fd_sc_hd__inv_8
-xlatch_dn      set_dn_b dn_low   VSS VSS VDD VDD dn_high            sky130_fd_sc_hd__nand2_8
-xlatch_dnb     dn_split dn_high  VSS VSS VDD VDD dn_low             sky130_fd_sc_hd__nand2_8
-xdrive_dn      dn_high      VSS VSS VDD VDD DN                      sky130_fd_sc_hd__buf_16
-xdrive_dnb     dn_low       VSS VSS VDD VDD DNB                     sky130_fd_sc_hd__buf_16
+xsplit_dn      set_dn_b     VSS VSS VDD VDD dn_split                sky130_fd_sc_hd__inv_8  $ wide, in the matched path
+xlatch_dn      set_dn_b dn_low   VSS VSS VDD VDD dn_high            sky130_fd_sc_hd__nand2_8  $ wide, in the matched path
+xlatch_dnb     dn_split dn_high  VSS VSS VDD VDD dn_low             sky130_fd_sc_hd__nand2_8  $ wide, in the matched path
+xdrive_dn      dn_high      VSS VSS VDD VDD DN                      sky130_fd_sc_hd__buf_16  $ steep edges into the steering pairs
+xdrive_dnb     dn_low       VSS VSS VDD VDD DNB                     sky130_fd_sc_hd__buf_16  $ steep edges into the steering pairs
 
-xsplit_up      set_up_b     VSS VSS VDD VDD up_split                sky130_fd_sc_hd__inv_8
-xlatch_up      set_up_b up_low   VSS VSS VDD VDD up_high            sky130_fd_sc_hd__nand2_8
-xlatch_upb     up_split up_high  VSS VSS VDD VDD up_low             sky130_fd_sc_hd__nand2_8
-xdrive_up      up_low       VSS VSS VDD VDD UP                      sky130_fd_sc_hd__inv_8
-xdrive_upb     up_high      VSS VSS VDD VDD UPB                     sky130_fd_sc_hd__inv_8
+xsplit_up      set_up_b     VSS VSS VDD VDD up_split                sky130_fd_sc_hd__inv_8  $ wide, in the matched path
+xlatch_up      set_up_b up_low   VSS VSS VDD VDD up_high            sky130_fd_sc_hd__nand2_8  $ wide, in the matched path
+xlatch_upb     up_split up_high  VSS VSS VDD VDD up_low             sky130_fd_sc_hd__nand2_8  $ wide, in the matched path
+xdrive_up      up_low       VSS VSS VDD VDD UP                      sky130_fd_sc_hd__inv_8  $ steep edges into the steering pairs
+xdrive_upb     up_high      VSS VSS VDD VDD UPB                     sky130_fd_sc_hd__inv_8  $ steep edges into the steering pairs
 
 .ends
