@@ -1324,7 +1324,10 @@ Euler step, which a capacitor on a current-controlled source follows exactly.
 With both changes, fewer frames and code 31 measured last (its long finger
 chains settle over four frames), the revision gave untrimmed offsets of
 +2.6, +23.1 and −25.4 ps and 12.9, 7.3 and 4.1 spare steps at tt, ss_cold
-and ff_hot without mismatch, in about 2.3 to 2.5 CPU-minutes a run. Against
+and ff_hot without mismatch, within 0.8 ps and 0.13 step of runs of the
+same frame plan at chgtol=1e-17, in about 2.3 to 2.6 CPU-minutes a run.
+With the rebuilt detector the committed bench's offset at code 16 is off by
+6.5, 36 and 20 ps at tt, ss_cold and ff_hot against those runs. Against
 those figures the calibration loop of note 55 sits 12 to 13 ps below the
 bench at all three corners. The revision is not committed, because it
 changes the charge file that ``make range`` reads for its trim code and
