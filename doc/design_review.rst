@@ -274,8 +274,8 @@ cover that has not run yet says so.
      - The reset ramp's sources sat at 46 to 60 mV of drain, near triode.
      - low
      - The ramp's cascode takes VCN at the pump sink cascode's density.
-     - reset_overlap row and ramp_drain_mv of the edges bench (355 to
-       405 mV over the corners).
+     - reset_overlap row of the edges bench; its ramp_drain_mv (355 to
+       405 mV over the corners) is printed and judged by no row.
    * - R25
      - The decks' bridges drove the core's control pins with 0 Ω.
      - low
