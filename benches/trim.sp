@@ -14,12 +14,21 @@ vcm            vcm          0 dc 0.8
 rdump          dump         vcm          10
 
 * ------------------------------------------------------------------------------
-* Top plate
+* Top plate and meter
 * ------------------------------------------------------------------------------
-* The meter holds TOP at VCM for the three trim codes, then at VCM + 15.6 mV
-* and VCM - 15.6 mV (2.5 quantizer steps), where a steering leak would move
-* the loop's offset. Each change falls 10 ns before a measured pair of frames.
-vtop           top          0 pwl(0 0.8 398.25n 0.8 398.35n 0.8156 498.25n 0.8156 498.35n 0.7844)
+* The meter holds TOP at VCM - 15.6 mV (2.5 quantizer steps), then at VCM and
+* at VCM + 15.6 mV, where a steering leak would move the loop's offset. The
+* second run holds it at VCM.
+vtop           top          0 pwl(0 0.7844 198.25n 0.7844 198.35n 0.8 398.25n 0.8 398.35n 0.8156)
+
+* The meter's current is integrated on a capacitor, which follows the
+* simulator's own integration rule at every step. Integrating the saved
+* current afterwards moved a frame's charge by up to 0.16 fC, because ngspice
+* takes a backward Euler step after every breakpoint and integ weights it as
+* a trapezoid. The resistor only gives the node a DC path (1 ms).
+fmeter         0            meter        vtop         1
+cmeter         meter        0            1p
+rmeter         meter        0            1g
 
 * ------------------------------------------------------------------------------
 * Controller stimulus
@@ -62,9 +71,10 @@ ren13          off_src      dac_en13     50
 ren14          off_src      dac_en14     50
 rsink          every_src    sink_en      50
 
-* Trim codes 16, 0 and 31 in turn at VCM, then 16 at both other levels
-vtrim_msb      msb_src      0 pwl(0 {vdd} 198.25n {vdd} 198.35n 0 298.25n 0 298.35n {vdd})
-vtrim_low      low_src      0 pwl(0 0 298.25n 0 298.35n {vdd} 398.25n {vdd} 398.35n 0)
+* Trim code 16, 0 for two frames, then 16 again. The second run holds the
+* four low bits high from its operating point, which gives code 31.
+vtrim_msb      msb_src      0 pwl(0 {vdd} 298.25n {vdd} 298.35n 0 398.25n 0 398.35n {vdd})
+vtrim_low      low_src      0 dc 0
 rtrim0         low_src      trim0        50
 rtrim1         low_src      trim1        50
 rtrim2         low_src      trim2        50
@@ -136,29 +146,45 @@ csenb          senb         0 4f
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-* Frames 0 and 1 settle the bias and the latches. Pair j = 0 to 4 takes
-* frames 2 + 2j (code 7) and 3 + 2j (code 8): trim codes 16, 0 and 31 at VCM,
-* then trim code 16 at VCM + 15.6 mV and VCM - 15.6 mV. A frame's charge is
-* the meter's integral over its active part, e0 - 2 ns to e0 + 25 ns, plus
-* the standing current of e0 + 25 to e0 + 38 ns over the rest of the 50 ns.
-* Level and trim changes fall outside both. The charges go to
-* trim_charges.txt, from which olite.trim takes the figures.
-* The meter's current rings from point to point at the 0.1 ns step, and the
-* Simpson weights of meas integ do not cancel that ringing, which moved a
-* frame's charge by up to 5.5 fC. The integral is therefore taken once with
-* integ, which follows the simulator's own trapezoidal rule, and read at the
-* window's ends.
-.options klu
+* Frame plan, DAC codes 7 and 8 in turn as at zero input
+*   first run
+*     0, 1    settling from the operating point, VCM - 15.6 mV, trim 16
+*     2, 3    VCM - 15.6 mV, trim 16, the pair that gives the quantum
+*     4       settling after the step to VCM
+*     5       VCM, trim 16
+*     6       settling after the trim MSB falls
+*     7       VCM, trim 0
+*     8       settling after the step to VCM + 15.6 mV and trim 16
+*     9       VCM + 15.6 mV, trim 16
+*   second run, frames numbered on from 10
+*     0, 1    settling from the operating point, VCM, trim 31
+*     2       VCM, trim 31
+* Every change falls 10 ns before a frame, and every measured frame after the
+* pair follows one settling frame. A step of TOP leaves 0.08 to 0.4 fC in the
+* next frame and under 0.01 fC in the one after, and the trim MSB 0.03 fC and
+* then under 0.01 fC. Switching the four low trim bits still left 0.05 fC
+* six frames later, because their long finger chains settle slowly, so code
+* 31 gets its own operating point.
+*
+* A frame's charge is the meter's charge over its active part, e0 - 2 ns to
+* e0 + 25 ns, plus the standing current of e0 + 25 to e0 + 38 ns over the
+* rest of the 50 ns. The charges go to trim_charges.txt, from which olite.trim
+* takes the figures.
+*
+* reltol=1e-4 keeps every frame's charge within 0.035 fC (0.7 ps) of a run
+* at chgtol=1e-17 at tt, ss_cold and ff_hot. The default of 1e-3 moved a
+* frame's charge by up to 1.8 fC at ss_cold, because its steps ran through
+* the detector's edges at the 0.1 ns limit.
+.options klu reltol=1e-4
 .control
-save i(vtop)
-
-tran 100p 610n
-let charge = integ(i(vtop))
-
+save meter vdd
 echo "# frame charge_fc" > trim_charges.txt
-let index = 2
-while index < 12
-  let e0 = 8.25e-9 + 50e-9 * index
+
+* first run
+tran 100p 496.5n 0 1n
+let charge = 1p * v(meter) + integ(v(meter)) / 1g
+foreach frame 2 3 5 7 9
+  let e0 = 8.25e-9 + 50e-9 * $frame
   let active_from = e0 - 2e-9
   let active_to = e0 + 25e-9
   let idle_to = e0 + 38e-9
@@ -171,9 +197,29 @@ while index < 12
   let q_active = charge_to - charge_from
   let i_idle = (charge_idle - charge_to) / 13e-9
   let frame_charge = 1e15 * (q_active + i_idle * 23e-9)
-  echo "$&index $&frame_charge" >> trim_charges.txt
-  let index = index + 1
+  echo "$frame $&frame_charge" >> trim_charges.txt
 end
+
+* second run
+let supply = v(vdd)[0]
+alter @vtop[pwl] = [ 0 0.8 1e-6 0.8 ]
+alter vtrim_low dc = supply
+tran 100p 146.5n 0 1n
+let charge = 1p * v(meter) + integ(v(meter)) / 1g
+let e0 = 8.25e-9 + 50e-9 * 2
+let active_from = e0 - 2e-9
+let active_to = e0 + 25e-9
+let idle_to = e0 + 38e-9
+set active_from = "$&active_from"
+set active_to = "$&active_to"
+set idle_to = "$&idle_to"
+meas tran code31_from find charge at=$active_from
+meas tran code31_to find charge at=$active_to
+meas tran code31_idle find charge at=$idle_to
+let q_active = code31_to - code31_from
+let i_idle = (code31_idle - code31_to) / 13e-9
+let frame_charge = 1e15 * (q_active + i_idle * 23e-9)
+echo "12 $&frame_charge" >> trim_charges.txt
 .endc
 
 .end

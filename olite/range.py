@@ -43,9 +43,6 @@ NEAR_IDEAL_LSB = 0.75
 OVERLOAD_AFTER_E1_NS = 1.0
 EDGE_FAULT_AFTER_E3_NS = 1.0
 
-# A trim pair whose quantum departs this far from the others' did not settle
-TRIM_QUANTUM_SPREAD = 0.2
-
 
 @dataclass
 class Frame:
@@ -264,31 +261,18 @@ def trim_code(charges):
     """Trim code that nulls the trim bench's offset at VCM, and how it was found.
 
     The offset at code 16 and the signed step from codes 0 and 31 give the
-    code. A code 16 pair whose quantum departs from the other pairs' median by
-    more than TRIM_QUANTUM_SPREAD has not settled, and its offset is then
-    interpolated between codes 0 and 31.
+    code. Every frame of the trim bench is settled, so no frame is set aside.
     """
-    offsets, quanta = {}, {}
-    for pair, setting in enumerate(trim.SETTINGS):
-        offsets[setting], quanta[setting] = trim.pair_offset(charges[2 * pair], charges[2 * pair + 1])
-
+    offsets = trim.setting_offsets(charges, trim.quantum(charges))
     delta0 = offsets[("mid", 0)] - offsets[("mid", 16)]
     delta31 = offsets[("mid", 31)] - offsets[("mid", 16)]
     step = (delta31 - delta0) / 31
     if step == 0:
         raise RecordError("the trim does not move the offset")
 
-    others = [quanta[setting] for setting in trim.SETTINGS if setting != ("mid", 16)]
-    spread = abs(quanta[("mid", 16)] / float(np.median(others)) - 1)
     offset = offsets[("mid", 16)]
-    source = "code 16 pair"
-    if spread > TRIM_QUANTUM_SPREAD:
-        offset = offsets[("mid", 0)] + 16 * step
-        source = "codes 0 and 31"
-
     code = int(min(31, max(0, math.floor(16 - offset / step + 0.5))))
-    return code, {"offset_ps": offset, "step_ps": step, "quantum_spread": spread,
-                  "source": source, "bench_offset_ps": offsets[("mid", 16)]}
+    return code, {"offset_ps": offset, "step_ps": step}
 
 
 # ------------------------------------------------------------------------------
@@ -370,9 +354,7 @@ def main(argv=None):
     try:
         if args.trim_code:
             code, detail = trim_code(trim.read_charges(args.trim_code))
-            print(f"# offset {detail['offset_ps']:+.2f} ps from the {detail['source']} "
-                  f"(bench at code 16: {detail['bench_offset_ps']:+.2f} ps, quantum spread "
-                  f"{100 * detail['quantum_spread']:.0f}%), step {detail['step_ps']:+.3f} ps")
+            print(f"# offset {detail['offset_ps']:+.2f} ps at code 16, step {detail['step_ps']:+.3f} ps")
             print(f"trim_code = {code}")
             return 0
 

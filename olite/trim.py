@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------------------
 """Offset and spare trim steps of the trim bench.
 
-The bench runs one pair of zero-input frames per setting, the DAC at code 7
-and then 8: trim codes 16, 0 and 31 with TOP at VCM, then trim code 16 with
-TOP 2.5 quantizer steps above and below. A frame's charge is
-Q(k) = (k - 7.5) q + Q_e, so the loop settles at a mean code of
-7.5 - Q_e / q, an input offset of -133.3 ps x Q_e / q. The trim's reach is
-taken at VCM and set against the offset at each level.
+The bench measures settled zero-input frames with the DAC alternating
+between codes 7 and 8, as the loop does at zero input: a pair at trim code 16
+with TOP 2.5 quantizer steps below VCM, single frames at trim codes 16 and 0
+with TOP at VCM and at trim code 16 with TOP 2.5 steps above, and, from a
+second operating point, one at trim code 31 with TOP at VCM. A frame's charge
+is Q(k) = (k - 7.5) q + Q_e, so the pair gives the quantum q and every frame
+gives Q_e, and the loop settles at a mean code of 7.5 - Q_e / q, an input
+offset of -133.3 ps x Q_e / q. The trim's reach is taken at VCM and set
+against the offset at each level.
 """
 
 import argparse
@@ -19,14 +22,22 @@ import numpy as np
 from olite.record import RecordError, bench_file
 
 PS_PER_CODE = 1000.0 / 7.5
-SETTINGS = (("mid", 16), ("mid", 0), ("mid", 31), ("high", 16), ("low", 16))
 LEVELS = ("mid", "high", "low")
-FIRST_FRAME = 2
-FRAMES = 2 * len(SETTINGS)
+
+# frame: (level, trim code, DAC code)
+FRAMES = {
+    2: ("low", 16, 7),
+    3: ("low", 16, 8),
+    5: ("mid", 16, 8),
+    7: ("mid", 0, 8),
+    9: ("high", 16, 8),
+    12: ("mid", 31, 7),
+}
+QUANTUM_FRAMES = (2, 3)
 
 
 def read_charges(path):
-    """Frame charges in fC, indexed from FIRST_FRAME, from 'frame charge' lines."""
+    """Frame charges in fC by frame number, from 'frame charge' lines."""
     charges = {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -43,20 +54,28 @@ def read_charges(path):
             if frame in charges:
                 raise RecordError(f"{path}:{number}: frame {frame} given twice")
             charges[frame] = charge
-    expected = set(range(FIRST_FRAME, FIRST_FRAME + FRAMES))
-    if set(charges) != expected:
-        missing = sorted(expected - set(charges))
-        extra = sorted(set(charges) - expected)
+    if set(charges) != set(FRAMES):
+        missing = sorted(set(FRAMES) - set(charges))
+        extra = sorted(set(charges) - set(FRAMES))
         raise RecordError(f"{path}: frames missing {missing}, unexpected {extra}")
-    return [charges[frame] for frame in sorted(charges)]
+    return charges
 
 
-def pair_offset(charge_code7, charge_code8):
-    """Input offset in ps, and the quantum in fC, of one pair of frames."""
-    quantum = charge_code8 - charge_code7
-    if not quantum > 0:
-        raise RecordError(f"code 8 delivers no more charge than code 7 ({quantum:.4g} fC)")
-    return -PS_PER_CODE * 0.5 * (charge_code7 + charge_code8) / quantum, quantum
+def quantum(charges):
+    """Charge of one DAC code in fC, from the pair of frames at codes 7 and 8."""
+    code7, code8 = (charges[frame] for frame in QUANTUM_FRAMES)
+    step = code8 - code7
+    if not step > 0:
+        raise RecordError(f"code 8 delivers no more charge than code 7 ({step:.4g} fC)")
+    return step
+
+
+def setting_offsets(charges, step):
+    """Input offset in ps at each (level, trim code), averaged over its frames."""
+    standing = {}
+    for frame, (level, code, dac_code) in FRAMES.items():
+        standing.setdefault((level, code), []).append(charges[frame] - (dac_code - 7.5) * step)
+    return {setting: -PS_PER_CODE * np.mean(values) / step for setting, values in standing.items()}
 
 
 def spare_steps(offset, delta0, delta31):
@@ -76,11 +95,10 @@ def spare_steps(offset, delta0, delta31):
 
 
 def figures(charges):
-    if len(charges) != FRAMES:
-        raise RecordError(f"{len(charges)} frame charges, expected {FRAMES}")
-    offsets, quanta = {}, {}
-    for pair, setting in enumerate(SETTINGS):
-        offsets[setting], quanta[setting] = pair_offset(charges[2 * pair], charges[2 * pair + 1])
+    if set(charges) != set(FRAMES):
+        raise RecordError(f"frames {sorted(charges)}, expected {sorted(FRAMES)}")
+    step_fc = quantum(charges)
+    offsets = setting_offsets(charges, step_fc)
 
     delta0 = offsets[("mid", 0)] - offsets[("mid", 16)]
     delta31 = offsets[("mid", 31)] - offsets[("mid", 16)]
@@ -94,7 +112,7 @@ def figures(charges):
     result["offset_ps"] = result["offset_mid_ps"]
     result["offset_worst_ps"] = max(abs(offsets[(level, 16)]) for level in LEVELS)
     result["trim_step_ps"] = step
-    result["quantum_fc"] = quanta[("mid", 16)]
+    result["quantum_fc"] = step_fc
     result["trim_spare_steps"] = min(spares)
     return result
 

@@ -109,13 +109,12 @@ def test_offset_after_the_fault_fails_the_case():
 
 # Trim code
 
-def trim_charges(offset_ps, step_ps, quantum=6.6, unsettled=0.0):
+def trim_charges(offset_ps, step_ps, quantum=6.6):
     """Frame charges of the trim bench for an offset that moves linearly with the code."""
-    charges = []
-    for _, code in range_run.trim.SETTINGS:
+    charges = {}
+    for frame, (_, code, dac_code) in range_run.trim.FRAMES.items():
         error = -(offset_ps + step_ps * (code - 16)) / range_run.trim.PS_PER_CODE * quantum
-        charges += [-0.5 * quantum + error, 0.5 * quantum + error]
-    charges[0] += unsettled
+        charges[frame] = (dac_code - 7.5) * quantum + error
     return charges
 
 
@@ -124,14 +123,15 @@ def trim_charges(offset_ps, step_ps, quantum=6.6, unsettled=0.0):
 def test_trim_code_nulls_the_offset(offset_ps, step_ps, code):
     found, detail = range_run.trim_code(trim_charges(offset_ps, step_ps))
     assert found == code
-    assert detail["source"] == "code 16 pair"
+    assert detail["offset_ps"] == pytest.approx(offset_ps)
 
 
-def test_unsettled_first_pair_is_interpolated():
-    found, detail = range_run.trim_code(trim_charges(-35.0, 2.66, unsettled=-5.0))
-    assert detail["source"] == "codes 0 and 31"
-    assert detail["offset_ps"] == pytest.approx(-35.0, abs=1e-6)
-    assert found == 29
+def test_trim_code_from_a_charge_file(tmp_path, capsys):
+    path = tmp_path / "trim_charges.txt"
+    charges = trim_charges(-10.2, 2.93)
+    path.write_text("# frame charge_fc\n" + "".join(f"{frame} {charge!r}\n" for frame, charge in charges.items()))
+    assert range_run.main(["--trim-code", str(path)]) == 0
+    assert "trim_code = 19" in capsys.readouterr().out
 
 
 # Command line and table

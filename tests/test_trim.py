@@ -12,18 +12,18 @@ STEP_PS = 3.125
 
 
 def frame_charges(offsets16, step_ps=STEP_PS, quantum=QUANTUM):
-    """Charges of the bench's 10 frames for an offset at code 16 at each level (mid, high, low)."""
+    """Charges of the bench's measured frames for an offset at code 16 at each level (mid, high, low)."""
     by_level = dict(zip(trim.LEVELS, offsets16))
-    charges = []
-    for level, code in trim.SETTINGS:
+    charges = {}
+    for frame, (level, code, dac_code) in trim.FRAMES.items():
         offset = by_level[level] + (code - 16) * step_ps
         standing = -offset / trim.PS_PER_CODE * quantum
-        charges += [-0.5 * quantum + standing, 0.5 * quantum + standing]
+        charges[frame] = (dac_code - 7.5) * quantum + standing
     return charges
 
 
-def write(path, charges, first=trim.FIRST_FRAME):
-    lines = ["# frame charge_fc"] + [f"{first + index} {charge!r}" for index, charge in enumerate(charges)]
+def write(path, charges, order=sorted):
+    lines = ["# frame charge_fc"] + [f"{frame} {charges[frame]!r}" for frame in order(charges)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -94,11 +94,29 @@ def test_missing_file_fails(tmp_path):
     assert trim.main([str(tmp_path / "absent.txt")]) != 0
 
 
+def test_file_in_reverse_order_gives_the_same_figures(tmp_path):
+    forward, backward = tmp_path / "forward.txt", tmp_path / "backward.txt"
+    charges = frame_charges([-8.0, 5.0, -19.0])
+    write(forward, charges)
+    write(backward, charges, order=lambda frames: sorted(frames, reverse=True))
+    assert trim.figures(trim.read_charges(backward)) == trim.figures(trim.read_charges(forward))
+
+
 def test_missing_frame_fails(tmp_path):
     path = tmp_path / "trim_charges.txt"
-    write(path, frame_charges([-8.0, -7.0, -9.0])[:-1])
+    charges = frame_charges([-8.0, -7.0, -9.0])
+    del charges[max(charges)]
+    write(path, charges)
     with pytest.raises(RecordError):
         trim.read_charges(path)
+    assert trim.main([str(path)]) != 0
+
+
+def test_settling_frame_in_the_file_fails(tmp_path):
+    path = tmp_path / "trim_charges.txt"
+    charges = frame_charges([-8.0, -7.0, -9.0])
+    charges[4] = 1.0
+    write(path, charges)
     assert trim.main([str(path)]) != 0
 
 
@@ -114,12 +132,15 @@ def test_garbled_line_fails(tmp_path):
 def test_repeated_frame_fails(tmp_path):
     path = tmp_path / "trim_charges.txt"
     write(path, frame_charges([-8.0, -7.0, -9.0]))
-    path.write_text(path.read_text() + "4 1.0\n")
+    path.write_text(path.read_text() + "5 1.0\n")
+    with pytest.raises(RecordError, match="twice"):
+        trim.read_charges(path)
     assert trim.main([str(path)]) != 0
 
 
 def test_dead_dac_fails():
     charges = frame_charges([-8.0, -7.0, -9.0])
-    charges[1] = charges[0]
+    code7, code8 = trim.QUANTUM_FRAMES
+    charges[code8] = charges[code7]
     with pytest.raises(RecordError):
         trim.figures(charges)
