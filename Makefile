@@ -23,7 +23,7 @@ RANGE_DIR     := build/range
 RANGE_CORNERS := tt ss_cold ff_hot tt_res_high_cap_low
 RANGE_JOBS    ?= 3
 
-.PHONY: main build rtl stimulus layout lint test signoff sim slope range calloop crossing crossing-table clean
+.PHONY: main build rtl stimulus layout extract lint test signoff sim slope range calloop reference crossing crossing-table clean
 
 # Post scripts of the benches run as python3, so the clone's environment goes
 # first on the path.
@@ -68,7 +68,7 @@ lint:
 
 stimulus: $(VENV)/ready
 	$(PYTHON) benches/stimulus/edges.py --first-e0 23.75 \
-	    --segment 16:-0.8 --segment 16:0.3 --segment 17:0.8 --output $(EDGES)
+	    --segment 14:-0.8 --segment 14:0.3 --segment 15:0.8 --output $(EDGES)
 	git diff --exit-code -- $(EDGES) 2>/dev/null || { echo "$(EDGES) differs from its generator"; exit 1; }
 	$(PYTHON) benches/stimulus/edges.py --first-e0 23.75 \
 	    --segment 12:0.0 --segment 12:1.0:2.5 --segment 12:-1.0:2.5 --segment 12:1.0:3.5 --segment 12:-1.0:3.5 \
@@ -85,6 +85,17 @@ stimulus: $(VENV)/ready
 # The script also redraws the committed picture doc/olite_pump_dac_layout.png.
 layout: $(VENV)/ready
 	$(PYTHON) layout/olite_pump_dac.py
+	$(PYTHON) layout/olite_bias.py
+
+# ------------------------------------------------------------------------------
+# Merged extraction of the drawn cells
+# ------------------------------------------------------------------------------
+
+# Every layout script draws build/gds/CELL.gds of the cell it is named after.
+EXTRACT_CELLS := $(patsubst layout/%.py,%,$(wildcard layout/olite_*.py))
+
+extract: $(VENV)/ready
+	$(PYTHON) layout/extract.py $(EXTRACT_CELLS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -97,7 +108,7 @@ layout: $(VENV)/ready
 # about 2.4 GB, so a share of three in eight keeps memory in bounds.
 # Each configuration's CPU time (user and system, its simulations included)
 # goes to build/cpu/, which .ci/run prints.
-test: build lint layout
+test: build lint layout extract
 	$(PYTHON) -m pytest -q tests
 	@rm -rf build/cpu && mkdir -p build/cpu; \
 	cores=$$(nproc); share=$$(( cores * 3 / 8 )); [ $$share -ge 1 ] || share=1; \
@@ -185,7 +196,7 @@ range:
 # The trim bench runs from the sign-off configuration where that has the corner.
 range_trim_config = $(if $(filter tt_res_high_cap_low,$(1)),$(RANGE_CONFIG),$(CONFIG))
 
-range-%: build
+range-%: build layout extract
 	@mkdir -p $(RANGE_DIR)/$*
 	@cd $(RANGE_DIR)/$* && rm -rf trim range figures.log
 	@begin=$$(date +%s); \
@@ -223,7 +234,7 @@ CALLOOP_DIR     := build/calloop
 CALLOOP_CORNERS := tt ss_cold ff_hot
 CALLOOP_TRIM    ?= 16
 
-calloop: build
+calloop: build layout extract
 	@rm -rf $(CALLOOP_DIR) && mkdir -p $(CALLOOP_DIR)
 	@for corner in $(CALLOOP_CORNERS); do \
 	    signoff sim $(RANGE_CONFIG) calloop --corner $$corner --samples 0 --at trim_in=$(CALLOOP_TRIM) \
@@ -234,6 +245,11 @@ calloop: build
 	    echo "== $$corner"; \
 	    if [ -n "$$post" ]; then cat $$post; else tail -n 5 $(CALLOOP_DIR)/$$corner.log; fi; \
 	done
+
+# The convert deck at the tight setting that its own setting is held against,
+# at tt, run once by hand and recorded in the datasheet.
+reference: build layout extract
+	signoff sim $(RANGE_CONFIG) convert_reference --corner tt --samples 0 --out build/reference
 
 clean:
 	rm -rf build $(VENV)

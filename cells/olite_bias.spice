@@ -17,7 +17,7 @@ xinput          VBN           VBN  VSS           VSS sky130_fd_pr__nfet_01v8    
 * Four unit sources with both unit cascodes and a closed unit switch set the
 * unit current of 1.067 uA. The sink has no cascode because VBP is only 0.15 V
 * at ss_cold.
-xvbp_sink       VBP           VBN  VSS           VSS sky130_fd_pr__nfet_01v8     w=4.268 l=4    ad=1.238 as=1.238 pd=9.116 ps=9.116 m=4  mult=4  $ 4.268 uA, wide for low vdsat
+xvbp_sink       VBP           VBN  VSS           VSS sky130_fd_pr__nfet_01v8     w=4.27  l=4    ad=1.238 as=1.238 pd=9.12  ps=9.12  m=4  mult=4  $ 4.27 uA, wide for low vdsat
 xvbp_upper      vbp_stack1    VBP  VDD           VDD sky130_fd_pr__pfet_01v8     w=11.3  l=15   ad=3.277 as=3.277 pd=23.18 ps=23.18 m=4  mult=4  $ four unit sources
 xvbp_middle     vbp_stack2    VBP  vbp_stack1    VDD sky130_fd_pr__pfet_01v8     w=11.3  l=15   ad=3.277 as=3.277 pd=23.18 ps=23.18 m=4  mult=4  $ four unit sources
 xvbp_lower      vbp_drain     VBP  vbp_stack2    VDD sky130_fd_pr__pfet_01v8     w=11.3  l=15   ad=3.277 as=3.277 pd=23.18 ps=23.18 m=4  mult=4  $ four unit sources

@@ -25,7 +25,7 @@ SIGNALS = ["clk", "start", "stop", "top", "frame", "valid", "code3", "code2", "c
 FULL_SCALE_NS = 1.0
 MID_CODE = 7.5
 HALF_RANGE = 7.5
-SETTLE_FRAMES = 4
+SETTLE_FRAMES = 2
 MEASURED_FRAMES = 12
 SAME_INTERVAL_NS = 0.005
 
@@ -112,12 +112,18 @@ def volts_per_quantum(frames, min_spread=4):
     Near zero input the codes dither over one step only, so a caller may accept
     a spread of one code: the DAC's step is exact there, as it is elsewhere.
     """
+    return pooled_volts_per_quantum([frames], min_spread)
+
+
+def pooled_volts_per_quantum(runs, min_spread=4):
+    """The same slope fitted over the frames of several runs of one circuit."""
     returned, steps = [], []
-    for previous, frame in zip(frames[:-1], frames[1:]):
-        if previous.code is None or frame.code is None:
-            continue
-        returned.append(previous.code - MID_CODE)
-        steps.append(frame.top_rest - frame.top_before_dac)
+    for frames in runs:
+        for previous, frame in zip(frames[:-1], frames[1:]):
+            if previous.code is None or frame.code is None:
+                continue
+            returned.append(previous.code - MID_CODE)
+            steps.append(frame.top_rest - frame.top_before_dac)
     if len(returned) < 8 or np.ptp(returned) < min_spread:
         raise RecordError("too few frames or codes to fit the top plate's volts per quantum")
     slope, _ = np.polyfit(returned, steps, 1)
@@ -181,29 +187,38 @@ def figures(windows):
     return result
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", nargs="?", help="wrdata file (default: convert_record.txt in $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
+def measure_records(paths):
+    """Windows of one or more records of the same circuit, with one pooled scale."""
+    runs = [find_frames(read_wrdata(path, SIGNALS).scaled(1e9)) for path in paths]
+    scale = pooled_volts_per_quantum(runs)
+    windows = [window for frames in runs for window in measure_windows(frames, scale=scale)]
+    step = np.mean([frame.msb_step for frames in runs for frame in frames]) / 8
+    return windows, scale, step
 
-    try:
-        record = read_wrdata(bench_file(args.record, "convert_record.txt"), SIGNALS).scaled(1e9)
-        frames = find_frames(record)
-        windows = measure_windows(frames)
-        result = figures(windows)
-        scale = volts_per_quantum(frames)
-    except (OSError, RecordError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
 
-    step = np.mean([frame.msb_step for frame in frames]) / 8
+def report(windows, scale, step):
+    result = figures(windows)
     print(f"# top plate {1e3 * scale:.3f} mV per quantum, quantizer step {step / scale:.3f} q")
-
     for window in windows:
         print(f"# input {window.interval:+.3f} ns  mean code {window.mean_code:.4f} "
               f"(raw {window.raw_mean:.4f})  ideal {window.ideal:.4f}  error {window.error:+.4f}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("records", nargs="*",
+                        help="wrdata files of one circuit (default: convert_record.txt in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    try:
+        paths = args.records or [bench_file(None, "convert_record.txt")]
+        windows, scale, step = measure_records(paths)
+        report(windows, scale, step)
+    except (OSError, RecordError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

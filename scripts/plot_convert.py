@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # plot_convert.py   Top plate and codes of a convert bench run
 # ------------------------------------------------------------------------------
-"""Plot TOP and the code stream of a convert record, with each window's mean."""
+"""Plot TOP and the code stream of each convert window, with its corrected mean."""
 
 import argparse
 import sys
@@ -20,34 +20,39 @@ from olite.record import read_wrdata  # noqa: E402
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record")
+    parser.add_argument("records", nargs="+", help="one record for each window, in input order")
     parser.add_argument("--title", required=True, help="names the run, corner and source")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
 
-    record = read_wrdata(args.record, convert.SIGNALS).scaled(1e9)
-    frames = convert.find_frames(record)
-    windows = convert.measure_windows(frames)
+    records = [read_wrdata(path, convert.SIGNALS).scaled(1e9) for path in args.records]
+    runs = [convert.find_frames(record) for record in records]
+    scale = convert.pooled_volts_per_quantum(runs)
 
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(7.5, 4.6), sharex=True)
-    upper.plot(record.time / 1e3, record["top"] * 1e3, linewidth=0.5, color="tab:blue")
-    upper.set_ylim(650, 1000)
-    upper.set_ylabel("TOP (mV)")
-    upper.grid(alpha=0.3)
+    figure, axes = plt.subplots(2, len(records), figsize=(7.5, 4.6), sharey="row", squeeze=False)
+    for column, (record, frames) in enumerate(zip(records, runs)):
+        upper, lower = axes[0, column], axes[1, column]
+        upper.plot(record.time / 1e3, record["top"] * 1e3, linewidth=0.5, color="tab:blue")
+        upper.set_ylim(650, 1000)
+        upper.grid(alpha=0.3)
 
-    times = [f.e0 / 1e3 for f in frames if f.code is not None]
-    codes = [f.code for f in frames if f.code is not None]
-    lower.step(times, codes, where="post", color="tab:green", label="CODE")
-    for window in windows:
-        span = [f.e0 / 1e3 for f in frames if f.interval is not None
-                and abs(f.interval - window.interval) < 0.005]
-        lower.hlines(window.ideal, span[0], span[-1], colors="grey", linestyles="dashed")
-        lower.hlines(window.mean_code, span[0], span[-1], colors="tab:red")
-    lower.set_ylim(-0.5, 15.5)
-    lower.set_ylabel("code")
-    lower.set_xlabel("time (us)")
-    lower.grid(alpha=0.3)
-    upper.set_title(args.title, fontsize=9)
+        times = [f.e0 / 1e3 for f in frames if f.code is not None]
+        codes = [f.code for f in frames if f.code is not None]
+        lower.step(times, codes, where="post", color="tab:green")
+        for window in convert.measure_windows(frames, scale=scale):
+            span = [f.e0 / 1e3 for f in frames if f.interval is not None
+                    and abs(f.interval - window.interval) < 0.005]
+            first = span[convert.SETTLE_FRAMES]
+            last = span[convert.SETTLE_FRAMES + convert.MEASURED_FRAMES - 1]
+            lower.hlines(window.ideal, first, last, colors="grey", linestyles="dashed")
+            lower.hlines(window.mean_code, first, last, colors="tab:red")
+            upper.set_title(f"{window.interval:+.1f} ns", fontsize=9)
+        lower.set_ylim(-0.5, 15.5)
+        lower.set_xlabel("time (us)")
+        lower.grid(alpha=0.3)
+    axes[0, 0].set_ylabel("TOP (mV)")
+    axes[1, 0].set_ylabel("code")
+    figure.suptitle(args.title, fontsize=9)
     figure.tight_layout()
     figure.savefig(args.output, dpi=90)
     return 0

@@ -31,17 +31,14 @@ Xcomp   VDD VSS TOP REFP CLK EN CMP olite_comp
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* Top plate route from the array to the pump and the comparator, about 150 um
-* of met3 over substrate.
-Cw_top    TOP   VSS 25f
+* The extraction of olite_pump_dac holds TOP inside that block (316 um of m2,
+* 65 fF) and the bias lines across its array, so only the routes between blocks
+* stay here. The top plate runs from the block's TOP pin to the array and the
+* comparator, about 150 um of met3 over substrate, which Magic puts at 12.9 fF.
+Cw_top    TOP   VSS 13f
 
-* Bias lines run across the pump and DAC array.
-Cw_vbp    VBP   VSS 20f
-Cw_vcp    VCP   VSS 20f
-Cw_vcp2   VCP2  VSS 20f
+* VBN bypasses the pump and DAC on its way from the bias block to the detector.
 Cw_vbn    VBN   VSS 10f
-Cw_vcn    VCN   VSS 10f
-Cw_vcn2   VCN2  VSS 10f
 
 * Detector to pump, equal routes on both halves
 Cw_up     UP    VSS 6f
