@@ -1,6 +1,49 @@
 * ------------------------------------------------------------------------------
 * olite_pfd.spice   Phase-frequency detector with calibration routing
 * ------------------------------------------------------------------------------
+
+* Gates copy the kit cells named beside them, one device for the fingers of a
+* kit transistor that share all four nodes. The copies' junction areas assume
+* diffusion shared between neighbouring fingers, as the kit's layout draws it,
+* 0.145 um on each side of a finger. Devices written out singly keep 0.29 um
+* of their own.
+
+* ------------------------------------------------------------------------------
+* Kit gate copies
+* ------------------------------------------------------------------------------
+.subckt olite_pfd_inverter VDD VSS A Y fingers=1
+xpull_down     Y            A            VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.09425 as=0.09425 pd=0.94  ps=0.94  m={fingers} mult={fingers}  $ kit inv_N pull-down, N fingers
+xpull_up       Y            A            VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.145  as=0.145  pd=1.29  ps=1.29  m={fingers} mult={fingers}  $ kit inv_N pull-up, N fingers
+.ends olite_pfd_inverter
+
+.subckt olite_pfd_buffer VDD VSS A X
+xinput_n       buffer_b     A            VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.09425 as=0.09425 pd=0.94  ps=0.94  m=6  mult=6    $ kit buf_16 input stage, six fingers
+xinput_p       buffer_b     A            VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.145  as=0.145  pd=1.29  ps=1.29  m=6  mult=6    $ kit buf_16 input stage, six fingers
+xoutput_n      X            buffer_b     VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.09425 as=0.09425 pd=0.94  ps=0.94  m=16 mult=16   $ kit buf_16 output, sixteen fingers
+xoutput_p      X            buffer_b     VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.145  as=0.145  pd=1.29  ps=1.29  m=16 mult=16   $ kit buf_16 output, sixteen fingers
+.ends olite_pfd_buffer
+
+* The kit joins every finger of a stack level at one inner node, so each level
+* merges into one device.
+.subckt olite_pfd_nand2 VDD VSS A B Y
+xa_p           Y            A            VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.145  as=0.145  pd=1.29  ps=1.29  m=8  mult=8    $ kit nand2_8 pull-up, eight fingers
+xb_p           Y            B            VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.145  as=0.145  pd=1.29  ps=1.29  m=8  mult=8    $ kit nand2_8 pull-up, eight fingers
+xa_n           Y            A            stack        VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.09425 as=0.09425 pd=0.94  ps=0.94  m=8  mult=8    $ kit nand2_8 stack top, eight fingers
+xb_n           stack        B            VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.09425 as=0.09425 pd=0.94  ps=0.94  m=8  mult=8    $ kit nand2_8 stack bottom, eight fingers
+.ends olite_pfd_nand2
+
+.subckt olite_pfd_nand3 VDD VSS A B C Y
+xa_p           Y            A            VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.145  as=0.145  pd=1.29  ps=1.29  m=4  mult=4    $ kit nand3_4 pull-up, four fingers
+xb_p           Y            B            VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.145  as=0.145  pd=1.29  ps=1.29  m=4  mult=4    $ kit nand3_4 pull-up, four fingers
+xc_p           Y            C            VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.145  as=0.145  pd=1.29  ps=1.29  m=4  mult=4    $ kit nand3_4 pull-up, four fingers
+xa_n           Y            A            stack_upper  VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.09425 as=0.09425 pd=0.94  ps=0.94  m=4  mult=4    $ kit nand3_4 stack top, four fingers
+xb_n           stack_upper  B            stack_lower  VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.09425 as=0.09425 pd=0.94  ps=0.94  m=4  mult=4    $ kit nand3_4 stack middle, four fingers
+xc_n           stack_lower  C            VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.09425 as=0.09425 pd=0.94  ps=0.94  m=4  mult=4    $ kit nand3_4 stack bottom, four fingers
+.ends olite_pfd_nand3
+
+* ------------------------------------------------------------------------------
+* Detector
+* ------------------------------------------------------------------------------
 .subckt olite_pfd VDD VSS VBN VCN START STOP ARM CAL UP UPB DN DNB
 
 * ------------------------------------------------------------------------------
@@ -21,13 +64,13 @@ xjoin_p        stop_node    join_gate_p  START        VDD  sky130_fd_pr__pfet_01
 * through a switch kicks its gates by its channel charge. With START's gates
 * tied to the rails and the other two sharing one inverter, the two nodes
 * rose 12 ps apart at ss_cold.
-xcal_invert    CAL          VSS VSS VDD VDD cal_b                   sky130_fd_sc_hd__inv_1
-xstart_on_n    VSS          VSS VSS VDD VDD start_gate_n            sky130_fd_sc_hd__inv_2  $ one per switch gate
-xstart_on_p    VDD          VSS VSS VDD VDD start_gate_p            sky130_fd_sc_hd__inv_2  $ one per switch gate
-xstop_gate_n   CAL          VSS VSS VDD VDD stop_gate_n             sky130_fd_sc_hd__inv_2  $ one per switch gate
-xstop_gate_p   cal_b        VSS VSS VDD VDD stop_gate_p             sky130_fd_sc_hd__inv_2  $ one per switch gate
-xjoin_gate_n   cal_b        VSS VSS VDD VDD join_gate_n             sky130_fd_sc_hd__inv_2  $ one per switch gate
-xjoin_gate_p   CAL          VSS VSS VDD VDD join_gate_p             sky130_fd_sc_hd__inv_2  $ one per switch gate
+xcal_invert    VDD VSS CAL          cal_b                   olite_pfd_inverter fingers=1  $ kit inv_1
+xstart_on_n    VDD VSS VSS          start_gate_n            olite_pfd_inverter fingers=2  $ kit inv_2, one per switch gate
+xstart_on_p    VDD VSS VDD          start_gate_p            olite_pfd_inverter fingers=2  $ kit inv_2, one per switch gate
+xstop_gate_n   VDD VSS CAL          stop_gate_n             olite_pfd_inverter fingers=2  $ kit inv_2, one per switch gate
+xstop_gate_p   VDD VSS cal_b        stop_gate_p             olite_pfd_inverter fingers=2  $ kit inv_2, one per switch gate
+xjoin_gate_n   VDD VSS cal_b        join_gate_n             olite_pfd_inverter fingers=2  $ kit inv_2, one per switch gate
+xjoin_gate_p   VDD VSS CAL          join_gate_p             olite_pfd_inverter fingers=2  $ kit inv_2, one per switch gate
 
 * ------------------------------------------------------------------------------
 * Arming gates
@@ -37,19 +80,27 @@ xjoin_gate_p   CAL          VSS VSS VDD VDD join_gate_p             sky130_fd_sc
 * one wide NAND, armed by ARM and held off by done_b once the pulses have
 * ended, so an input that stays high past the reset cannot set it again. The
 * edge takes pin A, next to the output, on both sides.
-xset_dn0       start_node   done_b ARM VSS VSS VDD VDD set_dn_b   sky130_fd_sc_hd__nand3_4  $ two in parallel, each copy its own draw
-xset_dn1       start_node   done_b ARM VSS VSS VDD VDD set_dn_b   sky130_fd_sc_hd__nand3_4  $ two in parallel, each copy its own draw
-xset_up0       stop_node    done_b ARM VSS VSS VDD VDD set_up_b   sky130_fd_sc_hd__nand3_4  $ two in parallel, each copy its own draw
-xset_up1       stop_node    done_b ARM VSS VSS VDD VDD set_up_b   sky130_fd_sc_hd__nand3_4  $ two in parallel, each copy its own draw
+* The two copies on a side keep their own stack nodes, as two kit cells would.
+xset_dn0       VDD VSS start_node done_b ARM set_dn_b     olite_pfd_nand3  $ kit nand3_4, two in parallel
+xset_dn1       VDD VSS start_node done_b ARM set_dn_b     olite_pfd_nand3  $ kit nand3_4, two in parallel
+xset_up0       VDD VSS stop_node  done_b ARM set_up_b     olite_pfd_nand3  $ kit nand3_4, two in parallel
+xset_up1       VDD VSS stop_node  done_b ARM set_up_b     olite_pfd_nand3  $ kit nand3_4, two in parallel
 
 * ------------------------------------------------------------------------------
 * Reset
 * ------------------------------------------------------------------------------
 * Each side is sensed through its own inverter, so the reset gate loads both
 * set nodes alike.
-xsense_dn      set_dn_b     VSS VSS VDD VDD sense_dn                sky130_fd_sc_hd__inv_1
-xsense_up      set_up_b     VSS VSS VDD VDD sense_up                sky130_fd_sc_hd__inv_1
-xboth          sense_dn sense_up VSS VSS VDD VDD both               sky130_fd_sc_hd__and2_1
+xsense_dn      VDD VSS set_dn_b     sense_dn                olite_pfd_inverter fingers=1  $ kit inv_1
+xsense_up      VDD VSS set_up_b     sense_up                olite_pfd_inverter fingers=1  $ kit inv_1
+
+* overlap gate
+xboth_a_p      both_nand    sense_dn     VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ kit and2_1 NAND stage
+xboth_b_p      both_nand    sense_up     VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ kit and2_1 NAND stage
+xboth_a_n      both_nand    sense_dn     both_stack   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ kit and2_1 stack top
+xboth_b_n      both_stack   sense_up     VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ kit and2_1 stack bottom
+xboth_out_n    both         both_nand    VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88   $ kit and2_1 output
+xboth_out_p    both         both_nand    VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ kit and2_1 output
 
 * A steered current from VBN discharges the sense gate's input, so the
 * overlap follows C (VDD - Vth) / I and moves far less over the corners than
@@ -65,16 +116,24 @@ xramp_hold     ramp_bias    VSS          sky130_fd_pr__cap_mim_m3_1 w=20 l=20   
 xramp_on       ramp         both         ramp_tail    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58               $ discharges the ramp
 xramp_off      VDD          both_b       ramp_tail    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58               $ idle path
 xramp_charge   ramp         both         VDD          VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58               $ precharge while both is low
-xramp_invert   both         VSS VSS VDD VDD both_b                  sky130_fd_sc_hd__inv_1
-xramp_sense    ramp         VSS VSS VDD VDD both_delayed            sky130_fd_sc_hd__inv_1
+xramp_invert   VDD VSS both         both_b                  olite_pfd_inverter fingers=1  $ kit inv_1
+xramp_sense    VDD VSS ramp         both_delayed            olite_pfd_inverter fingers=1  $ kit inv_1
 
 * Done latch, set by the delayed overlap and cleared while ARM is low
-xdone_set      both_delayed done     VSS VSS VDD VDD done_latch     sky130_fd_sc_hd__nor2_1
-xdone_hold     done_latch   ARM      VSS VSS VDD VDD done           sky130_fd_sc_hd__nor2b_1
+xdone_set_a_p  done_rail    both_delayed VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ kit nor2_1 pull-up
+xdone_set_b_p  done_latch   done         done_rail    VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ kit nor2_1 pull-up
+xdone_set_a_n  done_latch   both_delayed VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88   $ kit nor2_1 pull-down
+xdone_set_b_n  done_latch   done         VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88   $ kit nor2_1 pull-down
+xarm_invert_n  arm_b        ARM          VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ kit nor2b_1 B_N stage
+xarm_invert_p  arm_b        ARM          VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ kit nor2b_1 B_N stage
+xdone_hold_a_p hold_rail    done_latch   VDD          VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ kit nor2b_1 pull-up
+xdone_hold_b_p done         arm_b        hold_rail    VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ kit nor2b_1 pull-up
+xdone_hold_a_n done         done_latch   VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88   $ kit nor2b_1 pull-down
+xdone_hold_b_n done         arm_b        VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88   $ kit nor2b_1 pull-down
 
 * Both pulses end on done_b's edge at the NANDs' B pins, so that edge must be
 * steep: a slow edge turns each NAND's threshold mismatch into skew.
-xdone_drive    done_latch   VSS VSS VDD VDD done_b                  sky130_fd_sc_hd__buf_16  $ drives eight NAND inputs
+xdone_drive    VDD VSS done_latch   done_b                  olite_pfd_buffer  $ kit buf_16, drives eight NAND inputs
 
 * ------------------------------------------------------------------------------
 * Steering drives
@@ -85,16 +144,16 @@ xdone_drive    done_latch   VSS VSS VDD VDD done_b                  sky130_fd_sc
 * together. The DN buffers keep the controller's sampling load off the latch,
 * because 2 fF on one latch output alone shifted the DN window by 11 ps at
 * ss_cold.
-xsplit_dn      set_dn_b     VSS VSS VDD VDD dn_split                sky130_fd_sc_hd__inv_8  $ wide, in the matched path
-xlatch_dn      set_dn_b dn_low   VSS VSS VDD VDD dn_high            sky130_fd_sc_hd__nand2_8  $ wide, in the matched path
-xlatch_dnb     dn_split dn_high  VSS VSS VDD VDD dn_low             sky130_fd_sc_hd__nand2_8  $ wide, in the matched path
-xdrive_dn      dn_high      VSS VSS VDD VDD DN                      sky130_fd_sc_hd__buf_16  $ steep edges into the steering pairs
-xdrive_dnb     dn_low       VSS VSS VDD VDD DNB                     sky130_fd_sc_hd__buf_16  $ steep edges into the steering pairs
+xsplit_dn      VDD VSS set_dn_b     dn_split                olite_pfd_inverter fingers=8  $ kit inv_8, in the matched path
+xlatch_dn      VDD VSS set_dn_b dn_low   dn_high            olite_pfd_nand2   $ kit nand2_8, in the matched path
+xlatch_dnb     VDD VSS dn_split dn_high  dn_low             olite_pfd_nand2   $ kit nand2_8, in the matched path
+xdrive_dn      VDD VSS dn_high      DN                      olite_pfd_buffer  $ kit buf_16, steep edges into the steering pairs
+xdrive_dnb     VDD VSS dn_low       DNB                     olite_pfd_buffer  $ kit buf_16, steep edges into the steering pairs
 
-xsplit_up      set_up_b     VSS VSS VDD VDD up_split                sky130_fd_sc_hd__inv_8  $ wide, in the matched path
-xlatch_up      set_up_b up_low   VSS VSS VDD VDD up_high            sky130_fd_sc_hd__nand2_8  $ wide, in the matched path
-xlatch_upb     up_split up_high  VSS VSS VDD VDD up_low             sky130_fd_sc_hd__nand2_8  $ wide, in the matched path
-xdrive_up      up_low       VSS VSS VDD VDD UP                      sky130_fd_sc_hd__inv_8  $ steep edges into the steering pairs
-xdrive_upb     up_high      VSS VSS VDD VDD UPB                     sky130_fd_sc_hd__inv_8  $ steep edges into the steering pairs
+xsplit_up      VDD VSS set_up_b     up_split                olite_pfd_inverter fingers=8  $ kit inv_8, in the matched path
+xlatch_up      VDD VSS set_up_b up_low   up_high            olite_pfd_nand2   $ kit nand2_8, in the matched path
+xlatch_upb     VDD VSS up_split up_high  up_low             olite_pfd_nand2   $ kit nand2_8, in the matched path
+xdrive_up      VDD VSS up_low       UP                      olite_pfd_inverter fingers=8  $ kit inv_8, steep edges into the steering pairs
+xdrive_upb     VDD VSS up_high      UPB                     olite_pfd_inverter fingers=8  $ kit inv_8, steep edges into the steering pairs
 
-.ends
+.ends olite_pfd

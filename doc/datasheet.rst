@@ -767,10 +767,20 @@ spare steps stand for the loop's only at tt.
 6. Layout
 =========
 
-olite_pump_dac is drawn by ``layout/olite_pump_dac.py``, a gdstk script
-that places and routes every device itself, with the device sizes in one
-table at its top. ``make layout`` writes ``build/gds/olite_pump_dac.gds``
-and redraws the picture at the end of this section.
+olite_pump_dac and olite_bias are drawn by ``layout/olite_pump_dac.py`` and
+``layout/olite_bias.py``, gdstk scripts that place and route every device
+themselves, with the device sizes in one table at the top of each. ``make
+layout`` writes ``build/gds/olite_pump_dac.gds`` and
+``build/gds/olite_bias.gds`` and redraws the pictures in this section.
+``make extract`` has Magic extract both layouts with parallel devices merged
+(``ext2spice merge conservative``, no capacitance threshold) and writes
+``build/extracted/merged/CELL.spice`` with the schematic's port order. A
+merged device of m = N also carries mult = N, so that it draws the mismatch
+of N parallel fingers. Every bench of ``signoff/olite.toml`` and
+``signoff/olite_pump_dac.toml`` simulates these two netlists, which signoff
+matches against the schematics. The core's netlist keeps only the wire loads
+between blocks, 13 fF on the top plate's route to the array and the
+comparator and the lines from the detector and the retiming.
 
 6.1 Floor plan
 --------------
@@ -884,6 +894,59 @@ PMOS heads moved, with another order of devices in the extraction, gave
 gates to the wrong bias lines in the script, fails LVS as it should.
 
 .. image:: olite_pump_dac_layout.png
+
+6.3 Bias tree
+-------------
+
+olite_bias is drawn with the same bands, taps and head row as
+olite_pump_dac. The PMOS array holds two bands of three slots, each slot a
+stack of three 11.3/15 devices. The VCN stacks take the middle slots and the
+VBP stacks the outer ones, and the second band holds the point-symmetric
+partners with their stacks reversed, so every series position of both sets
+is centred. The source cascodes, closed switches, branch cascodes and the
+VCP diode stand in one row under the array, inside its well, and the VCN
+diode lies beyond the well.
+
+The NMOS mirror is one band of 16 strips of L = 4 µm, with the input, the
+VBP sink and the VCP sink in a mirrored order (10, 4 and 2 strips), dummy
+strips at both ends and dummy bands above and below. The input cascode band
+of 10 strips of L = 1 µm lies directly above the mirror. Both level-shift
+resistors are straight and contacted as the kit's PCell does, so the
+extraction carries their drawn lengths. The six 0.8 pF decoupling
+capacitors stand above the PMOS array on a VDD and a VSS plate. Every port is
+an m3 line at the right edge, labelled at its top end.
+
+The table below gives the figures of a signoff run of the drawn
+configuration with olite_bias drawn, on the extraction with capacitance
+only, and an operating point at tt with 10 µA into IREF and the outputs
+unloaded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Size, bounding box
+     - 155.0 × 148.8 µm
+   * - Area (signoff figure)
+     - 0.0231 mm²
+   * - MOSFETs drawn, of which shorted dummies
+     - 148 and 90, with 2 resistors and 6 MIM capacitors
+   * - DRC errors, kit KLayout deck and Magic full rules
+     - 0 and 0
+   * - LVS
+     - match, 32 devices and 16 nets after merging
+   * - Wiring capacitance, all nets (extraction figure)
+     - 2.15 pF, of which 1.31 pF between VDD and VSS
+   * - Bias voltages at tt, extraction against schematic
+     - within 10 nV
+
+The VBP sink was 4.268 µm wide in the schematic, which the 5 nm grid draws as
+4.27 µm. That difference alone moved the bias voltages by up to 0.27 mV, so
+the schematic now carries the drawn width.
+
+.. image:: olite_bias_layout.png
 
 7. Crossing corners
 ===================

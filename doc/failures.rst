@@ -1332,4 +1332,64 @@ those figures the calibration loop of note 55 sits 12 to 13 ps below the
 bench at all three corners. The revision is not committed, because it
 changes the charge file that ``make range`` reads for its trim code and
 breaks that reader's tests, and it still takes more than the 1 CPU-minute a
-run that architecture section 5 gives the trim bench.
+run that architecture section 5 gives the trim bench. It was committed later
+with the range run's reader changed to its frame plan, and it still takes
+about 2.5 CPU-minutes a run.
+
+60. Device bypass moved the convert bench's mean codes
+======================================================
+
+The convert deck at ``bypass=1`` and a 1 ns maximum step gave mean codes of
+1.637, 9.679 and 13.339 at tt (schematic, windows of two settling frames
+from reset, runs of 2026-12-21 22:52), against 1.711, 9.755 and 13.394 from
+the tight reference setting (no bypass, chgtol=1e-15, 0.25 ns step): all
+three were 0.06 to 0.08 code low, beyond the 0.05 code that architecture
+section 5 allows. With bypass off and the 1 ns step the codes came to
+1.707, 9.766 and 13.402, within 0.011 code of the reference, while bypass
+with chgtol=1e-15 still left 0.049 code. Device bypass skips the
+re-evaluation of devices whose terminals moved less than a tolerance, and on
+the integrating top plate those small moves are the signal. The convert deck
+now runs without bypass, which costs about a quarter more CPU time.
+
+61. Side-by-side windows lost the extraction
+============================================
+
+The convert bench was first split into three decks, one for each input
+window from reset, run side by side by a command bench whose netlist came
+from signoff with the core's wiring listed as a cell. A listed parent
+hides its children's layouts, so the decks simulated the schematic of
+olite_pump_dac with its old wire loads and no extraction, which showed
+only in the netlist's capacitor count. The bench is a plain deck again, with
+three windows of two settling frames each in one run, in which signoff
+supplies every leaf cell and its extraction.
+
+62. Transistor retiming latches gained nothing without bypass
+=============================================================
+
+The kit gates of olite_retime (596 MOSFETs) were written out as transistors
+(558), and the retime rows stayed met at the three corners. With device
+bypass on, the short whole-loop window ran about a fifth faster, because
+kit gates were almost never bypassed, but with bypass off (failure note 60)
+every device costs about the same per time point, and the whole loop ran at
+the same 261 s of one core per simulated µs. Only a smaller device count
+helps there, and the detector's kit gates held 481 of the loop's 1,461
+MOSFETs.
+
+63. Junction areas on the detector's gates widened its skew
+===========================================================
+
+The detector's kit gates were written out as transistors with the fingers
+of each kit transistor merged into one device of m = mult = N, which cut
+olite_pfd from 481 to 109 MOSFETs and a 300 ns whole-loop window from 87 to
+59 s of CPU. Without junction areas the copies matched the kit cells to
+0.0002 ps at every corner. The kit's SPICE gives its cells no junction
+areas, so the committed detector had been simulated without them. With
+0.29 µm of unshared diffusion on each side of every finger, every edge
+slowed and the detector's skew sigma at ss_cold rose from 6.87 to 8.26 ps
+over 24 samples, every sample's skew 1.20 times larger. The kit's layout
+shares the diffusion between neighbouring fingers, which halves those
+areas, and with that estimate the sigma is 7.41 ps, against 7.05 ps for the
+kit cells and the limit of 7 ps (edges bench, 24 samples at ss_cold,
+schematic of the detector, bias extracted). A buffer for done_b of twice
+the size gave 7.40 ps, so the edge at the NANDs' B pins is not what sets
+the skew.
