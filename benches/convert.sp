@@ -35,6 +35,7 @@ meas tran idd_second avg i(vsupply) from=873.75n to=1473.75n
 meas tran idd_third avg i(vsupply) from=1573.75n to=2173.75n
 let power_uw = -1e6 * (vdd_first * idd_first + vdd_second * idd_second + vdd_third * idd_third) / 3
 echo "power_uw = $&power_uw"
+rusage time
 wrdata convert_record.txt v(clk) v(start) v(stop) v(xcore.top) v(frame) v(valid) v(code3) v(code2) v(code1) v(code0)
 .endc
 

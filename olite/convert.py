@@ -206,6 +206,18 @@ def report(windows, scale, step):
         print(f"{name} = {value:.6g}")
 
 
+def loop_speed(log_path, simulated_us):
+    """CPU seconds of the transient for each simulated us, from ngspice's own count."""
+    try:
+        lines = open(log_path).read().splitlines()
+    except OSError:
+        return None
+    for line in lines:
+        if line.startswith("Total analysis time (seconds) = "):
+            return float(line.split("=")[1]) / simulated_us
+    return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("records", nargs="*",
@@ -216,6 +228,11 @@ def main(argv=None):
         paths = args.records or [bench_file(None, "convert_record.txt")]
         windows, scale, step = measure_records(paths)
         report(windows, scale, step)
+        if not args.records:
+            record = read_wrdata(paths[0], SIGNALS)
+            speed = loop_speed(bench_file(None, "run.log"), 1e6 * float(record.time[-1]))
+            if speed is not None:
+                print(f"loop_cpu_s_per_us = {speed:.6g}")
     except (OSError, RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
