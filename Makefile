@@ -30,7 +30,7 @@ RANGE_JOBS    ?= 3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # Convert bench at tt: mean codes, code error and gain
-main: build
+main: build layout extract
 	signoff sim $(CONFIG) convert --corner tt --samples 0
 
 build: $(VENV)/ready rtl stimulus
@@ -127,16 +127,16 @@ test: build lint layout extract
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-signoff: build
+signoff: build layout extract
 	signoff run $(CONFIG)
 
-sim: build
+sim: build layout extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # Pump sink against source current at the three corners, schematic, no mismatch
 # signoff sim exits non-zero while other rows of the bench are missed, so the
 # figure's presence decides.
-slope: build
+slope: build layout extract
 	@for corner in tt ss_cold ff_hot; do \
 	    signoff sim $(CONFIG) pump --corner $$corner --samples 0 > build/slope_$$corner.log 2>&1; \
 	    value=$$(sed -n 's/.*slope_mismatch_pct=\([-+0-9.eE]*\).*/\1/p' build/slope_$$corner.log | head -n 1); \
@@ -158,7 +158,7 @@ CROSSING_CORNERS := ss_hot ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot \
 # One signoff sim per corner, two benches at a time, each corner in its own
 # folder. signoff sim exits non-zero while a row is missed, so the table
 # decides from each run's figures and signoff's own verdicts.
-crossing: $(VENV)/ready
+crossing: $(VENV)/ready layout extract
 	@rm -rf $(CROSSING_OUT) && mkdir -p $(CROSSING_OUT)
 	@git rev-parse HEAD > $(CROSSING_OUT)/commit.txt
 	@git status --porcelain -- cells benches top signoff runs > $(CROSSING_OUT)/changes.txt

@@ -185,15 +185,13 @@ below.
 5.1 Blocks
 ----------
 
-The figures below come from the block benches on the schematic with no
-mismatch, in the signoff run of 2026-12-21 04:12 (pump and retime benches)
-and, for the trim bench, in ``signoff sim`` runs of 2026-12-21 19:50 at the
-three corners, on the rebuilt detector of failure notes 48 to 54. The DAC unit's mismatch
-sigma is the exception: it comes from ``signoff sim`` runs of the dac_unit
-bench with 30 mismatch samples at each corner on 2026-12-21, which hold
-unit 8 against the mean of the other 14 at DC. A figure marked "not run"
-was not simulated without mismatch after that change. The signoff run's trim
-bench ran only with mismatch samples, whose figures are in the pending list.
+The figures below come from the block benches with olite_pump_dac and
+olite_bias from their merged extractions and no mismatch: the pump and
+retime benches of the CI run of 2026-12-22 on a clean clone, and the trim
+bench in ``signoff sim`` runs of 2026-12-22 01:10 at the three corners,
+with the detector written out as transistors. The DAC unit's mismatch sigma
+comes from the dac_unit bench of the same CI run with 30 mismatch samples at
+tt, which holds unit 8 against the mean of the other 14 at DC.
 
 .. list-table::
    :header-rows: 1
@@ -206,13 +204,13 @@ bench ran only with mismatch samples, whose figures are in the pending list.
      - ff_hot
    * - Pump source current (pump)
      - µA
-     - 50.21
-     - 48.27
-     - 51.13
+     - 50.24
+     - 48.30
+     - 51.16
    * - Pump source against one unit (pump)
      - units
      - 46.88
-     - 46.92
+     - 46.91
      - 46.87
    * - Pump sink over source, less 1, at DC (pump)
      - %
@@ -221,19 +219,19 @@ bench ran only with mismatch samples, whose figures are in the pending list.
      - −0.004
    * - DAC unit current (pump)
      - µA
-     - 1.071
+     - 1.072
      - 1.029
-     - 1.091
+     - 1.092
    * - DAC unit mismatch sigma, 30 samples (dac_unit)
      - %
-     - 0.153
-     - 0.177
-     - 0.140
-   * - Unit pulse charge beyond its current (pump)
+     - 0.178
+     - not run
+     - not run
+   * - Unit pulse charge beyond its current, idle tail included (pump)
      - %
-     - +1.86
-     - −1.89
-     - +3.44
+     - +8.35
+     - +0.13
+     - +12.13
    * - Trim step (pump)
      - nA
      - 24.5
@@ -241,77 +239,79 @@ bench ran only with mismatch samples, whose figures are in the pending list.
      - 24.8
    * - Pump leak, UP and DN of 1 ns (pump)
      - % of C_T
-     - −0.58
-     - −0.60
-     - −0.55
+     - −0.79
+     - −0.87
+     - −0.73
    * - DAC leak at code 15 (pump)
      - % of C_T
-     - −0.34
-     - −0.55
-     - −0.23
+     - −0.64
+     - −0.97
+     - −0.40
    * - Spread of a pump pulse's extra charge, 0.5 to 2 ns (pump)
      - fC
-     - 1.08
-     - 0.56
-     - 1.87
+     - 1.88
+     - 0.60
+     - 2.89
    * - Largest DAC pulse-width error (retime)
      - ps
-     - 0.8
-     - 2.1
-     - 0.9
+     - 1.0
+     - 2.3
+     - 1.0
    * - Offset at trim code 16, TOP at VCM (trim)
      - ps
-     - −4.3
-     - +58.2
-     - −46.7
+     - −48.1
+     - −5.4
+     - −94.4
    * - Offset at VCM + 15.6 mV and VCM − 15.6 mV (trim)
      - ps
-     - +4.5, −20.2
-     - +64.0, +50.3
-     - −38.9, −65.9
+     - −41.3, −57.2
+     - +3.5, −15.3
+     - −86.3, −102.7
    * - Trim step (trim)
      - ps
-     - 2.94
+     - 3.06
+     - 3.04
      - 3.02
-     - 2.69
    * - Spare trim steps, worst TOP level (trim)
      - steps
-     - 7.2
-     - −4.8
-     - −11.9
+     - −3.8
+     - 9.4
+     - −19.0
 
 The pump's sink and source currents match within the 0.15% that the second
-harmonic allows: ``make slope`` (pump bench, schematic, no mismatch, run on
-2026-12-21) printed ``|I_dn/I_up - 1|`` of 0.0074% at tt, 0.0131% at ss_cold
-and 0.0045% at ff_hot.
+harmonic allows at every corner. The pump bench subtracts an idle current
+taken before the pulses, and on the extraction a slow tail into TOP of about
+16 nA at tt stands in it, so its unit charge figure carries that tail
+(failure note 64).
 
-The offset at ss_cold and ff_hot lies beyond the trim's reach. With the old
-detector it was +2.7, −46.0 and +3.7 ps at tt, ss_cold and ff_hot, so the
-rebuilt detector moved it by about +104 ps at ss_cold and −50 ps at ff_hot
-(failure note 56). The trim bench's frame charges are settled to about
-0.5 fC, 10 ps of offset, at its present tolerance (failure note 59).
+The trim bench now settles every frame's charge to within 0.035 fC of a run
+at chgtol=1e-17 (failure note 59). On the schematics it gave offsets of
++2.6, +23.1 and −25.4 ps and 12.9, 7.3 and 4.1 spare steps at tt, ss_cold and
+ff_hot, so the extraction moved the offset by −50, −28 and −69 ps, and the
+offset at tt and ff_hot now lies beyond the trim's reach. The wiring on the
+unit heads' nodes, which also lowered the loop's gain, is the cause found so
+far (failure note 64).
 
 The pump and DAC leak and the spread of the extra charge miss the project's
-own limits of 0.3% and 0.3 fC. The trim bench, which drives the pump and DAC
-through the detector and the retiming, shows a larger dependence of the
-offset on TOP than the pump bench's leak figures imply. Failure notes 28 and
-31 trace the leak to the PMOS source cascode in triode and to the TOP-side
-cascode's source node.
+own limits of 0.3% and 0.3 fC, more so on the extraction. Failure notes 28
+and 31 trace the leak to the PMOS source cascode in triode and to the
+TOP-side cascode's source node.
 
 5.2 Whole circuit
 -----------------
 
 The whole circuit is simulated on transistors by the convert bench, with the
-controller's RTL in d_cosim and TRIM_IN held at 16. It runs 4 settling
-frames and 12 measured frames at each of −0.8, +0.3 and +0.8 ns, and each
-mean code is corrected by the top plate's residue at the window's ends,
-converted to charge with the plate's own volts per quantum. The bridges carry
-the controller's clock-to-output delay of each corner (0.8 ns at ss_cold and
-0.27 ns at ff_hot, against 0.4 ns at tt), and every control line reaches the
-core through the output resistance of a buf_1 at the run's corner (6.1, 9.8
-and 4.96 kΩ at tt, ss_cold and ff_hot) and a 15 fF route. The figures below
-are from the schematic with no mismatch, in ``signoff sim`` runs of
-2026-12-21 19:50 at the three corners, on the rebuilt detector.
+controller's RTL in d_cosim and TRIM_IN held at 16, and with olite_pump_dac
+and olite_bias from their merged extractions. One run holds three windows of
+2 settling frames and 12 measured frames, at −0.8, +0.3 and +0.8 ns in turn,
+and each mean code is corrected by the top plate's residue at the window's
+ends, converted to charge with the plate's own volts per quantum. The
+bridges carry the controller's clock-to-output delay of each corner (0.8 ns
+at ss_cold and 0.27 ns at ff_hot, against 0.4 ns at tt), and every control
+line reaches the core through the output resistance of a buf_1 at the run's
+corner (6.1, 9.8 and 4.96 kΩ at tt, ss_cold and ff_hot) and a 15 fF route.
+The figures below come from the CI run of 2026-12-22 on a clean clone, with
+no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -324,57 +324,92 @@ are from the schematic with no mismatch, in ``signoff sim`` runs of
      - ff_hot
    * - Mean code at −0.8 ns (ideal 1.50)
      -
-     - 1.668
-     - 1.681
-     - 1.577
+     - 1.558
+     - 1.765
+     - 1.409
    * - Mean code at +0.3 ns (ideal 9.75)
      -
-     - 9.646
-     - 10.005
-     - 9.471
+     - 9.241
+     - 9.647
+     - 8.924
    * - Mean code at +0.8 ns (ideal 13.50)
      -
-     - 13.220
-     - 13.495
-     - 13.189
+     - 12.754
+     - 13.155
+     - 12.325
    * - Largest mean-code error (LSB)
      - 0.5 at tt, 0.75
-     - 0.280
-     - 0.256
-     - 0.310
+     - 0.746
+     - 0.344
+     - 1.175
    * - Gain
      - 0.965 to 0.985 (plan)
-     - 0.963
-     - 0.985
-     - 0.968
+     - 0.933
+     - 0.949
+     - 0.910
    * - Gain error (%)
      - 4
-     - 3.73
-     - 1.55
-     - 3.24
-   * - Quantizer step (q)
-     -
-     - 1.35
-     - 1.65
-     - 1.14
+     - 6.71
+     - 5.08
+     - 9.03
    * - Supply power (µW)
      - 1000 at tt
-     - 448
-     - 376
-     - 529
+     - 459
+     -
+     -
 
-The gain error is met at every corner, and the gain misses the plan's window
-at tt by 0.002. The mean codes are settled to about 0.2 code only (failure
-note 33), which is 1.5% of gain: the same deck at tt gave a gain of 0.982
-before the detector was rebuilt and 0.988 on the rebuilt detector before the
-filter of failure note 54. The tight reference run that bounds this error has not been run
-yet. The quantizer steps come from the quantizer bench, which does not hold
-the detector. Supply power rose by 47 µW at tt, most of it the reset ramp's
-full 40 µA (failure note 52). The controller's own power from the flow is not
-yet estimated. Each convert run took about 1430 s of CPU with eight other
-runs on the eight cores.
+The extraction lowered the gain at every corner, and gain_error, function and
+function_typical are missed. On the schematics with the old wire loads the
+same deck gave a gain of 0.969 and a code error of 0.207 LSB at tt. Failure
+note 64 traces the change to the wiring on the nodes of the unit heads,
+where the switched-off branch cascode's source drifts and refills at
+turn-on, so each unit's charge depends on its own history. The controller's
+own power from the flow is not yet estimated.
 
-The plot below shows the top plate and the code stream of the run at tt,
+The simulator's own error was bounded by a tight reference run of the same
+deck at tt (``make reference``: no device bypass, chgtol=1e-15, a 0.25 ns
+maximum step), once, on the extracted core with the detector of kit cells.
+The convert bench's setting (no device bypass, a 1 ns maximum step) gave the
+same circuit's mean codes within 0.03 code of it, inside the 0.05 code that
+architecture section 5 allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run, tt, extracted core
+     - −0.8 ns
+     - +0.3 ns
+     - +0.8 ns
+   * - Reference setting
+     - 1.5599
+     - 9.2398
+     - 12.7638
+   * - Convert bench's setting
+     - 1.5552
+     - 9.2518
+     - 12.7360
+   * - Difference (code)
+     - −0.005
+     - +0.012
+     - −0.028
+
+With device bypass on, as the deck ran before, the mean codes sat 0.06 to
+0.08 code below a reference of their own (failure note 60). The detector was
+then written out as transistors (failure note 63), which moved the mean codes
+at tt by at most 0.018 code.
+
+The whole loop runs at 228 s of one core per simulated µs of transient
+analysis at the convert bench's setting, against 250 s in the budget of
+architecture section 5, as ngspice's own count (``rusage time``) in the
+convert run of 2026-12-22 01:09 at tt with no other simulation on the
+machine. Loading the netlist adds about 35 s to the run's 2.195 µs. Under
+CI's load on 8 cores, with more processes than cores, the same count came to
+535 to 544 s per µs. The netlist holds 1,089 MOSFETs after the detector's
+481 were cut to 109, and the olite_retime latches on transistors gained
+nothing at this setting (failure note 62).
+
+The plot below shows the top plate and the code stream of the CI run at tt,
 with each window's corrected mean in red and the ideal mean dashed.
 
 .. image:: convert_tt.png
@@ -681,10 +716,15 @@ raised no OVERLOAD, since the offset of +63.6 ps keeps it within range
 5.5 Detector
 ------------
 
-The detector's rows are judged on the edges bench with 8 mismatch samples at
-tt and ss_cold, on the schematic, in the CI run of 2026-12-21 20:45 on a
-clean clone. The skew is the DN window less the UP window at coincident edges
-in conversion, and the skew difference is that skew less the same figure in
+The detector's gates are copies of kit cells written out as transistors, the
+fingers of each kit transistor merged into one device of m = mult = N, with
+junction areas of diffusion shared between neighbouring fingers as the kit's
+layout draws it. The kit's own SPICE gives its cells no junction areas, and
+with them every edge is slower (failure note 63). The rows are judged on the
+edges bench with 8 mismatch samples at tt and ss_cold in the CI run of
+2026-12-22 on a clean clone, with olite_pump_dac and olite_bias extracted.
+The skew is the DN window less the UP window at coincident edges in
+conversion, and the skew difference is that skew less the same figure in
 calibration routing, which no trim search sees.
 
 .. list-table::
@@ -697,32 +737,33 @@ calibration routing, which no trim search sees.
      - ss_cold
    * - Skew sigma, 8 samples
      - 7 ps
-     - 2.7 ps
-     - 5.6 ps
+     - 3.3 ps
+     - 7.9 ps
    * - Skew difference, mean ± 3 sigma, 8 samples
      - ±2 ps
-     - −0.81 to +0.55 ps
-     - −1.28 to +0.82 ps
+     - −0.62 to +0.52 ps
+     - −1.49 to +1.53 ps
    * - Skew without mismatch
      -
-     - +4.0 ps
-     - +6.9 ps
+     - +3.9 ps
+     - +7.0 ps
    * - Reset overlap without mismatch
      - 500 to 1600 ps
-     - 775 ps
-     - 1358 ps
+     - 815 ps
+     - 1443 ps
    * - Ramp source drain, idle
      -
      - 389 mV
      - 357 mV
 
-At ff_hot the overlap is 683 ps, the skew +2.5 ps and the ramp source's
+At ff_hot the overlap is 708 ps, the skew +2.5 ps and the ramp source's
 drain 405 mV. The skew without mismatch is common to both modes, so the
-search nulls it. The old detector, with an and2b gate, a mux and a dfrtp_1
-flip-flop on each side, had a skew sigma of 16.5 ps at tt and 35.2 ps at
-ss_cold. Sampled with 8 draws, a sigma is known to about ±25%, so the runs
-of failure note 48, whose netlists drew other mismatch, gave 4.8 ps at
-ss_cold for the same circuit before the filter of failure note 54.
+search nulls it. The skew sigma at ss_cold misses its 7 ps: over 24 samples
+it is 7.41 ps, against 7.05 ps for the kit cells without junction areas and
+6.87 ps for the copies without them, and a done_b buffer of twice the size
+gave 7.40 ps. Sampled with 8 draws, a sigma is known to about ±25%. The old
+detector, with an and2b gate, a mux and a dfrtp_1 flip-flop on each side,
+had a skew sigma of 16.5 ps at tt and 35.2 ps at ss_cold.
 
 5.6 Calibration loop
 --------------------
@@ -759,10 +800,13 @@ in ps of input.
      - −0.6 mV
      - −0.1 mV
 
-Only tt agrees within about one step. The loop's mean codes carry the
-convert deck's settling of about 0.2 code (27 ps). The cause of the
-difference at ss_cold is not found yet (failure note 55), so the trim bench's
-spare steps stand for the loop's only at tt.
+Only tt agrees within about one step. These loop runs used device bypass,
+which moved the convert deck's mean codes by 0.06 to 0.08 code (8 to 11 ps,
+failure note 60). Against the trim bench as it now settles its frames
+(+2.6, +23.1 and −25.4 ps on the same schematics, failure note 59), the loop
+sits 12 to 13 ps below the bench at all three corners, a cause not found
+yet. Neither has been run again on the extracted core and the detector
+written out as transistors.
 
 6. Layout
 =========
@@ -852,9 +896,12 @@ The pins are labelled on metal in the top cell, as listed below.
 -----------
 
 The figures below come from the signoff run of
-``signoff/olite_pump_dac.toml`` of 2026-12-21 13:29, on the extraction
-with capacitance only. The whole loop in ``signoff/olite.toml`` still
-simulates the schematic of this block.
+``signoff/olite_pump_dac.toml`` in the CI run of 2026-12-22 on a clean
+clone, on the extraction with capacitance only. The merged extraction that
+the benches simulate holds 249 devices (89 of them merged, two of them the
+merged shorted dummies, m = 534 and m = 100) and 2,297 capacitors, against
+247 instances in the schematic, and the same total wiring capacitance as
+Magic's unmerged extraction.
 
 .. list-table::
    :header-rows: 1
@@ -871,27 +918,29 @@ simulates the schematic of this block.
    * - DRC errors, kit KLayout deck and Magic full rules
      - 0 and 0
    * - LVS
-     - match, 297 devices and 239 nets after merging
+     - match, 247 devices and 51 ports
    * - Wiring capacitance, all nets (extraction figure)
      - 21.7 pF
    * - Wiring capacitance on TOP, of which to DUMP
      - 65 fF and 15 fF
    * - DAC unit mismatch sigma, tt, 30 samples (limit 0.5%)
-     - 0.183%, open (section 7)
+     - 0.178%, met, both blocks extracted
 
 Most of the wiring capacitance lies between VDD and VSS (11.8 pF), chiefly
 the n-well of the PMOS side against the substrate. TOP runs under the DAC
 units, the pump and the sinks with a free track between it and DUMP, and its
 share is spread over many neighbouring nets, 15 fF of it to DUMP and 15 fF
-to the rails.
+to the rails. Each unit head's inner nodes carry about 3 fF of wiring, which
+failure note 64 finds costly.
 
-The dac_unit bench biases the block from olite_bias, which has no layout
-yet, so its sigma comes from the extraction of olite_pump_dac with the
-schematic of olite_bias, and signoff keeps the row open until olite_bias is
-drawn. A sigma from 30 samples is known to about ±13%, and a run before the
-PMOS heads moved, with another order of devices in the extraction, gave
-0.157%. The planted fault layout_centroid, which ties two units' cascode
-gates to the wrong bias lines in the script, fails LVS as it should.
+The dac_unit bench biases the block from the extraction of olite_bias, so
+the row is judged on extractions alone. A sigma from 30 samples is known to
+about ±13%. The planted fault unit_length draws the 45 unit source strips at
+a gate length of 0.15 µm in the layout script and the schematic together, so
+LVS still matches, and its build step redraws and extracts the block; the
+row then fails with a sigma of about 1.2%. The planted fault layout_centroid,
+which ties two units' cascode gates to the wrong bias lines in the script,
+fails LVS.
 
 .. image:: olite_pump_dac_layout.png
 

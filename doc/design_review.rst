@@ -289,22 +289,26 @@ cover that has not run yet says so.
      - high
      - A CPU budget of at most 200 CPU-minutes, and .ci/run prints its wall
        and CPU time and each configuration's.
-     - the CPU time that .ci/run prints: 126 CPU-minutes and 1112 s of
-       wall time on 8 cores (CI run of 2026-12-21 20:45).
+     - the CPU time that .ci/run prints: 114 CPU-minutes and 1428 s of
+       wall time on 8 cores with other simulations beside it (CI run of
+       2026-12-22 on a clean clone).
    * - R27
      - The convert bench's mean codes moved by up to 0.18 code with a
        shorter step and 0.32 code with a relaxed XSPICE tolerance.
      - medium
      - A tight reference run, and CI's setting within 0.05 code of it.
-     - not run yet (pending convert_accuracy).
+     - the reference run of 2026-12-22 at tt on the extracted core: the
+       convert bench's setting, without device bypass, lies within 0.03 code
+       of it (datasheet section 5.2, failure note 60).
    * - R28
      - The detector's skew between its paths had a sigma of 16.5 ps at tt
        and 35.2 ps at ss_cold.
      - high
      - A detector of wide kit gates without flip-flops in the matched paths.
-     - detector_skew row of the edges bench, met (5.6 ps at ss_cold and
-       2.7 ps at tt, 8 samples, schematic, CI run of 2026-12-21 20:45);
-       trim_cover row (pending).
+     - detector_skew row of the edges bench: 3.3 ps at tt, met, and 7.9 ps
+       at ss_cold, missed, with the detector's gates written out with
+       junction areas (8 samples, CI run of 2026-12-22, pending); trim_cover
+       row (pending).
    * - R29
      - The offset budget was counted in nominal trim steps and left out the
        top plate's level, and at ss_cold the systematic offset alone was
@@ -332,12 +336,15 @@ cover that has not run yet says so.
      - medium
      - The speed is timed at the setting that keeps the mean codes within
        0.05 code of the tight reference.
-     - not run yet (pending convert_accuracy and cpu_budget).
+     - the convert run of 2026-12-22 at tt on the extracted core: 228 s of
+       one core per simulated µs at the setting within 0.03 code of the
+       reference (datasheet section 5.2).
    * - R33
      - Once the benches simulate the extraction, a schematic patch no longer
        reaches what is simulated, and the circuit faults pass.
      - high
      - A fault on a drawn block patches the layout script and the schematic,
        with a build step that redraws and extracts.
-     - not built yet: the main configuration still simulates the schematic
-       (pending extracted_core).
+     - signoff's faults check of both configurations: unit_length patches
+       the layout script and the schematic and is rebuilt by ``make layout
+       extract`` (CI run of 2026-12-22).

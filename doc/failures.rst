@@ -1393,3 +1393,26 @@ kit cells and the limit of 7 ps (edges bench, 24 samples at ss_cold,
 schematic of the detector, bias extracted). A buffer for done_b of twice
 the size gave 7.40 ps, so the edge at the NANDs' B pins is not what sets
 the skew.
+
+64. The extraction of the unit heads lowered the loop's gain
+============================================================
+
+With olite_pump_dac and olite_bias simulated from their extractions, the
+convert bench at tt gave mean codes of 1.555, 9.252 and 12.736 and a gain
+of 0.932, against 1.707, 9.703 and 13.334 and 0.969 on the schematics with
+the old wire loads (runs of 2026-12-22 00:27 and 00:09, the detector of kit
+cells), so gain_error rose to 6.8% and the code error to 0.76 LSB. The top
+plate's step over the DAC slot, sampled 1 ns after e1, fell from 4.15 to
+3.47 mV a code. In the first transient of the pump bench the idle current
+into TOP rose from 4.5 to 16 nA, the first frame at code 15 after idle
+carried 44.9 fC against 48.1 fC, and the second 50.7 fC against 49.8 fC, so
+each unit's charge depends on its own history. Removing the capacitors on
+the 30 nodes between the steering switches and the branch cascodes brought
+the idle current back to 4.3 nA, and removing every capacitor on the unit
+heads' nodes brought the frame charges back to the schematic's; the
+capacitors on the long sources' drains and on the bias lines changed
+nothing. These nodes carry about 3 fF of wiring each in the extraction,
+because every source and drain of the head row reaches its own m2 track,
+against a fraction of a fF of junction in the schematic, and the drift of
+the switched-off branch cascode's source (failure note 22) then costs that
+much more charge at every turn-on.

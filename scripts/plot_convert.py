@@ -39,14 +39,16 @@ def main(argv=None):
         times = [f.e0 / 1e3 for f in frames if f.code is not None]
         codes = [f.code for f in frames if f.code is not None]
         lower.step(times, codes, where="post", color="tab:green")
-        for window in convert.measure_windows(frames, scale=scale):
+        windows = convert.measure_windows(frames, scale=scale)
+        for window in windows:
             span = [f.e0 / 1e3 for f in frames if f.interval is not None
                     and abs(f.interval - window.interval) < 0.005]
             first = span[convert.SETTLE_FRAMES]
             last = span[convert.SETTLE_FRAMES + convert.MEASURED_FRAMES - 1]
             lower.hlines(window.ideal, first, last, colors="grey", linestyles="dashed")
             lower.hlines(window.mean_code, first, last, colors="tab:red")
-            upper.set_title(f"{window.interval:+.1f} ns", fontsize=9)
+        if len(windows) == 1:
+            upper.set_title(f"{windows[0].interval:+.1f} ns", fontsize=9)
         lower.set_ylim(-0.5, 15.5)
         lower.set_xlabel("time (us)")
         lower.grid(alpha=0.3)

@@ -30,43 +30,65 @@ noted with its cause and fix in `doc/failures.rst`.
 ## Results
 
 The table gives every row of the specification and the project's own rows.
-Each figure names the run that made it. All transistor figures are from the
-schematic with estimated wire loads, except the last row, which comes from
-the extraction of the drawn pump and DAC. olite_pump_dac is the only block
-drawn so far, and the whole loop still simulates its schematic.
+Each figure names the run that made it. olite_pump_dac and olite_bias are
+drawn, and every bench simulates them from their merged extractions. The
+other blocks are simulated from their schematics with estimated wire loads
+between blocks.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| function_typical | mean-code error at most 0.5 LSB at tt | 0.280 LSB, met | convert, tt, CI run of 2026-12-21 20:45 on a clean clone and `signoff sim` run of 19:50 |
-| function | mean-code error at most 0.75 LSB | 0.280 (tt), 0.256 (ss_cold), 0.310 LSB (ff_hot), met | convert, the same runs at the three corners |
-| gain_error | at most 4% | 3.73 (tt), 1.55 (ss_cold), 3.24% (ff_hot), met | convert, the same runs |
-| power | at most 1000 µW at tt | 448 µW, met | convert, tt, the same run |
-| trim_cover | at least 2 spare steps | 7.2 (tt), -4.8 (ss_cold), -11.9 steps (ff_hot) without mismatch; -30.8 to +11.1 steps with 8 mismatch samples at each corner, 19 of 24 below 2, missed | trim, `signoff sim` runs of 19:50, and the CI run of 2026-12-21 20:45 on a clean clone |
-| dac_unit_mismatch | sigma at most 0.5% | 0.153% at tt, met | dac_unit, 30 mismatch samples, CI run of 2026-12-21 20:45 on a clean clone |
+| function_typical | mean-code error at most 0.5 LSB at tt | 0.746 LSB, missed | convert, tt, CI run of 2026-12-22 on a clean clone |
+| function | mean-code error at most 0.75 LSB | 0.746 (tt), 0.344 (ss_cold), 1.175 LSB (ff_hot), missed at ff_hot | convert, the same run at the three corners |
+| gain_error | at most 4% | 6.71 (tt), 5.08 (ss_cold), 9.03% (ff_hot), missed | convert, the same run |
+| power | at most 1000 µW at tt | 459 µW, met | convert, tt, the same run |
+| trim_cover | at least 2 spare steps | -3.8 (tt), 9.4 (ss_cold), -19.0 steps (ff_hot) without mismatch; -26.2 to +12.6 steps with 8 mismatch samples at each corner, 16 of 24 below 2, missed | trim, `signoff sim` runs of 2026-12-22 01:10, and the same CI run |
+| dac_unit_mismatch | sigma at most 0.5% | 0.178% at tt, met, on the extractions of both drawn blocks | dac_unit, 30 mismatch samples, the same CI run, both configurations |
 | offset_calibrated, sndr, sndr_stretch, offset_untrimmed | 10 ps, 58 dB, 66 dB, 40.6 ps | not built | model bench (not built) |
 | model_agreement | at most 2% of full scale | not built | agree bench (not built) |
 | logic_bench, logic_reset | no failures, no unknown outputs | not built | controller benches (not built) |
 | flow_violations, setup_slack, hold_slack | none, at least 0 ns | not built | OpenROAD flow (not built) |
-| detector_skew (own) | sigma at most 7 ps at tt and ss_cold | 2.7 (tt), 5.6 ps (ss_cold), met | edges, 8 mismatch samples, CI run of 2026-12-21 20:45 on a clean clone |
-| calibration_blind_skew (own) | within ±2 ps at 3 sigma at tt and ss_cold | -1.28 to +0.82 ps, met | edges, 8 mismatch samples, CI run of 2026-12-21 20:45 on a clean clone |
-| reset_overlap (own) | 500 to 1600 ps | 683 (ff_hot) to 1358 ps (ss_cold), met | edges, CI run of 2026-12-21 20:45 on a clean clone |
-| sar_decisions, comp_missed (own) | none | none, met | quantizer, CI run of 2026-12-21 20:45 on a clean clone |
-| comp_decision (own) | at most 1800 ps | 1274 ps at ss_cold, met | quantizer, CI run of 2026-12-21 20:45 on a clean clone |
-| array_settle, array_settle_fall (own) | at most 1250 ps | 980 and 1173 ps at ss_cold, met | quantizer, CI run of 2026-12-21 20:45 on a clean clone |
-| retime_width (own) | at most 10 ps | 2.1 ps at ss_cold, met | retime, CI run of 2026-12-21 20:45 on a clean clone |
-| retime_stray, retime_powerup (own) | none | none, met | retime, CI run of 2026-12-21 20:45 on a clean clone |
-| pump_leak (own) | within ±0.3% of C_T | -0.55 to -0.60% over the corners, missed | pump, CI run of 2026-12-21 20:45 on a clean clone |
-| dac_leak (own) | within ±0.3% of C_T | -0.55% at ss_cold, -0.23% at ff_hot, missed at tt and ss_cold | pump, CI run of 2026-12-21 20:45 on a clean clone |
-| pump_slope_match (own) | within ±0.15% | -0.0131% at worst (ss_cold), met | pump, CI run of 2026-12-21 20:45 on a clean clone |
-| pump_width_bend (own) | at most 0.3 fC | 0.56 to 1.87 fC, missed | pump, CI run of 2026-12-21 20:45 on a clean clone |
-| gain_window (own) | gain from 0.965 to 0.985 | 0.963 (tt), 0.985 (ss_cold), 0.968 (ff_hot), missed at tt | convert, CI run of 2026-12-21 20:45 on a clean clone |
-| calibration loop (own, no row) | loop and trim bench within one trim step at code 16 | 1.7, 15.9 and 3.2 steps apart at tt, ss_cold and ff_hot, missed | `make calloop` and trim, runs of 2026-12-21 19:50, schematic, datasheet section 5.6 |
+| detector_skew (own) | sigma at most 7 ps at tt and ss_cold | 3.3 (tt), 7.9 ps (ss_cold), missed at ss_cold | edges, 8 mismatch samples, the same CI run |
+| calibration_blind_skew (own) | within ±2 ps at 3 sigma at tt and ss_cold | -1.49 to +1.53 ps, met | edges, 8 mismatch samples, the same CI run |
+| reset_overlap (own) | 500 to 1600 ps | 708 (ff_hot) to 1443 ps (ss_cold), met | edges, the same CI run |
+| sar_decisions, comp_missed (own) | none | none, met | quantizer, the same CI run |
+| comp_decision (own) | at most 1800 ps | 1274 ps at ss_cold, met | quantizer, the same CI run |
+| array_settle, array_settle_fall (own) | at most 1250 ps | 980 and 1173 ps at ss_cold, met | quantizer, the same CI run |
+| retime_width (own) | at most 10 ps | 2.3 ps at ss_cold, met | retime, the same CI run |
+| retime_stray, retime_powerup (own) | none | none, met | retime, the same CI run |
+| pump_leak (own) | within ±0.3% of C_T | -0.73 to -0.87% over the corners, missed | pump, the same CI run |
+| dac_leak (own) | within ±0.3% of C_T | -0.40 to -0.97% over the corners, missed | pump, the same CI run |
+| pump_slope_match (own) | within ±0.15% | -0.0133% at worst (ss_cold), met | pump, the same CI run |
+| pump_width_bend (own) | at most 0.3 fC | 0.60 to 2.89 fC, missed | pump, the same CI run |
+| gain_window (own) | gain from 0.965 to 0.985 | 0.933 (tt), 0.949 (ss_cold), 0.910 (ff_hot), missed | convert, the same CI run |
+| calibration loop (own, no row) | loop and trim bench within one trim step at code 16 | 12 to 13 ps apart at the three corners, missed; not run on the extracted core | `make calloop` and trim, schematic, datasheet section 5.6 |
 | range run (own, no row) | ±1.0 ns converts with OVERLOAD low, ±1.1 ns raises it, a missing STOP recovers, both window ends convert | 8 cases missed over four corners, before the detector was rebuilt; not run since | `make range` of 2026-12-21 13:43, schematic, datasheet section 5.4 |
-| dac_unit_mismatch, drawn block | sigma at most 0.5% | 0.183% at tt, open until olite_bias is drawn | dac_unit, 30 mismatch samples, olite_pump_dac extracted, signoff run of `signoff/olite_pump_dac.toml` of 2026-12-21 13:29 |
 
-CI on that clean clone took 1112 s of wall time on 8 cores and 126
-CPU-minutes, within the 200 that a machine of 2 cores allows. `.ci/run`
-prints both at its end, with each configuration's CPU time.
+The extraction of the drawn pump and DAC lowered the loop's gain from 0.969
+to 0.932 at tt and moved the untrimmed offset by -28 to -69 ps over the
+corners. The wiring on the nodes of the DAC units' heads is the cause found
+so far (`doc/failures.rst`, note 64).
+
+The convert bench's mean codes lie within 0.03 code of a tight reference run
+of the same deck (`make reference`, datasheet section 5.2), and the whole
+loop runs at 228 s of one core per simulated µs at the bench's setting.
+
+CI on that clean clone took 1428 s of wall time on 8 cores, with four
+other simulations beside it, and 114 CPU-minutes, within the 200 that a
+machine of 2 cores allows. `.ci/run` prints both at its end, with each
+configuration's CPU time. The table below gives each bench's CPU time,
+measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 at tt on
+the extracted core with no other simulation on the machine, and the count
+that CI runs.
+
+| Bench | Runs in CI | CPU of one measured call | CPU in CI, estimated |
+|---|---|---|---|
+| convert | 3 corners | 535 s (2.195 µs of loop) | 27 min, about a quarter more under load |
+| trim | 8 samples at 3 corners | 122 s | 49 min |
+| edges | 8 samples at tt and ss_cold, 3 corners | 69 s for 8 samples at tt | 4 min |
+| pump | 3 corners | 117 s | 6 min |
+| retime | 3 corners | 70 s | 3.5 min |
+| quantizer | 3 corners | 51 s | 2.6 min |
+| dac_unit | 30 samples in each configuration and in the unit_length fault | 59 s for 30 samples | 3 min |
 
 Open rows and parts not built yet are listed, each with its reason, in
 `signoff/pending`.
@@ -84,7 +106,8 @@ Two commands do everything on a fresh machine, from the project's root:
     make test       # measurement tests, RTL lint and sign-off of every configuration
 
 `.ci/run` checks the tools, runs `make test`, which draws olite_pump_dac
-first with `make layout`, and prints its wall and CPU time. While designing, `make sim
+and olite_bias first with `make layout` and extracts them with `make
+extract`, and prints its wall and CPU time. While designing, `make sim
 BENCH=pump CORNER=ss_cold` runs one bench at one corner without mismatch
 (`SAMPLES=8` adds mismatch samples), and `make slope` prints the pump's
 `|I_dn/I_up - 1|` at the three corners. `make crossing` runs the block
@@ -94,7 +117,9 @@ signoff's verdicts per corner. `make crossing-table` prints that table again
 from the last run. `make calloop` runs the whole loop in calibration routing
 with the trim held at `CALLOOP_TRIM` (16 by default) at tt, ss_cold and
 ff_hot side by side, in about 25 minutes on three cores, and prints each
-corner's offset and the top plate's rest level.
+corner's offset and the top plate's rest level. `make reference` runs the
+convert deck once at tt at the tight reference setting that the convert
+bench's own setting is held against, in about 30 minutes of one core.
 
 ## Sign-off
 
@@ -102,9 +127,9 @@ corner's offset and the top plate's rest level.
 contain. `signoff run signoff/olite.toml` runs every bench at the typical,
 slow and fast corners and holds each figure to the specification's limits,
 which are locked in `signoff/olite.limits.toml`. `signoff run
-signoff/olite_pump_dac.toml` signs off the drawn pump and DAC on its own,
-with DRC in the kit's KLayout deck and in Magic, LVS, extraction and the DAC
-unit's mismatch on the extraction. The last line of its output
+signoff/olite_pump_dac.toml` signs off the drawn pump and DAC and the drawn
+bias tree on their own, with DRC in the kit's KLayout deck and in Magic,
+LVS, extraction and the DAC unit's mismatch on the extractions. The last line of its output
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, which is the one
 list of what is not met or not built yet.
@@ -114,8 +139,8 @@ list of what is not met or not built yet.
 | Folder | Contents |
 |---|---|
 | `cells/` | one analog leaf cell for each file |
-| `layout/` | the gdstk script that draws olite_pump_dac |
-| `top/` | the analog core with estimated wire loads |
+| `layout/` | the gdstk scripts that draw olite_pump_dac and olite_bias, and the merged extraction |
+| `top/` | the analog core with the estimated wire loads between blocks |
 | `rtl/` | the controller `olite_ctrl` |
 | `benches/` | ngspice decks, the co-simulation adapter and generated stimulus |
 | `olite/` | measurement code in Python |
