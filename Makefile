@@ -94,7 +94,7 @@ layout: $(VENV)/ready
 # Every layout script draws build/gds/CELL.gds of the cell it is named after.
 EXTRACT_CELLS := $(patsubst layout/%.py,%,$(wildcard layout/olite_*.py))
 
-extract: $(VENV)/ready
+extract: $(VENV)/ready layout
 	$(PYTHON) layout/extract.py $(EXTRACT_CELLS)
 
 # ------------------------------------------------------------------------------
