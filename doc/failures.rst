@@ -1416,3 +1416,22 @@ because every source and drain of the head row reaches its own m2 track,
 against a fraction of a fF of junction in the schematic, and the drift of
 the switched-off branch cascode's source (failure note 22) then costs that
 much more charge at every turn-on.
+
+65. Unit heads redrawn with their branch nodes in shared diffusion
+=================================================================
+
+Each DAC unit's switches and branch cascodes are now one diffusion in
+series: TOP, the branch cascode, a bare node, the switch, one steer contact
+shared by both switches, the other switch, a bare node, the other branch
+cascode and DUMP. The bare nodes carry no contact, so the extraction gives
+top_side and dump_side 0.07 fF of wiring (from about 3 fF) and steer 2.0 fF.
+The source drains gained 3 to 9 fF, because the narrower row lengthened the
+m4 jogs from their trunks, and the coupling between each unit's DEN and DENB
+rose from 0.70 to 1.52 fF. At tt the pump bench's unit charge went from 7.28
+to 6.70 fC (6.85 fC on the schematic), and the convert bench's gain from
+0.932 to 0.967, with mean codes of 1.667, 9.652 and 13.268 (runs of
+2026-12-22 at tt, no mismatch). The bare node is smaller than the junction
+the schematic assumes, so less charge drifts from the switched-off branch
+than on the schematic. The pump and replica heads keep their separate
+diffusions, because their two parallel fingers would need a wire between
+their bare nodes again.

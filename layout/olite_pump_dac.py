@@ -639,13 +639,18 @@ def pmos_array(canvas, x0, y0):
 # ------------------------------------------------------------------------------
 # Cascodes, switches and trim
 # ------------------------------------------------------------------------------
+# Bare node between two gates in series. It keeps the LVT implant of a branch
+# cascode 0.35 um clear of the switch gate beside it.
+SHARED = 0.55
+
+
 class Heads:
     """One row of small devices, bottom-aligned, gates up and diffusions down.
 
-    Every source and drain reaches its net's m2 track in the channel below
-    the row. A gate on a bias or rail net rises in poly to its m2 lane above
-    the row; a steering gate gets a via stack at a pad just above its device
-    and an m3 riser down to the pin row.
+    Every contacted source and drain reaches its net's m2 track in the
+    channel below the row. A gate on a bias or rail net rises in poly to its
+    m2 lane above the row; a steering gate gets a via stack at a pad just
+    above its device and an m3 riser down to the pin row.
     """
 
     def __init__(self, canvas, y_bottom, tallest, slots, lanes):
@@ -685,17 +690,65 @@ class Heads:
                 x += length
         canvas.box("diff", x0, y0, x, y1)
         self.devices.append((x0, x, y1, kind, lvt))
+        self.connect(gates, contacts, y1 + 0.45 + riser_side, local)
+        return x, contacts
+
+    def chain(self, x0, kind, parts, local, shifts=None):
+        """Devices in series in one diffusion.
+
+        parts alternate nodes and gates (net, length, width, lvt). A node is a
+        contacted net or None, which leaves the node between two gates bare.
+        Every node is as wide as the wider gate beside it, and a bare node
+        steps between the two widths at its middle. shifts[net] moves a
+        riser's gate pad sideways.
+        """
+        canvas = self.canvas
+        y0 = self.y_b
+        short = any(isinstance(p, tuple) and p[1] < 0.3 for p in parts)
+        x, contacts, gates = x0, [], {}
+        for index, part in enumerate(parts):
+            if isinstance(part, tuple):
+                net, length, width, lvt = part
+                canvas.box("diff", x, y0, x + length, y0 + width)
+                gates.setdefault(net, []).append((x, x + length))
+                if lvt:
+                    self.devices.append((x, x + length, y0 + width, kind, True))
+                x += length
+                continue
+            before = parts[index - 1][2] if index > 0 else 0
+            after = parts[index + 1][2] if index + 1 < len(parts) else 0
+            if part is None:
+                canvas.box("diff", x, y0, x + SHARED / 2, y0 + before)
+                canvas.box("diff", x + SHARED / 2, y0, x + SHARED, y0 + after)
+                x += SHARED
+                continue
+            length = 0.35 if short else SD
+            width = max(before, after)
+            contacts.append((x + length / 2, part))
+            canvas.diff_contacts(x + 0.04, x + length - 0.04, y0 + 0.04, y0 + width - 0.04)
+            canvas.box("diff", x, y0, x + length, y0 + width)
+            x += length
+        y1 = y0 + max(p[2] for p in parts if isinstance(p, tuple))
+        self.devices.append((x0, x, y1, kind, False))
+        self.connect(gates, contacts, y1 + 0.45, local, shifts)
+        return x, contacts
+
+    def connect(self, gates, contacts, y_riser, local, shifts=None):
+        """Gates up to their lanes or riser pads, nodes down to their tracks."""
+        canvas, shifts = self.canvas, shifts or {}
+        y0 = self.y_b
 
         # gates
         for net, spans in gates.items():
-            centre = snap((spans[0][0] + spans[-1][1]) / 2)
+            centre = snap((spans[0][0] + spans[-1][1]) / 2 + shifts.get(net, 0))
             if net in self.lanes:
                 y_pad = self.lane_y(self.lanes[net])
             else:
-                y_pad = y1 + 0.45 + riser_side
+                y_pad = y_riser
             for a, b in spans:
                 canvas.box("poly", a, y0 - 0.13, b, y_pad)
-            canvas.box("poly", spans[0][0], y_pad - 0.165, spans[-1][1], y_pad + 0.165)
+            canvas.box("poly", min(spans[0][0], centre - 0.165), y_pad - 0.165,
+                       max(spans[-1][1], centre + 0.165), y_pad + 0.165)
             canvas.poly_contact(centre, y_pad)
             if net in self.lanes:
                 canvas.via1(centre, y_pad)
@@ -711,7 +764,6 @@ class Heads:
             canvas.box("m1", xc - 0.16, y_t - 0.16, xc + 0.16, y0 + 0.3)
             canvas.via1(xc, y_t)
             self.tracks.setdefault(("slot", index, net), []).append(xc)
-        return x, contacts
 
     def close(self, extra=None):
         """Implants and local tracks of one head; global nets are left to the row."""
@@ -753,19 +805,20 @@ class Heads:
 
 
 def unit_head(heads, x, k):
-    """Source cascode, steering pair and branch cascodes of unit k."""
-    _, l_c, _ = SIZES["unit_cascode"]
+    """Source cascode, then both branches in one diffusion about the steer contact."""
+    w_c, l_c, _ = SIZES["unit_cascode"]
     w_s, l_s, _ = SIZES["unit_switch"]
     w_b, l_b, _ = SIZES["unit_branch"]
-    w_c = SIZES["unit_cascode"][0]
-    local = {"drain": LOCAL, "steer": LOCAL + 1, "top_side": LOCAL + 2, "dump_side": LOCAL + 3}
+    local = {"drain": LOCAL, "steer": LOCAL + 1}
     names = {key: f"unit{k}_{key}" for key in local}
     slots = {names[key]: index for key, index in local.items()}
     right, _ = heads.fet(x, "p", True, w_c, [names["drain"], ("VCP", l_c), names["steer"]], slots)
-    right, _ = heads.fet(right + 0.9, "p", False, w_s, [names["top_side"], (f"DENB{k}", l_s), names["steer"]], slots)
-    right, _ = heads.fet(right + 1.0, "p", False, w_s, [names["steer"], (f"DEN{k}", l_s), names["dump_side"]], slots)
-    right, _ = heads.fet(right + 0.9, "p", True, w_b, [names["top_side"], ("VCP2", l_b), "TOP"], slots)
-    right, _ = heads.fet(right + 0.5, "p", True, w_b, [names["dump_side"], ("VCP2", l_b), "DUMP"], slots)
+
+    # The source of an idle branch cascode drifts and refills at every turn-on,
+    # so top_side and dump_side are left as bare diffusion with no wire.
+    branches = ["TOP", ("VCP2", l_b, w_b, True), None, (f"DENB{k}", l_s, w_s, False), names["steer"],
+                (f"DEN{k}", l_s, w_s, False), None, ("VCP2", l_b, w_b, True), "DUMP"]
+    right, _ = heads.chain(right + 0.9, "p", branches, slots, {f"DENB{k}": -0.2, f"DEN{k}": 0.2})
     drop = x - 0.8
     heads.close({names["drain"]: [drop]})
     return right, {names["drain"]: (drop, heads.slot_y(local["drain"]))}
