@@ -187,9 +187,10 @@ below.
 
 The figures below come from the block benches with olite_pump_dac and
 olite_bias from their merged extractions and no mismatch: the pump and
-retime benches of the CI run of 2026-12-22 on a clean clone, and the trim
-bench in ``signoff sim`` runs of 2026-12-22 01:10 at the three corners,
-with the detector written out as transistors. The DAC unit's mismatch sigma
+retime benches of the CI run of 2026-12-22 01:35 on a clean clone, and the
+trim bench in the runs that ``make range`` made at 01:35 on the same
+commit, with the unit heads of failure note 65 and the detector written out
+as transistors. The DAC unit's mismatch sigma
 comes from the dac_unit bench of the same CI run with 30 mismatch samples at
 tt, which holds unit 8 against the mean of the other 14 at DC.
 
@@ -224,14 +225,14 @@ tt, which holds unit 8 against the mean of the other 14 at DC.
      - 1.092
    * - DAC unit mismatch sigma, 30 samples (dac_unit)
      - %
-     - 0.178
+     - 0.156
      - not run
      - not run
    * - Unit pulse charge beyond its current, idle tail included (pump)
      - %
-     - +8.35
-     - +0.13
-     - +12.13
+     - −0.33
+     - −5.11
+     - +2.09
    * - Trim step (pump)
      - nA
      - 24.5
@@ -240,60 +241,62 @@ tt, which holds unit 8 against the mean of the other 14 at DC.
    * - Pump leak, UP and DN of 1 ns (pump)
      - % of C_T
      - −0.79
-     - −0.87
-     - −0.73
+     - −0.86
+     - −0.74
    * - DAC leak at code 15 (pump)
      - % of C_T
-     - −0.64
-     - −0.97
-     - −0.40
+     - −0.55
+     - −0.67
+     - −0.36
    * - Spread of a pump pulse's extra charge, 0.5 to 2 ns (pump)
      - fC
-     - 1.88
-     - 0.60
-     - 2.89
+     - 1.79
+     - 0.61
+     - 2.79
    * - Largest DAC pulse-width error (retime)
      - ps
-     - 1.0
-     - 2.3
-     - 1.0
+     - 0.9
+     - 2.0
+     - 0.5
    * - Offset at trim code 16, TOP at VCM (trim)
      - ps
-     - −48.1
-     - −5.4
-     - −94.4
+     - −4.5
+     - +21.2
+     - −40.6
    * - Offset at VCM + 15.6 mV and VCM − 15.6 mV (trim)
      - ps
-     - −41.3, −57.2
-     - +3.5, −15.3
-     - −86.3, −102.7
+     - +2.8, −13.0
+     - +27.7, +14.0
+     - −32.0, −48.6
    * - Trim step (trim)
      - ps
-     - 3.06
-     - 3.04
-     - 3.02
+     - 3.12
+     - 3.05
+     - 3.11
    * - Spare trim steps, worst TOP level (trim)
      - steps
-     - −3.8
-     - 9.4
-     - −19.0
+     - 10.8
+     - 7.4
+     - −0.6
 
 The pump's sink and source currents match within the 0.15% that the second
 harmonic allows at every corner. The pump bench subtracts an idle current
-taken before the pulses, and on the extraction a slow tail into TOP of about
-16 nA at tt stands in it, so its unit charge figure carries that tail
-(failure note 64).
+taken before the pulses, so its unit charge figure also carries any slow
+tail into TOP. With the first layout of the unit heads that tail was about
+16 nA at tt and the figure +8.35% (failure note 64).
 
 The trim bench now settles every frame's charge to within 0.035 fC of a run
 at chgtol=1e-17 (failure note 59). On the schematics it gave offsets of
 +2.6, +23.1 and −25.4 ps and 12.9, 7.3 and 4.1 spare steps at tt, ss_cold and
-ff_hot, so the extraction moved the offset by −50, −28 and −69 ps, and the
-offset at tt and ff_hot now lies beyond the trim's reach. The wiring on the
-unit heads' nodes, which also lowered the loop's gain, is the cause found so
-far (failure note 64).
+ff_hot. The first layout of the unit heads moved the offset by −50, −28 and
+−69 ps (failure note 64); with the heads redrawn the extraction moves it by
+−7, −2 and −15 ps, and at ff_hot the offset lies 0.6 step beyond the
+trim's reach without mismatch. With res high and cap low at tt the offset is −3.8 ps with
+10.5 spare steps.
 
 The pump and DAC leak and the spread of the extra charge miss the project's
-own limits of 0.3% and 0.3 fC, more so on the extraction. Failure notes 28
+own limits of 0.3% and 0.3 fC, more so on the extraction, whose pump heads
+still carry wire on their branch nodes. Failure notes 28
 and 31 trace the leak to the PMOS source cascode in triode and to the
 TOP-side cascode's source node.
 
@@ -310,8 +313,8 @@ bridges carry the controller's clock-to-output delay of each corner (0.8 ns
 at ss_cold and 0.27 ns at ff_hot, against 0.4 ns at tt), and every control
 line reaches the core through the output resistance of a buf_1 at the run's
 corner (6.1, 9.8 and 4.96 kΩ at tt, ss_cold and ff_hot) and a 15 fF route.
-The figures below come from the CI run of 2026-12-22 on a clean clone, with
-no mismatch.
+The figures below come from the CI run of 2026-12-22 01:35 on a clean
+clone, with no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -324,51 +327,52 @@ no mismatch.
      - ff_hot
    * - Mean code at −0.8 ns (ideal 1.50)
      -
-     - 1.558
-     - 1.765
-     - 1.409
+     - 1.667
+     - 1.820
+     - 1.502
    * - Mean code at +0.3 ns (ideal 9.75)
      -
-     - 9.241
-     - 9.647
-     - 8.924
+     - 9.652
+     - 9.874
+     - 9.370
    * - Mean code at +0.8 ns (ideal 13.50)
      -
-     - 12.754
-     - 13.155
-     - 12.325
+     - 13.268
+     - 13.497
+     - 12.959
    * - Largest mean-code error (LSB)
      - 0.5 at tt, 0.75
-     - 0.746
-     - 0.344
-     - 1.175
+     - 0.232
+     - 0.321
+     - 0.540
    * - Gain
      - 0.965 to 0.985 (plan)
-     - 0.933
-     - 0.949
-     - 0.910
+     - 0.967
+     - 0.973
+     - 0.955
    * - Gain error (%)
      - 4
-     - 6.71
-     - 5.08
-     - 9.03
+     - 3.33
+     - 2.69
+     - 4.52
    * - Supply power (µW)
      - 1000 at tt
-     - 459
-     -
-     -
+     - 461
+     - 386
+     - 541
 
-The extraction lowered the gain at every corner, and gain_error, function and
-function_typical are missed. On the schematics with the old wire loads the
-same deck gave a gain of 0.969 and a code error of 0.207 LSB at tt. Failure
-note 64 traces the change to the wiring on the nodes of the unit heads,
-where the switched-off branch cascode's source drifts and refills at
-turn-on, so each unit's charge depends on its own history. The controller's
-own power from the flow is not yet estimated.
+The gain error misses its 4% at ff_hot, and the gain the plan's window
+there. With the first layout of the unit heads the extraction had lowered
+the gain to 0.933, 0.949 and 0.910 (failure note 64); with the heads
+redrawn (failure note 65) it is within 0.3% of the schematics' 0.969 at
+tt. At ff_hot the pump's extra charge grows most with the pulse width
+(2.79 fC from 0.5 to 2 ns, section 5.1). The controller's own power from the
+flow is not yet estimated.
 
 The simulator's own error was bounded by a tight reference run of the same
 deck at tt (``make reference``: no device bypass, chgtol=1e-15, a 0.25 ns
-maximum step), once, on the extracted core with the detector of kit cells.
+maximum step), once, on the extracted core with the first layout of the
+unit heads and the detector of kit cells, 2026-12-22 00:27.
 The convert bench's setting (no device bypass, a 1 ns maximum step) gave the
 same circuit's mean codes within 0.03 code of it, inside the 0.05 code that
 architecture section 5 allows.
@@ -403,9 +407,10 @@ The whole loop runs at 228 s of one core per simulated µs of transient
 analysis at the convert bench's setting, against 250 s in the budget of
 architecture section 5, as ngspice's own count (``rusage time``) in the
 convert run of 2026-12-22 01:09 at tt with no other simulation on the
-machine. Loading the netlist adds about 35 s to the run's 2.195 µs. Under
-CI's load on 8 cores, with more processes than cores, the same count came to
-535 to 544 s per µs. The netlist holds 1,089 MOSFETs after the detector's
+machine, on the extracted core with the first layout of the unit heads.
+Loading the netlist adds about 35 s to the run's 2.195 µs. Under CI's load on
+8 cores, with more processes than cores, the same count came to 439 to
+544 s per µs. The netlist holds 1,089 MOSFETs after the detector's
 481 were cut to 109, and the olite_retime latches on transistors gained
 nothing at this setting (failure note 62).
 
@@ -470,11 +475,56 @@ with no mismatch, at the times named.
 5.4 Range
 ---------
 
-The tables of this section, except the last, come from ``make range`` runs
-of 2026-12-21 between 11:05 and 13:40, on the circuit before the detector's
-reset delay became a current ramp (failure note 34) and with the trim
-bench's charges still taken by Simpson's rule (failure note 40). The last
-table gives the run on the present circuit.
+``make range`` was run on the present circuit on 2026-12-22 at 01:35, with
+olite_pump_dac and olite_bias from their extractions and the unit heads of
+failure note 65, on the commit that CI ran then. The trim bench chose codes
+17, 9, 29 and 17 at tt, ss_cold, ff_hot and tt with res high and cap low.
+Every case passed at tt, ss_cold and ff_hot. With res high and cap low the
+two −1.0 ns cases failed: at the early end of the window the mean code was
+−0.087, below the lowest code, and at the late end OVERLOAD rose in 4
+frames. The table below gives the mean codes of the cases at −1.0 and
++1.0 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+     - res high, cap low
+   * - zero input
+     - 7.608
+     - 6.980
+     - 7.344
+     - 7.700
+   * - +1.0 ns, early end
+     - 14.995
+     - 13.443
+     - 14.475
+     - 14.879
+   * - −1.0 ns, early end
+     - 0.370
+     - 1.454
+     - 0.131
+     - −0.087, failed
+   * - +1.0 ns, late end
+     - 14.907
+     - 14.944
+     - 14.351
+     - 14.756
+   * - −1.0 ns, late end
+     - 0.227
+     - 0.231
+     - 0.266
+     - OVERLOAD in 4 frames, failed
+
+Each range bench took 1432 to 1526 s beside CI. The tables below come from
+``make range`` runs of 2026-12-21 between 11:05 and 13:40, on the circuit
+before the detector's reset delay became a current ramp (failure note 34)
+and with the trim bench's charges still taken by Simpson's rule (failure
+note 40), except the last, which gives the run of 13:43 on the schematics.
 
 The range bench runs the whole circuit as the convert bench does, on the
 schematic with no mismatch, through one stimulus of 96 frames after the reset
@@ -860,7 +910,12 @@ asserts.
 The cascodes, the steering switches and the trim switches stand in one row
 below the arrays, with the kit's inverters for the trim under the trim
 switches. Their sources and drains meet on m2 tracks under the row and their
-bias gates on m2 lanes above it. The array nets reach the row through m3
+bias gates on m2 lanes above it. In each DAC unit's head the two switches
+and the two branch cascodes are one diffusion in series (TOP, branch
+cascode, switch, shared steer contact, switch, branch cascode, DUMP), so
+the nodes between switch and branch cascode carry no wire: their charge is
+refilled from the unit's current at every turn-on (failure notes 22, 64 and
+65). The array nets reach the row through m3
 trunks beside the arrays and m4 jogs. The two DUMP capacitors of 1 pF stand
 between the arrays.
 

@@ -1415,7 +1415,7 @@ nothing. These nodes carry about 3 fF of wiring each in the extraction,
 because every source and drain of the head row reaches its own m2 track,
 against a fraction of a fF of junction in the schematic, and the drift of
 the switched-off branch cascode's source (failure note 22) then costs that
-much more charge at every turn-on.
+much more charge at every turn-on. The heads were redrawn (note 65).
 
 65. Unit heads redrawn with their branch nodes in shared diffusion
 =================================================================

@@ -37,12 +37,12 @@ between blocks.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| function_typical | mean-code error at most 0.5 LSB at tt | 0.746 LSB, missed | convert, tt, CI run of 2026-12-22 on a clean clone |
-| function | mean-code error at most 0.75 LSB | 0.746 (tt), 0.344 (ss_cold), 1.175 LSB (ff_hot), missed at ff_hot | convert, the same run at the three corners |
-| gain_error | at most 4% | 6.71 (tt), 5.08 (ss_cold), 9.03% (ff_hot), missed | convert, the same run |
-| power | at most 1000 µW at tt | 459 µW, met | convert, tt, the same run |
-| trim_cover | at least 2 spare steps | -3.8 (tt), 9.4 (ss_cold), -19.0 steps (ff_hot) without mismatch; -26.2 to +12.6 steps with 8 mismatch samples at each corner, 16 of 24 below 2, missed | trim, `signoff sim` runs of 2026-12-22 01:10, and the same CI run |
-| dac_unit_mismatch | sigma at most 0.5% | 0.178% at tt, met, on the extractions of both drawn blocks | dac_unit, 30 mismatch samples, the same CI run, both configurations |
+| function_typical | mean-code error at most 0.5 LSB at tt | 0.232 LSB, met | convert, tt, CI run of 2026-12-22 01:35 on a clean clone |
+| function | mean-code error at most 0.75 LSB | 0.232 (tt), 0.321 (ss_cold), 0.540 LSB (ff_hot), met | convert, the same run at the three corners |
+| gain_error | at most 4% | 3.33 (tt), 2.69 (ss_cold), 4.52% (ff_hot), missed at ff_hot | convert, the same run |
+| power | at most 1000 µW at tt | 461 µW, met | convert, tt, the same run |
+| trim_cover | at least 2 spare steps | 10.8 (tt), 7.4 (ss_cold), -0.6 steps (ff_hot) without mismatch; -4.1 to +12.7 steps with 8 mismatch samples at each corner, 8 of 24 below 2, missed | trim, `make range` of 2026-12-22 01:35, and the same CI run |
+| dac_unit_mismatch | sigma at most 0.5% | 0.156% at tt, met, on the extractions of both drawn blocks | dac_unit, 30 mismatch samples, the same CI run, both configurations |
 | offset_calibrated, sndr, sndr_stretch, offset_untrimmed | 10 ps, 58 dB, 66 dB, 40.6 ps | not built | model bench (not built) |
 | model_agreement | at most 2% of full scale | not built | agree bench (not built) |
 | logic_bench, logic_reset | no failures, no unknown outputs | not built | controller benches (not built) |
@@ -53,27 +53,29 @@ between blocks.
 | sar_decisions, comp_missed (own) | none | none, met | quantizer, the same CI run |
 | comp_decision (own) | at most 1800 ps | 1274 ps at ss_cold, met | quantizer, the same CI run |
 | array_settle, array_settle_fall (own) | at most 1250 ps | 980 and 1173 ps at ss_cold, met | quantizer, the same CI run |
-| retime_width (own) | at most 10 ps | 2.3 ps at ss_cold, met | retime, the same CI run |
+| retime_width (own) | at most 10 ps | 2.0 ps at ss_cold, met | retime, the same CI run |
 | retime_stray, retime_powerup (own) | none | none, met | retime, the same CI run |
-| pump_leak (own) | within ±0.3% of C_T | -0.73 to -0.87% over the corners, missed | pump, the same CI run |
-| dac_leak (own) | within ±0.3% of C_T | -0.40 to -0.97% over the corners, missed | pump, the same CI run |
+| pump_leak (own) | within ±0.3% of C_T | -0.74 to -0.86% over the corners, missed | pump, the same CI run |
+| dac_leak (own) | within ±0.3% of C_T | -0.36 to -0.67% over the corners, missed | pump, the same CI run |
 | pump_slope_match (own) | within ±0.15% | -0.0133% at worst (ss_cold), met | pump, the same CI run |
-| pump_width_bend (own) | at most 0.3 fC | 0.60 to 2.89 fC, missed | pump, the same CI run |
-| gain_window (own) | gain from 0.965 to 0.985 | 0.933 (tt), 0.949 (ss_cold), 0.910 (ff_hot), missed | convert, the same CI run |
+| pump_width_bend (own) | at most 0.3 fC | 0.61 to 2.79 fC, missed | pump, the same CI run |
+| gain_window (own) | gain from 0.965 to 0.985 | 0.967 (tt), 0.973 (ss_cold), 0.955 (ff_hot), missed at ff_hot | convert, the same CI run |
 | calibration loop (own, no row) | loop and trim bench within one trim step at code 16 | 12 to 13 ps apart at the three corners, missed; not run on the extracted core | `make calloop` and trim, schematic, datasheet section 5.6 |
-| range run (own, no row) | ±1.0 ns converts with OVERLOAD low, ±1.1 ns raises it, a missing STOP recovers, both window ends convert | 8 cases missed over four corners, before the detector was rebuilt; not run since | `make range` of 2026-12-21 13:43, schematic, datasheet section 5.4 |
+| range run (own, no row) | ±1.0 ns converts with OVERLOAD low, ±1.1 ns raises it, a missing STOP recovers, both window ends convert | every case at tt, ss_cold and ff_hot; -1.0 ns at both window ends missed with res high and cap low | `make range` of 2026-12-22 01:35, extracted core, datasheet section 5.4 |
 
-The extraction of the drawn pump and DAC lowered the loop's gain from 0.969
+The first layout of the drawn pump and DAC lowered the loop's gain from 0.969
 to 0.932 at tt and moved the untrimmed offset by -28 to -69 ps over the
-corners. The wiring on the nodes of the DAC units' heads is the cause found
-so far (`doc/failures.rst`, note 64).
+corners, through the wiring on the nodes of the DAC units' heads. With the
+heads redrawn the extraction moves the gain by under 0.3% at tt and the
+offset by -2 to -15 ps (`doc/failures.rst`, notes 64 and 65).
 
 The convert bench's mean codes lie within 0.03 code of a tight reference run
 of the same deck (`make reference`, datasheet section 5.2), and the whole
-loop runs at 228 s of one core per simulated µs at the bench's setting.
+loop runs at 228 s of one core per simulated µs at the bench's setting, both
+measured on the extracted core before the unit heads were redrawn.
 
-CI on that clean clone took 1428 s of wall time on 8 cores, with four
-other simulations beside it, and 114 CPU-minutes, within the 200 that a
+CI on that clean clone took 1271 s of wall time on 8 cores, with the four
+range runs beside it, and 106 CPU-minutes, within the 200 that a
 machine of 2 cores allows. `.ci/run` prints both at its end, with each
 configuration's CPU time. The table below gives each bench's CPU time,
 measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 at tt on
