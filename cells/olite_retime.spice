@@ -17,14 +17,14 @@
 .subckt olite_retime_unit VDD VSS OPEN_WINDOW CLOSE_WINDOW ENABLE RESET DEN DENB
 
 * window receivers
-xopen_in_n           open_b          OPEN_WINDOW    VSS             VSS  sky130_fd_pr__nfet_01v8      w=0.65  l=0.15  ad=0.189  as=0.189  pd=1.88   ps=1.88   $ nor2_1 input, the load the window buffer drives
+xopen_in_n           open_b          OPEN_WINDOW    VSS             VSS  sky130_fd_pr__nfet_01v8      w=0.65  l=0.15  ad=0.189  as=0.189  pd=1.88   ps=1.88   $ nor2_1 input, the window buffer's load drives
 xopen_tie_n          open_b          VSS            VSS             VSS  sky130_fd_pr__nfet_01v8      w=0.65  l=0.15  ad=0.189  as=0.189  pd=1.88   ps=1.88   $ mirrors the reset device
 xopen_tie_p          open_rail       VSS            VDD             VDD  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirrors the reset device
-xopen_in_p           open_b          OPEN_WINDOW    open_rail       VDD  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ nor2_1 input, the load the window buffer drives
-xclose_in_n          close_b         CLOSE_WINDOW   VSS             VSS  sky130_fd_pr__nfet_01v8      w=0.65  l=0.15  ad=0.189  as=0.189  pd=1.88   ps=1.88   $ nor2_1 input, the load the window buffer drives
+xopen_in_p           open_b          OPEN_WINDOW    open_rail       VDD  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ nor2_1 input, the window buffer's load drives
+xclose_in_n          close_b         CLOSE_WINDOW   VSS             VSS  sky130_fd_pr__nfet_01v8      w=0.65  l=0.15  ad=0.189  as=0.189  pd=1.88   ps=1.88   $ nor2_1 input, the window buffer's load drives
 xclose_reset_n       close_b         RESET          VSS             VSS  sky130_fd_pr__nfet_01v8      w=0.65  l=0.15  ad=0.189  as=0.189  pd=1.88   ps=1.88   $ nor2_1, clears the latch in reset
 xclose_reset_p       close_rail      RESET          VDD             VDD  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ nor2_1, on outside reset
-xclose_in_p          close_b         CLOSE_WINDOW   close_rail      VDD  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ nor2_1 input, the load the window buffer drives
+xclose_in_p          close_b         CLOSE_WINDOW   close_rail      VDD  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ nor2_1 input, the window buffer's load drives
 
 * enable inverter and its copy
 * The set gate's rising output kicks enable_b through the series PMOS. The

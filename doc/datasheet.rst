@@ -369,13 +369,13 @@ tt. At ff_hot the pump's extra charge grows most with the pulse width
 (2.79 fC from 0.5 to 2 ns, section 5.1). The controller's own power from the
 flow is not yet estimated.
 
-The simulator's own error was bounded by a tight reference run of the same
+The simulator's own error is bounded by a tight reference run of the same
 deck at tt (``make reference``: no device bypass, chgtol=1e-15, a 0.25 ns
-maximum step), once, on the extracted core with the first layout of the
-unit heads and the detector of kit cells, 2026-12-22 00:27.
-The convert bench's setting (no device bypass, a 1 ns maximum step) gave the
-same circuit's mean codes within 0.03 code of it, inside the 0.05 code that
-architecture section 5 allows.
+maximum step) on the extracted core. It was run once on the first layout of
+the unit heads with the detector of kit cells (2026-12-22 00:27), and once
+on the present circuit (02:04). The convert bench's setting (no device
+bypass, a 1 ns maximum step) stays within 0.03 code of it in both, inside
+the 0.05 code that architecture section 5 allows.
 
 .. list-table::
    :header-rows: 1
@@ -385,11 +385,23 @@ architecture section 5 allows.
      - −0.8 ns
      - +0.3 ns
      - +0.8 ns
-   * - Reference setting
+   * - Present circuit, reference setting
+     - 1.6806
+     - 9.6554
+     - 13.2653
+   * - Present circuit, convert bench's setting (CI)
+     - 1.6669
+     - 9.6520
+     - 13.2676
+   * - Difference (code)
+     - −0.014
+     - −0.003
+     - +0.002
+   * - First unit heads, reference setting
      - 1.5599
      - 9.2398
      - 12.7638
-   * - Convert bench's setting
+   * - First unit heads, convert bench's setting
      - 1.5552
      - 9.2518
      - 12.7360

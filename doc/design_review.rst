@@ -289,17 +289,16 @@ cover that has not run yet says so.
      - high
      - A CPU budget of at most 200 CPU-minutes, and .ci/run prints its wall
        and CPU time and each configuration's.
-     - the CPU time that .ci/run prints: 114 CPU-minutes and 1428 s of
-       wall time on 8 cores with other simulations beside it (CI run of
-       2026-12-22 on a clean clone).
+     - the CPU time that .ci/run prints: 98 CPU-minutes and 935 s of wall
+       time on 8 cores (CI run of 2026-12-22 02:07 on a clean clone).
    * - R27
      - The convert bench's mean codes moved by up to 0.18 code with a
        shorter step and 0.32 code with a relaxed XSPICE tolerance.
      - medium
      - A tight reference run, and CI's setting within 0.05 code of it.
-     - the reference run of 2026-12-22 at tt on the extracted core: the
+     - the reference runs of 2026-12-22 at tt on the extracted core: the
        convert bench's setting, without device bypass, lies within 0.03 code
-       of it (datasheet section 5.2, failure note 60).
+       of them (datasheet section 5.2, failure note 60).
    * - R28
      - The detector's skew between its paths had a sigma of 16.5 ps at tt
        and 35.2 ps at ss_cold.

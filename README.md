@@ -69,13 +69,15 @@ corners, through the wiring on the nodes of the DAC units' heads. With the
 heads redrawn the extraction moves the gain by under 0.3% at tt and the
 offset by -2 to -15 ps (`doc/failures.rst`, notes 64 and 65).
 
-The convert bench's mean codes lie within 0.03 code of a tight reference run
-of the same deck (`make reference`, datasheet section 5.2), and the whole
-loop runs at 228 s of one core per simulated µs at the bench's setting, both
-measured on the extracted core before the unit heads were redrawn.
+The convert bench's mean codes lie within 0.014 code of a tight reference
+run of the same deck on the present circuit (`make reference` of 2026-12-22
+02:04, datasheet section 5.2). The whole loop runs at 228 s of one core per
+simulated µs at the bench's setting, measured alone on the extracted core
+before the unit heads were redrawn.
 
-CI on that clean clone took 1271 s of wall time on 8 cores, with the four
-range runs beside it, and 106 CPU-minutes, within the 200 that a
+CI on a clean clone of the final commit (2026-12-22 02:07) took 935 s of
+wall time on 8 cores, with one other simulation beside it, and 98
+CPU-minutes, within the 200 that a
 machine of 2 cores allows. `.ci/run` prints both at its end, with each
 configuration's CPU time. The table below gives each bench's CPU time,
 measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 at tt on
