@@ -355,13 +355,7 @@ def cap_block(canvas, spine, x0, y0):
     # top plates, each on its own m4 lane
     for index, (net, _) in enumerate(CAPS):
         x = xs[index]
-        canvas.box("capm", x, y0, x + CAP_SIDE, y0 + CAP_SIDE)
-        canvas.box("m4", x, y0, x + CAP_SIDE, y0 + CAP_SIDE)
-        count = int((CAP_SIDE - 0.28 - 0.2) / 0.8) + 1
-        start = (CAP_SIDE - (count - 1) * 0.8) / 2
-        for i in range(count):
-            for j in range(count):
-                canvas.square("via3", x + start + i * 0.8, y0 + start + j * 0.8, 0.1)
+        canvas.mim_plate(x, y0, CAP_SIDE)
         y_lane = y0 + CAP_SIDE + 2.5 + (len(CAPS) - 1 - index) * 1.0
         x_tab = x + CAP_SIDE / 2
         canvas.box("m4", x_tab - 0.25, y0 + CAP_SIDE, x_tab + 0.25, y_lane + 0.25)

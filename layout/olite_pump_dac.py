@@ -163,6 +163,16 @@ class Canvas:
                 self.square("mcon", snap(cx), snap(cy), 0.085)
         self.box("m1", xs[0] - 0.15, ys[0] - 0.15, xs[-1] + 0.15, ys[-1] + 0.15)
 
+    def mim_plate(self, x0, y0, side):
+        """Top plate of a square MIM capacitor, covered by m4 through a via3 array."""
+        self.box("capm", x0, y0, x0 + side, y0 + side)
+        self.box("m4", x0, y0, x0 + side, y0 + side)
+        count = int((side - 0.28 - 0.2) / 0.8) + 1
+        start = (side - (count - 1) * 0.8) / 2
+        for i in range(count):
+            for j in range(count):
+                self.square("via3", x0 + start + i * 0.8, y0 + start + j * 0.8, 0.1)
+
     def tap_row(self, x0, x1, y0, y1, kind, inset=0.04):
         """Substrate or well tap with its contacts."""
         self.box("tap", x0, y0, x1, y1)
@@ -988,14 +998,7 @@ def dump_caps(canvas, pmos, nmos, y_dump):
         canvas.via2(x, y)
     x_tab = x0 + side / 2
     for index in range(2):
-        bottom = y0 + index * (side + gap)
-        canvas.box("capm", x0, bottom, x0 + side, bottom + side)
-        canvas.box("m4", x0, bottom, x0 + side, bottom + side)
-        count = int((side - 0.28 - 0.2) / 0.8) + 1
-        start = (side - (count - 1) * 0.8) / 2
-        for i in range(count):
-            for j in range(count):
-                canvas.square("via3", x0 + start + i * 0.8, bottom + start + j * 0.8, 0.1)
+        canvas.mim_plate(x0, y0 + index * (side + gap), side)
     canvas.box("m4", x_tab - 0.25, y_dump, x_tab + 0.25, y0 + side + gap)
     canvas.via3(x_tab, y_dump)
     canvas.via2(x_tab, y_dump)
