@@ -963,12 +963,12 @@ The pins are labelled on metal in the top cell, as listed below.
 -----------
 
 The figures below come from the signoff run of
-``signoff/olite_pump_dac.toml`` in the CI run of 2026-12-22 on a clean
-clone, on the extraction with capacitance only. The merged extraction that
-the benches simulate holds 249 devices (89 of them merged, two of them the
-merged shorted dummies, m = 534 and m = 100) and 2,297 capacitors, against
-247 instances in the schematic, and the same total wiring capacitance as
-Magic's unmerged extraction.
+``signoff/olite_pump_dac.toml`` in the CI run of 2026-12-22 02:07 on a
+clean clone, with the unit heads of failure note 65, on the extraction with
+capacitance only. The merged extraction that the benches simulate holds 249
+devices (89 of them merged, two of them the merged shorted dummies, m = 534
+and m = 100) and 2,136 capacitors, against 247 instances in the schematic,
+and the same total wiring capacitance as Magic's unmerged extraction.
 
 .. list-table::
    :header-rows: 1
@@ -987,25 +987,26 @@ Magic's unmerged extraction.
    * - LVS
      - match, 247 devices and 51 ports
    * - Wiring capacitance, all nets (extraction figure)
-     - 21.7 pF
+     - 21.6 pF
    * - Wiring capacitance on TOP, of which to DUMP
-     - 65 fF and 15 fF
+     - 56 fF and 14 fF
    * - DAC unit mismatch sigma, tt, 30 samples (limit 0.5%)
-     - 0.178%, met, both blocks extracted
+     - 0.156%, met, both blocks extracted
 
 Most of the wiring capacitance lies between VDD and VSS (11.8 pF), chiefly
 the n-well of the PMOS side against the substrate. TOP runs under the DAC
 units, the pump and the sinks with a free track between it and DUMP, and its
-share is spread over many neighbouring nets, 15 fF of it to DUMP and 15 fF
-to the rails. Each unit head's inner nodes carry about 3 fF of wiring, which
-failure note 64 finds costly.
+share is spread over many neighbouring nets, 14 fF of it to DUMP. In each
+unit head the nodes between switch and branch cascode carry 0.07 fF of
+wiring and the steer node about 2 fF, against about 3 fF each in the first
+layout, which failure note 64 found costly.
 
 The dac_unit bench biases the block from the extraction of olite_bias, so
 the row is judged on extractions alone. A sigma from 30 samples is known to
 about ±13%. The planted fault unit_length draws the 45 unit source strips at
 a gate length of 0.15 µm in the layout script and the schematic together, so
 LVS still matches, and its build step redraws and extracts the block; the
-row then fails with a sigma of about 1.2%. The planted fault layout_centroid,
+row then fails with a sigma of about 1.4%. The planted fault layout_centroid,
 which ties two units' cascode gates to the wrong bias lines in the script,
 fails LVS.
 

@@ -80,9 +80,9 @@ wall time on 8 cores, with one other simulation beside it, and 98
 CPU-minutes, within the 200 that a
 machine of 2 cores allows. `.ci/run` prints both at its end, with each
 configuration's CPU time. The table below gives each bench's CPU time,
-measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 at tt on
-the extracted core with no other simulation on the machine, and the count
-that CI runs.
+measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 01:10 at
+tt on the extracted core, before the unit heads were redrawn, with few other
+simulations on the machine, and the count that CI runs.
 
 | Bench | Runs in CI | CPU of one measured call | CPU in CI, estimated |
 |---|---|---|---|
