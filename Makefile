@@ -23,7 +23,7 @@ RANGE_DIR     := build/range
 RANGE_CORNERS := tt ss_cold ff_hot tt_res_high_cap_low
 RANGE_JOBS    ?= 3
 
-.PHONY: main build rtl stimulus layout extract lint test signoff sim slope range calloop reference crossing crossing-table clean
+.PHONY: main build rtl gates stimulus layout extract lint test signoff sim slope range calloop reference crossing crossing-table clean
 
 # Post scripts of the benches run as python3, so the clone's environment goes
 # first on the path.
@@ -33,7 +33,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 main: build layout extract
 	signoff sim $(CONFIG) convert --corner tt --samples 0
 
-build: $(VENV)/ready rtl stimulus
+build: $(VENV)/ready rtl gates stimulus
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -59,8 +59,21 @@ $(COSIM_LIB): $(RTL) $(COSIM)
 	    || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/rtl/vlnggen.log; exit 1; }
 
+# Synthesized controller on kit cells, with its clock tree and port buffers,
+# for the controller bench
+GATES     := build/ctrl/olite_ctrl_gates.spice
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+gates: $(GATES)
+
+$(GATES): $(RTL) synth/olite_ctrl.tcl synth/gates_spice.py
+	rm -rf build/ctrl && mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c synth/olite_ctrl.tcl > /dev/null \
+	    || { tail -n 20 build/ctrl/yosys.log; exit 1; }
+	python3 synth/gates_spice.py build/ctrl/olite_ctrl.json $(KIT_SPICE) $@
+
 lint:
-	verilator --lint-only -Wall $(RTL)
+	verilator --lint-only -Wall --top-module olite_ctrl $(RTL)
 
 # ------------------------------------------------------------------------------
 # Bench stimulus (committed, regenerated here)
