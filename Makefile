@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCH   ?= convert
 SAMPLES ?= 0
 
-RTL        := rtl/olite_ctrl.sv
+RTL        := rtl/olite_ctrl.sv rtl/olite_clock_gate.sv
 COSIM      := benches/cosim/olite_ctrl_cosim.sv
 COSIM_LIB  := build/rtl/olite_ctrl_cosim.so
 EDGES      := benches/stimulus/convert_edges.spice
@@ -66,7 +66,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 gates: $(GATES)
 
-$(GATES): $(RTL) synth/olite_ctrl.tcl synth/gates_spice.py
+$(GATES): $(RTL) synth/olite_ctrl.tcl synth/olite_clock_gate.v synth/gates_spice.py
 	rm -rf build/ctrl && mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c synth/olite_ctrl.tcl > /dev/null \
 	    || { tail -n 20 build/ctrl/yosys.log; exit 1; }

@@ -177,7 +177,10 @@ below.
        strobe gated from CLK and EN
    * - olite_ctrl
      - SystemVerilog frame sequencer, SAR register, thermometer decoder,
-       edge and range checks, trim search
+       edge and range checks, trim search. Four latch-based clock gates
+       (the kit's dlclkp in synthesis) clock the DAC selects, the code, the
+       frame status and the search registers only in the slots where they
+       can change
 
 5. Characteristics
 ==================
@@ -355,7 +358,7 @@ clone, with no mismatch.
      - 3.33
      - 2.69
      - 4.52
-   * - Supply power (µW)
+   * - Supply power of the analog core (µW)
      - 1000 at tt
      - 461
      - 386
@@ -366,8 +369,8 @@ there. With the first layout of the unit heads the extraction had lowered
 the gain to 0.933, 0.949 and 0.910 (failure note 64); with the heads
 redrawn (failure note 65) it is within 0.3% of the schematics' 0.969 at
 tt. At ff_hot the pump's extra charge grows most with the pulse width
-(2.79 fC from 0.5 to 2 ns, section 5.1). The controller's own power from the
-flow is not yet estimated.
+(2.79 fC from 0.5 to 2 ns, section 5.1). The supply power counts the
+analog core alone; section 5.7 adds the controller's.
 
 The simulator's own error is bounded by a tight reference run of the same
 deck at tt (``make reference``: no device bypass, chgtol=1e-15, a 0.25 ns
@@ -869,6 +872,58 @@ failure note 60). Against the trim bench as it now settles its frames
 sits 12 to 13 ps below the bench at all three corners, a cause not found
 yet. Neither has been run again on the extracted core and the detector
 written out as transistors.
+
+5.7 Supply power
+----------------
+
+The supply power at tt is the analog core's VDD from the convert bench
+(section 5.2, IREF included) plus the controller's from the controller
+bench, on transistors in both. The controller bench runs olite_ctrl as
+synthesized by Yosys to sky130_fd_sc_hd cells against the kit's
+tt_025C_1v80 Liberty (``make gates``): 77 flip-flops, four clock gates and
+345 gates. synth/gates_spice.py adds what placement and clock-tree
+synthesis would add, which is estimated because the flow is not built. A
+clkbuf_8 drives clkbuf_4 leaves of at most 12 clock pins, each clock gate
+is sized by its flip-flops (dlclkp_1 to dlclkp_4), a buf_1 sits on every
+data port, and every net carries 2 fF of wire for each pin it reaches.
+Every output drives 20 fF (a 15 fF route and a gate at the far end), and
+the inputs come from sources through 50 Ω with 100 ps edges. The kit's cell
+netlists carry no junction areas, so the cells' diffusion capacitance is
+left out of the figure. The controller's VDD is measured over one frame of
+conversion at code 8, the loop's mean code near mid-scale, and over the
+first frame that the trim search counts, and the larger of the two is its
+figure. The table below gives the runs of 2026-12-22 at tt, without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Part
+     - Conversion (µW)
+     - Trim search (µW)
+     - Run
+   * - Analog core, VDD with IREF
+     - 461.5
+     - 461.5
+     - convert, 19:02
+   * - olite_ctrl with its clock tree and port buffers
+     - 429.3
+     - 448.3
+     - controller, 19:39
+   * - Total, against 1000 µW
+     - 890.8
+     - 909.8
+     -
+
+The goal power_total_uw of the sign-off configuration adds the power row
+and the controller_power row, which holds the controller to 500 µW. The
+search lasts 6 µs after start-up or CAL_REQ, so the conversion figure is
+the standing one. The same bench gave 664.9 µW in conversion and 673.4 µW
+in the search for the controller without clock gates (failure note 66). Of the 429.3 µW, the
+output loads take about 22 µW (the same deck run to 125 ns without them
+gave 407.2 µW). The core's figure comes from conversion in both columns,
+because no bench measures its power in calibration routing.
 
 6. Layout
 =========

@@ -347,3 +347,9 @@ cover that has not run yet says so.
      - signoff's faults check of both configurations: unit_length patches
        the layout script and the schematic and is rebuilt by ``make layout
        extract`` (CI run of 2026-12-22).
+   * - R34
+     - The controller's flip-flops, all clocked at 160 MHz, took 673 µW on
+       transistors, and the supply 1135 µW.
+     - high
+     - Four clock gates clock each register group only in its slots.
+     - the controller bench and the power_total_uw goal.

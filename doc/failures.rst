@@ -1435,3 +1435,33 @@ the schematic assumes, so less charge drifts from the switched-off branch
 than on the schematic. The pump and replica heads keep their separate
 diffusions, because their two parallel fingers would need a wire between
 their bare nodes again.
+
+66. The controller's clocking took the supply past 1 mW
+======================================================
+
+The power row counts the analog core's VDD alone (461.5 µW at tt), and no
+bench counted the controller, which ran as RTL in d_cosim. The controller
+bench, with olite_ctrl synthesized to kit cells with a clock tree and port
+buffers on transistors, gave 664.9 µW in conversion and 673.4 µW in the
+search, so the supply came to 1134.9 µW against 1000 µW (runs of 2026-12-22
+at tt). Every one of the 77 flip-flops was clocked at 160 MHz, although
+most change once or twice a frame. A dfrtp_1 clocked with its D held took
+17 fJ a cycle in a one-off run of that cell alone, and its clock pin and
+2 fF of wire about 12 fJ more, and both edges of the clock draw current.
+
+Four clock gates now clock the 16 DAC selects in slots 1 and 7, the code
+and VALID in slots 6 and 7, the 15 frame-status registers in slots 0, 2
+and 7 and on CAL_REQ, and the 26 search registers only while a search or
+a restart can write them. The slot counter, the SAR trials, the bottom
+plates, ARM and FRAME stay on the free clock. The controller then took
+429.3 µW in conversion and 448.3 µW in the search, and the supply 909.8 µW.
+The gated and ungated RTL gave equal outputs in every cycle over 400,000
+cycles of random inputs, CAL_REQ and TRIM_LOAD, at four seeds in Icarus and
+two in Verilator, and the convert bench at tt wrote the same record to the
+byte with either.
+
+Most of what remains is logic. A zero-delay gate-level run counted about
+600 logic toggles a frame, because every group's next-state logic follows
+the slot counter whether or not its clock runs. Holding the search adder's
+input at zero outside slot 6 of a search cut those toggles by 4% and was
+left out.

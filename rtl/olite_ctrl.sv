@@ -88,61 +88,179 @@ module olite_ctrl (
     endfunction
 
     // -------------------------------------------------------------------------
-    // Sequencer
+    // Clock gates
+    // -------------------------------------------------------------------------
+    // Most registers change in one or two slots of a frame, so each group is
+    // clocked only in the slots where it can change. An enable must cover
+    // every condition under which any register of its group is written.
+
+    logic restarting;
+    logic trim_loading;
+    logic dac_enable, result_enable, status_enable, search_enable;
+    logic dac_clk, result_clk, status_clk, search_clk;
+
+    assign restarting   = restart_pending | cal_req;
+    assign trim_loading = trim_load & ((trim != trim_in) | searching | cal | cal_busy);
+
+    assign dac_enable    = next_slot == 3'd1 || next_slot == 3'd7;
+    assign result_enable = next_slot == 3'd6 || next_slot == 3'd7;
+    assign status_enable = next_slot == 3'd0 || next_slot == 3'd2 || next_slot == 3'd7 || cal_req;
+    assign search_enable = (next_slot == 3'd0 && restarting) || trim_loading
+                        || (searching && (next_slot == 3'd2 || next_slot == 3'd6));
+
+    olite_clock_gate dac_gate (
+        .clk       (clk),
+        .enable    (dac_enable),
+        .gated_clk (dac_clk)
+    );
+
+    olite_clock_gate result_gate (
+        .clk       (clk),
+        .enable    (result_enable),
+        .gated_clk (result_clk)
+    );
+
+    olite_clock_gate status_gate (
+        .clk       (clk),
+        .enable    (status_enable),
+        .gated_clk (status_clk)
+    );
+
+    olite_clock_gate search_gate (
+        .clk       (clk),
+        .enable    (search_enable),
+        .gated_clk (search_clk)
+    );
+
+    // -------------------------------------------------------------------------
+    // Slot counter, SAR trials and detector controls
     // -------------------------------------------------------------------------
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            slot            <= 3'd7;
-            sar             <= 4'd0;
+            slot    <= 3'd7;
+            sar     <= 4'd0;
+            bp      <= 5'd0;
+            comp_en <= 1'b0;
+            arm     <= 1'b0;
+            frame   <= 1'b0;
+        end else begin
+            slot <= next_slot;
+
+            case (next_slot)
+                3'd0: begin
+                    frame   <= 1'b1;
+                    bp      <= 5'd0;
+                    comp_en <= 1'b0;
+                end
+
+                3'd1: begin
+                    frame <= 1'b0;
+                    arm   <= ~reset_frame;
+                end
+
+                // MSB trial
+                3'd2: begin
+                    arm <= 1'b0;
+                    if (!reset_frame) begin
+                        sar     <= 4'b1000;
+                        bp      <= 5'b10000;
+                        comp_en <= 1'b1;
+                    end
+                end
+
+                3'd3, 3'd4, 3'd5: begin
+                    if (!reset_frame) begin
+                        sar <= decided | (4'b1000 >> (next_slot - 3'd2));
+                        bp  <= {decided | (4'b1000 >> (next_slot - 3'd2)), 1'b0};
+                    end
+                end
+
+                3'd6: begin
+                    bp      <= 5'd0;
+                    comp_en <= 1'b0;
+                    if (!reset_frame)
+                        sar <= decided;
+                end
+
+                // Range check
+                3'd7: begin
+                    if (!reset_frame && !edge_fault && !range_trip) begin
+                        if (code == 4'd0) begin
+                            comp_en <= 1'b1;
+                        end else if (code == 4'd15) begin
+                            bp      <= 5'b11111;
+                            comp_en <= 1'b1;
+                        end
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // DAC selects, set in slot 7 and cleared in slot 1
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge dac_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dac_en  <= 15'd0;
+            sink_en <= 1'b0;
+        end else if (next_slot == 3'd1) begin
+            dac_en  <= 15'd0;
+            sink_en <= 1'b0;
+        end else if (!reset_frame && !edge_fault && !range_trip) begin
+            dac_en  <= thermometer(code);
+            sink_en <= 1'b1;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Code out in slot 6
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge result_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code  <= 4'd0;
+            valid <= 1'b0;
+        end else if (next_slot == 3'd6) begin
+            if (!reset_frame) begin
+                code  <= decided;
+                valid <= ~frame_bad & ~searching;
+            end
+        end else begin
+            valid <= 1'b0;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Frame status: top-plate reset, edge and range checks
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge status_clk or negedge rst_n) begin
+        if (!rst_n) begin
             reset_frame     <= 1'b0;
             restart_pending <= 1'b1;
             settle_count    <= 2'd0;
-            searching       <= 1'b0;
             range_trip      <= 1'b0;
             frame_bad       <= 1'b1;
             next_bad        <= 1'b1;
             check_high      <= 1'b0;
             check_low       <= 1'b0;
             range_count     <= 3'd0;
-            bit_index       <= 3'd4;
-            step_count      <= 5'd0;
-            code_sum        <= 10'sd0;
-            arm             <= 1'b0;
-            cal             <= 1'b0;
-            dac_en          <= 15'd0;
-            sink_en         <= 1'b0;
-            bp              <= 5'd0;
             top_rst         <= 1'b0;
-            comp_en         <= 1'b0;
-            trim            <= TRIM_CENTRE;
-            code            <= 4'd0;
-            valid           <= 1'b0;
-            frame           <= 1'b0;
-            cal_busy        <= 1'b0;
             overload        <= 1'b0;
             edge_fault      <= 1'b0;
         end else begin
-            slot <= next_slot;
-
             if (cal_req)
                 restart_pending <= 1'b1;
 
-            // Test trim
-            if (trim_load) begin
-                trim      <= trim_in;
-                searching <= 1'b0;
-                cal       <= 1'b0;
-                cal_busy  <= 1'b0;
-            end
-
             case (next_slot)
 
-                // DAC slot, range decision of the previous frame
+                // Range decision of the previous frame, top-plate reset
                 3'd0: begin
-                    frame      <= 1'b1;
-                    bp         <= 5'd0;
-                    comp_en    <= 1'b0;
                     check_high <= 1'b0;
                     check_low  <= 1'b0;
                     frame_bad  <= next_bad;
@@ -156,7 +274,7 @@ module olite_ctrl (
                         range_count <= out_of_range ? range_count + 3'd1 : 3'd0;
                     end
 
-                    if (restart_pending || cal_req) begin
+                    if (restarting) begin
                         restart_pending <= 1'b0;
                         reset_frame     <= 1'b1;
                         top_rst         <= 1'b1;
@@ -166,15 +284,6 @@ module olite_ctrl (
                         range_trip      <= 1'b0;
                         overload        <= 1'b0;
                         edge_fault      <= 1'b0;
-                        if (!trim_load) begin
-                            searching  <= 1'b1;
-                            cal        <= 1'b1;
-                            cal_busy   <= 1'b1;
-                            trim       <= TRIM_CENTRE;
-                            bit_index  <= 3'd4;
-                            step_count <= 5'd0;
-                            code_sum   <= 10'sd0;
-                        end
                     end else begin
                         top_rst     <= 1'b0;
                         reset_frame <= 1'b0;
@@ -185,95 +294,102 @@ module olite_ctrl (
                     end
                 end
 
-                // Detector armed; the retiming has taken the DAC slot by now
-                3'd1: begin
-                    frame   <= 1'b0;
-                    arm     <= ~reset_frame;
-                    dac_en  <= 15'd0;
-                    sink_en <= 1'b0;
-                end
-
-                // Edge check, MSB trial
+                // Edge check
                 3'd2: begin
-                    arm <= 1'b0;
                     if (!reset_frame) begin
                         edge_fault <= ~edges_ok;
                         if (!edges_ok) begin
                             frame_bad <= 1'b1;
                             next_bad  <= 1'b1;
-                            if (searching) begin
-                                step_count <= 5'd0;
-                                code_sum   <= 10'sd0;
-                            end
-                        end
-                        sar     <= 4'b1000;
-                        bp      <= 5'b10000;
-                        comp_en <= 1'b1;
-                    end
-                end
-
-                // Binary trials
-                3'd3, 3'd4, 3'd5: begin
-                    if (!reset_frame) begin
-                        sar <= decided | (4'b1000 >> (next_slot - 3'd2));
-                        bp  <= {decided | (4'b1000 >> (next_slot - 3'd2)), 1'b0};
-                    end
-                end
-
-                // Last decision, code out
-                3'd6: begin
-                    bp      <= 5'd0;
-                    comp_en <= 1'b0;
-                    if (!reset_frame) begin
-                        sar   <= decided;
-                        code  <= decided;
-                        valid <= ~frame_bad & ~searching;
-
-                        // Trim search step
-                        if (searching && !trim_load && !frame_bad && settle_count == 2'd0) begin
-                            if (step_count == 5'(STEP_FRAMES - 1)) begin
-                                step_count <= 5'd0;
-                                code_sum   <= 10'sd0;
-                                if (sum_next > 0)
-                                    trim[bit_index] <= 1'b0;
-                                if (bit_index == 3'd0) begin
-                                    searching <= 1'b0;
-                                    cal       <= 1'b0;
-                                    cal_busy  <= 1'b0;
-                                end else begin
-                                    bit_index                <= bit_index - 3'd1;
-                                    trim[bit_index - 3'd1]   <= 1'b1;
-                                end
-                            end else begin
-                                step_count <= step_count + 5'd1;
-                                code_sum   <= sum_next;
-                            end
                         end
                     end
                 end
 
-                // DAC set-up, range check, top-plate reset
+                // A reset top plate takes no DAC charge and no range check.
+                // Plates raised for the check would drop the clamped plate by
+                // 16 steps when they fall.
                 3'd7: begin
-                    valid <= 1'b0;
                     if (!reset_frame) begin
-                        // A reset top plate takes no DAC charge and no range
-                        // check. Plates raised for the check would drop the
-                        // clamped plate by 16 steps when they fall.
                         if (edge_fault || range_trip) begin
                             top_rst    <= 1'b1;
                             next_bad   <= 1'b1;
                             range_trip <= 1'b0;
-                        end else begin
-                            dac_en  <= thermometer(code);
-                            sink_en <= 1'b1;
-                            if (code == 4'd0) begin
-                                check_high <= 1'b1;
-                                comp_en    <= 1'b1;
-                            end else if (code == 4'd15) begin
-                                check_low <= 1'b1;
-                                bp        <= 5'b11111;
-                                comp_en   <= 1'b1;
+                        end else if (code == 4'd0) begin
+                            check_high <= 1'b1;
+                        end else if (code == 4'd15) begin
+                            check_low <= 1'b1;
+                        end
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Trim search
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge search_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            searching  <= 1'b0;
+            cal        <= 1'b0;
+            cal_busy   <= 1'b0;
+            trim       <= TRIM_CENTRE;
+            bit_index  <= 3'd4;
+            step_count <= 5'd0;
+            code_sum   <= 10'sd0;
+        end else begin
+            // Test trim
+            if (trim_load) begin
+                trim      <= trim_in;
+                searching <= 1'b0;
+                cal       <= 1'b0;
+                cal_busy  <= 1'b0;
+            end
+
+            case (next_slot)
+
+                3'd0: begin
+                    if (restarting && !trim_load) begin
+                        searching  <= 1'b1;
+                        cal        <= 1'b1;
+                        cal_busy   <= 1'b1;
+                        trim       <= TRIM_CENTRE;
+                        bit_index  <= 3'd4;
+                        step_count <= 5'd0;
+                        code_sum   <= 10'sd0;
+                    end
+                end
+
+                // An edge fault restarts the step
+                3'd2: begin
+                    if (!reset_frame && !edges_ok && searching) begin
+                        step_count <= 5'd0;
+                        code_sum   <= 10'sd0;
+                    end
+                end
+
+                // One bit per STEP_FRAMES frames; a zero sum keeps the trial bit
+                3'd6: begin
+                    if (!reset_frame && searching && !trim_load && !frame_bad && settle_count == 2'd0) begin
+                        if (step_count == 5'(STEP_FRAMES - 1)) begin
+                            step_count <= 5'd0;
+                            code_sum   <= 10'sd0;
+                            if (sum_next > 0)
+                                trim[bit_index] <= 1'b0;
+                            if (bit_index == 3'd0) begin
+                                searching <= 1'b0;
+                                cal       <= 1'b0;
+                                cal_busy  <= 1'b0;
+                            end else begin
+                                bit_index              <= bit_index - 3'd1;
+                                trim[bit_index - 3'd1] <= 1'b1;
                             end
+                        end else begin
+                            step_count <= step_count + 5'd1;
+                            code_sum   <= sum_next;
                         end
                     end
                 end

@@ -11,7 +11,8 @@ set output  build/ctrl
 file mkdir $output
 
 read_liberty -lib $liberty
-read_slang rtl/olite_ctrl.sv
+# The kit's clock gate takes the place of the simulation model
+read_slang rtl/olite_ctrl.sv synth/olite_clock_gate.v
 hierarchy -check -top olite_ctrl
 
 # Logic and flip-flops

@@ -1,0 +1,17 @@
+// -----------------------------------------------------------------------------
+// olite_clock_gate.v   Kit integrated clock gate for synthesis
+// -----------------------------------------------------------------------------
+
+module olite_clock_gate (
+    input  clk,
+    input  enable,
+    output gated_clk
+);
+
+    sky130_fd_sc_hd__dlclkp_1 gate (
+        .CLK  (clk),
+        .GATE (enable),
+        .GCLK (gated_clk)
+    );
+
+endmodule

@@ -40,7 +40,9 @@ between blocks.
 | function_typical | mean-code error at most 0.5 LSB at tt | 0.232 LSB, met | convert, tt, CI run of 2026-12-22 01:35 on a clean clone |
 | function | mean-code error at most 0.75 LSB | 0.232 (tt), 0.321 (ss_cold), 0.540 LSB (ff_hot), met | convert, the same run at the three corners |
 | gain_error | at most 4% | 3.33 (tt), 2.69 (ss_cold), 4.52% (ff_hot), missed at ff_hot | convert, the same run |
-| power | at most 1000 µW at tt | 461 µW, met | convert, tt, the same run |
+| power | at most 1000 µW at tt | 461 µW for the analog core's VDD, met | convert, tt, the same run |
+| power_total_uw (own goal) | the core and the controller together at most 1000 µW at tt | 461.5 + 448.3 = 909.8 µW, met | convert (19:02) and controller (19:39), tt, runs of 2026-12-22 on the clock-gated controller |
+| controller_power (own) | at most 500 µW at tt | 448.3 µW (trim search), 429.3 µW in conversion, met | controller, tt, the same run |
 | trim_cover | at least 2 spare steps | 10.8 (tt), 7.4 (ss_cold), -0.6 steps (ff_hot) without mismatch; -4.1 to +12.7 steps with 8 mismatch samples at each corner, 8 of 24 below 2, missed | trim, `make range` of 2026-12-22 01:35, and the same CI run |
 | dac_unit_mismatch | sigma at most 0.5% | 0.156% at tt, met, on the extractions of both drawn blocks | dac_unit, 30 mismatch samples, the same CI run, both configurations |
 | offset_calibrated, sndr, sndr_stretch, offset_untrimmed | 10 ps, 58 dB, 66 dB, 40.6 ps | not built | model bench (not built) |
@@ -93,6 +95,7 @@ simulations on the machine, and the count that CI runs.
 | retime | 3 corners | 70 s | 3.5 min |
 | quantizer | 3 corners | 51 s | 2.6 min |
 | dac_unit | 30 samples in each configuration and in the unit_length fault | 59 s for 30 samples | 3 min |
+| controller | tt | 431 s of analysis in `signoff sim` on 2026-12-22 19:31, with three other simulations on the machine | 8 min |
 
 Open rows and parts not built yet are listed, each with its reason, in
 `signoff/pending`.
@@ -145,7 +148,8 @@ list of what is not met or not built yet.
 | `cells/` | one analog leaf cell for each file |
 | `layout/` | the gdstk scripts that draw olite_pump_dac and olite_bias, and the merged extraction |
 | `top/` | the analog core with the estimated wire loads between blocks |
-| `rtl/` | the controller `olite_ctrl` |
+| `rtl/` | the controller `olite_ctrl` and its clock gate |
+| `synth/` | the controller's synthesis to kit cells and its SPICE netlist for the controller bench |
 | `benches/` | ngspice decks, the co-simulation adapter and generated stimulus |
 | `olite/` | measurement code in Python |
 | `tests/` | tests of the measurement code and the controller testbench |
