@@ -893,7 +893,7 @@ left out of the figure. The controller's VDD is measured over one frame of
 conversion at code 8, the loop's mean code near mid-scale, and over the
 first frame that the trim search counts, and the larger of the two is its
 figure. The table below gives the runs of 2026-12-22 at tt, without
-mismatch.
+mismatch. The CI run of 20:24 on a clean clone gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -41,7 +41,7 @@ between blocks.
 | function | mean-code error at most 0.75 LSB | 0.232 (tt), 0.321 (ss_cold), 0.540 LSB (ff_hot), met | convert, the same run at the three corners |
 | gain_error | at most 4% | 3.33 (tt), 2.69 (ss_cold), 4.52% (ff_hot), missed at ff_hot | convert, the same run |
 | power | at most 1000 µW at tt | 461 µW for the analog core's VDD, met | convert, tt, the same run |
-| power_total_uw (own goal) | the core and the controller together at most 1000 µW at tt | 461.5 + 448.3 = 909.8 µW, met | convert (19:02) and controller (19:39), tt, runs of 2026-12-22 on the clock-gated controller |
+| power_total_uw (own goal) | the core and the controller together at most 1000 µW at tt | 461.5 + 448.3 = 909.8 µW, met | convert (19:02) and controller (19:39), tt, runs of 2026-12-22 on the clock-gated controller, and the CI run of 20:24 on a clean clone |
 | controller_power (own) | at most 500 µW at tt | 448.3 µW (trim search), 429.3 µW in conversion, met | controller, tt, the same run |
 | trim_cover | at least 2 spare steps | 10.8 (tt), 7.4 (ss_cold), -0.6 steps (ff_hot) without mismatch; -4.1 to +12.7 steps with 8 mismatch samples at each corner, 8 of 24 below 2, missed | trim, `make range` of 2026-12-22 01:35, and the same CI run |
 | dac_unit_mismatch | sigma at most 0.5% | 0.156% at tt, met, on the extractions of both drawn blocks | dac_unit, 30 mismatch samples, the same CI run, both configurations |
@@ -77,10 +77,13 @@ run of the same deck on the present circuit (`make reference` of 2026-12-22
 simulated µs at the bench's setting, measured alone on the extracted core
 before the unit heads were redrawn.
 
-CI on a clean clone of the final commit (2026-12-22 02:07) took 935 s of
-wall time on 8 cores, with one other simulation beside it, and 98
-CPU-minutes, within the 200 that a
-machine of 2 cores allows. `.ci/run` prints both at its end, with each
+CI on a clean clone of commit 653cbfa (2026-12-22 20:24) took 1425 s of
+wall time on 8 cores, with nothing else running, and 139 CPU-minutes, within
+the 200 that a machine of 2 cores allows. The same CI on the commit before
+the controller bench (02:07) took 98 CPU-minutes. The controller bench adds
+about 8 of the 41. In this run each convert run took 884 to 944 s of
+analysis against 535 s measured alone, about 18 CPU-minutes more for the
+three, and the rest of the rise is not traced yet. `.ci/run` prints both at its end, with each
 configuration's CPU time. The table below gives each bench's CPU time,
 measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 01:10 at
 tt on the extracted core, before the unit heads were redrawn, with few other
@@ -95,7 +98,7 @@ simulations on the machine, and the count that CI runs.
 | retime | 3 corners | 70 s | 3.5 min |
 | quantizer | 3 corners | 51 s | 2.6 min |
 | dac_unit | 30 samples in each configuration and in the unit_length fault | 59 s for 30 samples | 3 min |
-| controller | tt | 431 s of analysis in `signoff sim` on 2026-12-22 19:31, with three other simulations on the machine | 8 min |
+| controller | tt | 431 s of analysis in `signoff sim` on 2026-12-22 19:31 with three other simulations on the machine, 463 s in the CI run of 20:24 | 8 min |
 
 Open rows and parts not built yet are listed, each with its reason, in
 `signoff/pending`.
