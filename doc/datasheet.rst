@@ -877,8 +877,9 @@ written out as transistors.
 ----------------
 
 The supply power at tt is the analog core's VDD from the convert bench
-(section 5.2, IREF included) plus the controller's from the controller
-bench, on transistors in both. The controller bench runs olite_ctrl as
+(section 5.2, IREF included, with olite_pump_dac and olite_bias from their
+extractions and the other blocks from their schematics) plus the
+controller's from the controller bench, on transistors in both. The controller bench runs olite_ctrl as
 synthesized by Yosys to sky130_fd_sc_hd cells against the kit's
 tt_025C_1v80 Liberty (``make gates``): 77 flip-flops, four clock gates and
 345 gates. synth/gates_spice.py adds what placement and clock-tree

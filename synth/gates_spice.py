@@ -21,12 +21,12 @@ SUPPLY = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 # ------------------------------------------------------------------------------
 # Tree and loads
 # ------------------------------------------------------------------------------
-ROOT_BUFFER = "clkbuf_8"
-LEAF_BUFFER = "clkbuf_4"
+ROOT_BUFFER = "clkbuf_8"     # drives the leaves from one pin
+LEAF_BUFFER = "clkbuf_4"     # 12 pins and their wire, about 46 fF
 LEAF_SINKS = 12
-PORT_BUFFER = "buf_1"
-WIRE_PER_PIN = 2e-15
-GATE_SIZES = [(6, "dlclkp_1"), (12, "dlclkp_2"), (None, "dlclkp_4")]
+PORT_BUFFER = "buf_1"        # the stock flow's port buffer
+WIRE_PER_PIN = 2e-15         # a short route inside a block of about 60 um
+GATE_SIZES = [(6, "dlclkp_1"), (12, "dlclkp_2"), (None, "dlclkp_4")]   # by flip-flops driven
 
 
 def kit_ports(kit_spice):
