@@ -17,13 +17,14 @@ EDGES      := benches/stimulus/convert_edges.spice
 LAYOUT     := build/gds/olite_pump_dac.gds
 RANGE_EDGES := benches/stimulus/range_edges.spice
 CALLOOP_EDGES := benches/stimulus/calloop_edges.spice
+ARM_EDGES  := benches/stimulus/arm_edges.spice
 
 RANGE_CONFIG  := runs/olite_range.toml
 RANGE_DIR     := build/range
 RANGE_CORNERS := tt ss_cold ff_hot tt_res_high_cap_low
 RANGE_JOBS    ?= 3
 
-.PHONY: main build rtl gates stimulus layout extract lint test signoff sim slope range calloop reference crossing crossing-table clean
+.PHONY: main build rtl gates stimulus layout extract lint test signoff sim slope range calloop startup arm reference crossing crossing-table clean
 
 # Post scripts of the benches run as python3, so the clone's environment goes
 # first on the path.
@@ -88,6 +89,9 @@ stimulus: $(VENV)/ready
 	    --segment 12:1.1 --segment 12:-1.1 --segment 1:0.5:3.0:stop-missing --segment 11:0.5 \
 	    --output $(RANGE_EDGES)
 	git diff --exit-code -- $(RANGE_EDGES) 2>/dev/null || { echo "$(RANGE_EDGES) differs from its generator"; exit 1; }
+	$(PYTHON) benches/stimulus/edges.py --first-e0 23.75 --segment 14:0.8:2.4 --segment 15:-0.8:2.4 \
+	    --output $(ARM_EDGES)
+	git diff --exit-code -- $(ARM_EDGES) 2>/dev/null || { echo "$(ARM_EDGES) differs from its generator"; exit 1; }
 	$(PYTHON) benches/stimulus/edges.py --first-e0 23.75 --segment 30:0.0 --output $(CALLOOP_EDGES)
 	git diff --exit-code -- $(CALLOOP_EDGES) 2>/dev/null || { echo "$(CALLOOP_EDGES) differs from its generator"; exit 1; }
 
@@ -258,6 +262,54 @@ calloop: build layout extract
 	    echo "== $$corner"; \
 	    if [ -n "$$post" ]; then cat $$post; else tail -n 5 $(CALLOOP_DIR)/$$corner.log; fi; \
 	done
+
+# ------------------------------------------------------------------------------
+# Start-up and ARM timing (outside CI)
+# ------------------------------------------------------------------------------
+
+# Pump current settling after a 1 us supply ramp, at three corners side by
+# side.
+STARTUP_DIR     := build/startup
+STARTUP_CORNERS := ss_cold tt ff_hot
+
+startup: build layout extract
+	@rm -rf $(STARTUP_DIR) && mkdir -p $(STARTUP_DIR)
+	@for corner in $(STARTUP_CORNERS); do \
+	    signoff sim $(RANGE_CONFIG) startup --corner $$corner --samples 0 \
+	        --out $(STARTUP_DIR)/$$corner > $(STARTUP_DIR)/$$corner.log 2>&1 & \
+	done; wait
+	@status=0; for corner in $(STARTUP_CORNERS); do \
+	    post=$(STARTUP_DIR)/$$corner/spec/startup/$$corner/post.log; \
+	    echo "== $$corner"; \
+	    grep -q '^settle_0p1pct_us = ' $$post 2>/dev/null && cat $$post \
+	        || { tail -n 5 $(STARTUP_DIR)/$$corner.log; status=1; }; \
+	done; exit $$status
+
+# Gain at the early window end at ss_cold, one run for each extra delay of
+# ARM, with the trim held at ARM_TRIM (the trim bench's code at ss_cold).
+# Where ARM comes too late the codes stop moving and the post gives no gain.
+ARM_DIR  := build/arm
+ARM_LAGS := 1p 0.15n 0.3n 0.4n 0.5n 0.66n 0.8n 1.0n 1.3n
+ARM_TRIM ?= 9
+
+arm: build layout extract
+	@rm -rf $(ARM_DIR) && mkdir -p $(ARM_DIR)
+	@for lag in $(ARM_LAGS); do \
+	    signoff sim $(RANGE_CONFIG) arm --corner ss_cold --samples 0 --at trim_in=$(ARM_TRIM) --at arm_lag=$$lag \
+	        --out $(ARM_DIR)/lag_$$lag > $(ARM_DIR)/lag_$$lag.log 2>&1 & \
+	done; wait
+	@status=0; for lag in $(ARM_LAGS); do \
+	    run=$$(ls -d $(ARM_DIR)/lag_$$lag/spec/arm/*/ 2>/dev/null | head -n 1); \
+	    arrival=$$(sed -n 's/^arm_after_e1_ns = //p' $$run/run.log 2>/dev/null); \
+	    gain=$$(sed -n 's/^gain_error_pct = //p' $$run/post.log 2>/dev/null); \
+	    if [ -z "$$arrival" ]; then \
+	        tail -n 5 $(ARM_DIR)/lag_$$lag.log; status=1; \
+	    elif [ -n "$$gain" ]; then \
+	        echo "arm_lag $$lag: ARM at the pin $$arrival ns after e1, gain error $$gain %"; \
+	    else \
+	        echo "arm_lag $$lag: ARM at the pin $$arrival ns after e1, no gain: $$(cat $$run/post.log)"; \
+	    fi; \
+	done; exit $$status
 
 # The convert deck at the tight setting that its own setting is held against,
 # at tt, run once by hand and recorded in the datasheet.

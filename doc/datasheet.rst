@@ -53,13 +53,18 @@ The IP's pins are listed in the table below.
    * - START, STOP
      - input
      - one rising edge each per frame, 2 to 4 ns after e1, high until
-       after e2
+       after e2. The detector's figures (section 5.5) hold for edges of
+       100 ps through 50 Ω. A driver of higher output resistance leaves a
+       skew that calibration does not null, because START also carries the
+       calibration switch.
    * - CLK
      - input
      - 160 MHz bit clock
    * - RST_N
      - input
-     - asynchronous reset, active low. Calibration starts on release.
+     - asynchronous reset, active low. Calibration starts on release, which
+       must come at least 150 µs after VDD and IREF are present (section
+       3.2).
    * - CAL_REQ
      - input
      - a one-clock pulse restarts calibration
@@ -117,6 +122,44 @@ the top plate restarts from VCM. A frame that closes TOP_RST has no range
 check and no DAC slot in the next frame, and every bottom plate stays at
 REFN until TOP_RST opens.
 
+ARM must reach the core's ARM pin well before the earlier of the two edges,
+so the controller's flow must bring ARM to that pin within 1.77 ns of e1 at
+ss_cold, timed from CLK to ARM at mid-supply at the core's pins. The table
+below gives the gain error at ±0.8 ns with the earlier edge at e1 + 2.0 ns
+against ARM's arrival. It comes from the ARM timing bench (``make arm``, runs
+of 2026-12-22) at ss_cold with TRIM_IN held at 9, every other controller
+output 1.0 ns after its CLK edge, olite_pump_dac and olite_bias extracted,
+and no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - ARM at the core's pin after e1
+     - Gain error at the early end
+   * - 1.36 ns
+     - 4.05%
+   * - 1.52 ns
+     - 0.78%
+   * - 1.65 ns
+     - 0.36%
+   * - 1.77 ns
+     - 3.55%
+   * - 1.87 ns
+     - 8.74%
+   * - 2.03 ns
+     - 18.8%
+   * - 2.17 ns
+     - 38.0%
+   * - 2.36 ns
+     - 60.5%
+   * - 2.67 ns
+     - no conversion, every code 6 to 9
+
+The 1.66 ns output path that the range run assumes at ss_cold puts ARM at
+the pin 2.03 ns after e1. The gain also falls when ARM leads the earlier
+edge by 0.7 ns, to the limit of 4% at 1.36 ns, for a reason not found yet.
+
 3.2 Calibration
 ---------------
 
@@ -131,6 +174,22 @@ the DAC active. None of them is counted. The search then starts at trim code
 keeps it. The search ends after 120 frames, 6 µs after the settling frames.
 An edge fault restarts the current step after the same two settling
 frames.
+
+The trim holds only at the supply and temperature at which the search ran.
+The offset that it nulls moves with both, as the trim bench's codes at tt,
+ss_cold and ff_hot show (17, 9 and 29 in section 5.4). After either changes,
+a CAL_REQ pulse repeats the search.
+
+The bias tree has no start-up circuit. At power-up VBP rises with VDD and
+is then pulled down across the gates of every PMOS unit source by the
+4.27 µA of its own sink, so the pump and DAC currents settle slowly. On the
+start-up bench (``make startup``, run on 2026-12-22 with olite_pump_dac and
+olite_bias extracted), after a 1 µs ramp of VDD with 10 µA into IREF, the
+pump current came within 1% of its final value 105.9, 108.7 and 109.5 µs
+after the ramp at ss_cold, tt and ff_hot, and within 0.1% after 133.4, 140.2
+and 143.0 µs. A search that ran on moving currents would keep a wrong trim,
+so RST_N is released, or CAL_REQ pulsed, at least 150 µs after VDD and IREF
+are present.
 
 4. Blocks
 =========
@@ -494,8 +553,13 @@ with no mismatch, at the times named.
 olite_pump_dac and olite_bias from their extractions and the unit heads of
 failure note 65, on the commit that CI ran then. The trim bench chose codes
 17, 9, 29 and 17 at tt, ss_cold, ff_hot and tt with res high and cap low.
-Every case passed at tt, ss_cold and ff_hot. With res high and cap low the
-two −1.0 ns cases failed: at the early end of the window the mean code was
+Every case met its condition at tt, ss_cold and ff_hot, but that condition,
+a mean code within 0 to 15, does not see a loss of gain. At ss_cold, with
+the controller's 1.66 ns output path and buf_1's output resistance, the
+early end read 13.443 and 1.454 at +1.0 and −1.0 ns, a span of 11.99 codes
+against 14.63 at tt and 14.34 at ff_hot, so the early end compressed the
+span to 12.0 codes and failed. ARM reached the core's pin too late there
+(section 3.1). With res high and cap low the two −1.0 ns cases failed: at the early end of the window the mean code was
 −0.087, below the lowest code, and at the late end OVERLOAD rose in 4
 frames. The table below gives the mean codes of the cases at −1.0 and
 +1.0 ns.
@@ -787,8 +851,8 @@ junction areas of diffusion shared between neighbouring fingers as the kit's
 layout draws it. The kit's own SPICE gives its cells no junction areas, and
 with them every edge is slower (failure note 63). The rows are judged on the
 edges bench with 8 mismatch samples at tt and ss_cold in the CI run of
-2026-12-22 on a clean clone, with olite_pump_dac and olite_bias extracted.
-The skew is the DN window less the UP window at coincident edges in
+2026-12-22 on a clean clone, with olite_pump_dac and olite_bias extracted,
+and START and STOP driven through 50 Ω with 100 ps edges. The skew is the DN window less the UP window at coincident edges in
 conversion, and the skew difference is that skew less the same figure in
 calibration routing, which no trim search sees.
 
@@ -822,8 +886,11 @@ calibration routing, which no trim search sees.
      - 357 mV
 
 At ff_hot the overlap is 708 ps, the skew +2.5 ps and the ramp source's
-drain 405 mV. The skew without mismatch is common to both modes, so the
-search nulls it. The skew sigma at ss_cold misses its 7 ps: over 24 samples
+drain 405 mV. With START and STOP driven through 50 Ω, the skew without
+mismatch is common to both modes, so the search nulls it. In conversion the
+open calibration switch loads START and not STOP, so a driver of higher
+output resistance delays START alone, and that skew is not seen by the
+search. The skew sigma at ss_cold misses its 7 ps: over 24 samples
 it is 7.41 ps, against 7.05 ps for the kit cells without junction areas and
 6.87 ps for the copies without them, and a done_b buffer of twice the size
 gave 7.40 ps. Sampled with 8 draws, a sigma is known to about ±25%. The old

@@ -353,3 +353,9 @@ cover that has not run yet says so.
      - high
      - Four clock gates clock each register group only in its slots.
      - the controller bench and the power_total_uw goal.
+   * - R35
+     - The range run let ARM reach the detector at ss_cold after the earliest
+       edge began, and its condition could not see the lost gain.
+     - high
+     - The datasheet bounds ARM's arrival for the controller's flow.
+     - ``make arm`` at ss_cold (datasheet section 3.1).

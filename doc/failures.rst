@@ -1465,3 +1465,25 @@ Most of what remains is logic. A zero-delay gate-level run counted about
 the slot counter whether or not its clock runs. Holding the search adder's
 input at zero outside slot 6 of a search cut those toggles by 4% and was
 left out.
+
+67. ARM reached the detector late at ss_cold and the range run passed it
+========================================================================
+
+The range run of 2026-12-22 01:35 read 13.443 and 1.454 at +1.0 and −1.0 ns
+at the early end of the window at ss_cold, a span of 11.99 codes against
+14.63 at tt, and still passed, because its condition only asks that a mean
+code lies within 0 to 15. The deck's 1.66 ns output path, followed by
+buf_1's output resistance and the route, brings ARM to the core's pin
+2.03 ns after e1, where the earlier edge begins at e1 + 2.0 ns, so the
+detector is armed only after the first edge has begun.
+
+The ARM timing bench moves ARM alone, with every other output 1.0 ns after
+its CLK edge, and measures the gain at ±0.8 ns with the earlier edge at
+e1 + 2.0 ns (``make arm``, ss_cold, TRIM_IN 9, runs of 2026-12-22). The gain
+error stayed within 4% for ARM at 1.52 to 1.77 ns, was 8.74% at 1.87 ns and
+18.8% at 2.03 ns, and at 2.67 ns the codes stopped following the input. The
+datasheet now bounds ARM's arrival at 1.77 ns after e1 at ss_cold, as a
+constraint for the controller's flow, and the range section gives the
+early end as failed. With ARM at 1.36 ns the gain error rose again to
+4.05%, so the early end at ss_cold also depends on how long ARM leads the
+edge, and that cause has not been found.

@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 from olite.convert import SIGNALS, find_frames, measure_windows, volts_per_quantum
-from olite.record import RecordError, bench_file, read_wrdata
+from olite.record import RecordError, bench_file, print_figures, read_wrdata
 
 PS_PER_CODE = 1000.0 / 7.5
 SETTLE_FRAMES = 4
@@ -49,16 +49,11 @@ def main(argv=None):
     parser.add_argument("record", nargs="?", help="wrdata file (default: calloop_record.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
-    try:
+    def measure():
         record = read_wrdata(bench_file(args.record, "calloop_record.txt"), SIGNALS).scaled(1e9)
-        result = figures(find_frames(record))
-    except (OSError, RecordError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+        return figures(find_frames(record))
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(measure)
 
 
 if __name__ == "__main__":

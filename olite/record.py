@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import sys
 
 import numpy as np
 
@@ -74,3 +75,16 @@ def bench_file(given, default_name):
     if not folder:
         raise RecordError(f"no file given and SIGNOFF_DIR is not set to find {default_name}")
     return os.path.join(folder, default_name)
+
+
+def print_figures(measure):
+    """Print each figure that measure() returns as name = value, or the error; the exit status."""
+    try:
+        result = measure()
+    except (OSError, RecordError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -19,7 +19,7 @@ import sys
 
 import numpy as np
 
-from olite.record import RecordError, bench_file
+from olite.record import RecordError, bench_file, print_figures
 
 PS_PER_CODE = 1000.0 / 7.5
 LEVELS = ("mid", "high", "low")
@@ -122,15 +122,7 @@ def main(argv=None):
     parser.add_argument("charges", nargs="?", help="charge file (default: trim_charges.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
-    try:
-        result = figures(read_charges(bench_file(args.charges, "trim_charges.txt")))
-    except (OSError, RecordError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(lambda: figures(read_charges(bench_file(args.charges, "trim_charges.txt"))))
 
 
 if __name__ == "__main__":

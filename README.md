@@ -50,7 +50,7 @@ between blocks.
 | logic_bench, logic_reset | no failures, no unknown outputs | not built | controller benches (not built) |
 | flow_violations, setup_slack, hold_slack | none, at least 0 ns | not built | OpenROAD flow (not built) |
 | detector_skew (own) | sigma at most 7 ps at tt and ss_cold | 3.3 (tt), 7.9 ps (ss_cold), missed at ss_cold | edges, 8 mismatch samples, the same CI run |
-| calibration_blind_skew (own) | within ±2 ps at 3 sigma at tt and ss_cold | -1.49 to +1.53 ps, met | edges, 8 mismatch samples, the same CI run |
+| calibration_blind_skew (own) | within ±2 ps at 3 sigma at tt and ss_cold | -1.49 to +1.53 ps, met | edges (START and STOP through 50 Ω), 8 mismatch samples, the same CI run |
 | reset_overlap (own) | 500 to 1600 ps | 708 (ff_hot) to 1443 ps (ss_cold), met | edges, the same CI run |
 | sar_decisions, comp_missed (own) | none | none, met | quantizer, the same CI run |
 | comp_decision (own) | at most 1800 ps | 1274 ps at ss_cold, met | quantizer, the same CI run |
@@ -63,7 +63,9 @@ between blocks.
 | pump_width_bend (own) | at most 0.3 fC | 0.61 to 2.79 fC, missed | pump, the same CI run |
 | gain_window (own) | gain from 0.965 to 0.985 | 0.967 (tt), 0.973 (ss_cold), 0.955 (ff_hot), missed at ff_hot | convert, the same CI run |
 | calibration loop (own, no row) | loop and trim bench within one trim step at code 16 | 12 to 13 ps apart at the three corners, missed; not run on the extracted core | `make calloop` and trim, schematic, datasheet section 5.6 |
-| range run (own, no row) | ±1.0 ns converts with OVERLOAD low, ±1.1 ns raises it, a missing STOP recovers, both window ends convert | every case at tt, ss_cold and ff_hot; -1.0 ns at both window ends missed with res high and cap low | `make range` of 2026-12-22 01:35, extracted core, datasheet section 5.4 |
+| range run (own, no row) | ±1.0 ns converts with OVERLOAD low, ±1.1 ns raises it, a missing STOP recovers, both window ends convert | every case at tt and ff_hot; at ss_cold the early end spans 12.0 codes for ±1.0 ns, missed, because ARM reaches the core late; -1.0 ns at both window ends missed with res high and cap low | `make range` of 2026-12-22 01:35, extracted core, datasheet section 5.4 |
+| ARM timing (own, no row) | gain error within 4% at the early window end at ss_cold | within 4% for ARM at the core's pin 1.52 to 1.77 ns after e1; 4.05% at 1.36 ns | `make arm` of 2026-12-22, extracted pump, DAC and bias, datasheet section 3.1 |
+| start-up (own, no row) | pump current within 0.1% before RST_N is released | 133.4 to 143.0 µs after the supply ramp, so RST_N waits 150 µs | `make startup` of 2026-12-22, extracted pump, DAC and bias, datasheet section 3.2 |
 
 The first layout of the drawn pump and DAC lowered the loop's gain from 0.969
 to 0.932 at tt and moved the untrimmed offset by -28 to -69 ps over the
@@ -130,6 +132,12 @@ ff_hot side by side, in about 25 minutes on three cores, and prints each
 corner's offset and the top plate's rest level. `make reference` runs the
 convert deck once at tt at the tight reference setting that the convert
 bench's own setting is held against, in about 30 minutes of one core.
+`make startup` runs the start-up bench at ss_cold, tt and ff_hot side by
+side in under a minute and prints how long the pump current takes to settle
+after power-up. `make arm` runs the ARM timing bench at ss_cold once for
+each of nine ARM delays, side by side in about 20 minutes on eight cores,
+and prints ARM's arrival at the core's pin with the gain error at the early
+end of the window.
 
 ## Sign-off
 
