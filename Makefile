@@ -63,15 +63,17 @@ $(COSIM_LIB): $(RTL) $(COSIM)
 # Synthesized controller on kit cells, with its clock tree and port buffers,
 # for the controller bench
 GATES     := build/ctrl/olite_ctrl_gates.spice
+KIT_CELLS := build/ctrl/kit_cells.spice
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 gates: $(GATES)
 
-$(GATES): $(RTL) synth/olite_ctrl.tcl synth/olite_clock_gate.v synth/gates_spice.py
+$(GATES): $(RTL) synth/olite_ctrl.tcl synth/olite_clock_gate.v synth/gates_spice.py synth/kit_cells.py
 	rm -rf build/ctrl && mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c synth/olite_ctrl.tcl > /dev/null \
 	    || { tail -n 20 build/ctrl/yosys.log; exit 1; }
 	python3 synth/gates_spice.py build/ctrl/olite_ctrl.json $(KIT_SPICE) $@
+	python3 synth/kit_cells.py $@ $(KIT_SPICE) $(KIT_CELLS) || { rm -f $@; exit 1; }
 
 lint:
 	verilator --lint-only -Wall --top-module olite_ctrl $(RTL)

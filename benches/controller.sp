@@ -6,12 +6,14 @@ Olite controller bench: supply power of the synthesized controller
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/build/ctrl/olite_ctrl_gates.spice
+.include $ROOT/build/ctrl/kit_cells.spice
 
 * ------------------------------------------------------------------------------
 * Supply
 * ------------------------------------------------------------------------------
 * vdd_ctrl carries the controller alone, its port buffers and clock tree
-* included. The sources' own drive stands outside it.
+* included. The sources' own drive stands outside it. Every kit cell is its
+* layout's extraction, with junction areas and internal wiring.
 
 Vctrl     vdd_ctrl 0      {vdd}
 

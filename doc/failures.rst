@@ -1487,3 +1487,18 @@ constraint for the controller's flow, and the range section gives the
 early end as failed. With ARM at 1.36 ns the gain error rose again to
 4.05%, so the early end at ss_cold also depends on how long ARM leads the
 edge, and that cause has not been found.
+
+68. The controller's kit cells had no junction areas or internal wiring
+=======================================================================
+
+The controller bench ran the kit's plain cell netlists, whose transistors
+carry no source or drain areas and whose cells have no internal wiring, and
+gave 429.3 µW in conversion and 448.3 µW in the search. With every kit cell
+extracted from the kit's own Magic view (synth/kit_cells.py, every
+capacitor kept), the reset net of 78 pins on one buf_1 rose so slowly that
+the flip-flops left reset one clock apart, and the frames fell a clock late
+against the bench's stimulus. The flow's repair of max_capacitance would
+split such a net (buf_1 is rated for 130 fF), so synth/gates_spice.py now
+splits every data net of more than 12 pins into buf_2 leaves. The bench
+then gave 664.4 µW in conversion and 703.3 µW in the search (run of
+2026-12-23 01:33 at tt), and the supply 1164.8 µW against 1000 µW.

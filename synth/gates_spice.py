@@ -6,7 +6,11 @@
 The netlist gets what the stock flow would add before routing: a buffer on
 every data port, a clock tree, and a wire load on every net. The clock tree
 is a root buffer feeding leaf buffers of at most LEAF_SINKS pins each, and
-every clock gate is sized by the flip-flops it drives.
+every clock gate is sized by the flip-flops it drives. A data net of more
+pins than a leaf drives is split the same way, as the flow's repair of
+max_capacitance would split it (buf_1 is rated for 130 fF). Every cell is
+the kit's cell as extracted from its layout, under its name with
+LAYOUT_PREFIX.
 """
 
 import argparse
@@ -16,6 +20,7 @@ import sys
 from pathlib import Path
 
 KIT = "sky130_fd_sc_hd__"
+LAYOUT_PREFIX = "extracted_"   # cells from their layouts, written by synth/kit_cells.py
 SUPPLY = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 
 # ------------------------------------------------------------------------------
@@ -25,6 +30,7 @@ ROOT_BUFFER = "clkbuf_8"     # drives the leaves from one pin
 LEAF_BUFFER = "clkbuf_4"     # 12 pins and their wire, about 46 fF
 LEAF_SINKS = 12
 PORT_BUFFER = "buf_1"        # the stock flow's port buffer
+FANOUT_BUFFER = "buf_2"      # splits a data net of more than LEAF_SINKS pins
 WIRE_PER_PIN = 2e-15         # a short route inside a block of about 60 um
 GATE_SIZES = [(6, "dlclkp_1"), (12, "dlclkp_2"), (None, "dlclkp_4")]   # by flip-flops driven
 
@@ -106,7 +112,7 @@ def write(netlist, kit, subckt):
     def place(cell_type, name, pins):
         order = kit[KIT + cell_type]
         nodes = [SUPPLY[port] if port in SUPPLY else pins[port] for port in order]
-        instances.append(f"x{spice_name(name):<28s} {' '.join(nodes)} {KIT}{cell_type}")
+        instances.append(f"x{spice_name(name):<28s} {' '.join(nodes)} {LAYOUT_PREFIX}{KIT}{cell_type}")
         counts[cell_type] = counts.get(cell_type, 0) + 1
 
     # Clock tree: root buffer, then leaf buffers of at most LEAF_SINKS pins
@@ -118,6 +124,20 @@ def write(netlist, kit, subckt):
         place(LEAF_BUFFER, f"clock_leaf{index}", {"A": "clk_root", "X": f"clk_leaf{index}"})
         for sink in leaf:
             leaf_of[sink] = f"clk_leaf{index}"
+
+    # Data nets of many pins: leaf buffers from the net's own driver
+    gated_clocks = {cell["connections"]["GCLK"][0] for cell in gates.values()}
+    data_leaf_of, data_leaves = {}, {}
+    for bit, pins in sinks.items():
+        if bit == clock_bit or bit in gated_clocks or bit in ("0", "1") or len(pins) <= LEAF_SINKS:
+            continue
+        groups = [pins[start:start + LEAF_SINKS] for start in range(0, len(pins), LEAF_SINKS)]
+        data_leaves[bit] = [len(group) for group in groups]
+        for index, group in enumerate(groups):
+            leaf = f"{node(bit)}_leaf{index}"
+            place(FANOUT_BUFFER, f"fanout_{node(bit)}_{index}", {"A": node(bit), "X": leaf})
+            for sink in group:
+                data_leaf_of[sink] = leaf
 
     # Port buffers
     for direction, name, bit in port_nodes:
@@ -141,6 +161,8 @@ def write(netlist, kit, subckt):
             bit = bits[0]
             if bit == clock_bit and (name, pin) in leaf_of:
                 pins[pin] = leaf_of[(name, pin)]
+            elif (name, pin) in data_leaf_of:
+                pins[pin] = data_leaf_of[(name, pin)]
             else:
                 pins[pin] = node(bit)
         place(cell_type, "u" + name.rsplit("$", 1)[-1], pins)
@@ -150,7 +172,12 @@ def write(netlist, kit, subckt):
     for bit, pins in sinks.items():
         if bit == clock_bit:
             continue
-        loads[node(bit)] = len(pins)
+        if bit in data_leaves:
+            loads[node(bit)] = len(data_leaves[bit])
+            for index, count in enumerate(data_leaves[bit]):
+                loads[f"{node(bit)}_leaf{index}"] = count
+        else:
+            loads[node(bit)] = len(pins)
     for index, leaf in enumerate(leaves):
         loads[f"clk_leaf{index}"] = len(leaf)
     loads["clk_root"] = len(leaves)
