@@ -235,11 +235,11 @@ below.
      - StrongARM with an LVT input pair, kickback dummies, NOR latch,
        strobe gated from CLK and EN
    * - olite_ctrl
-     - SystemVerilog frame sequencer, SAR register, thermometer decoder,
-       edge and range checks, trim search. Four latch-based clock gates
-       (the kit's dlclkp in synthesis) clock the DAC selects, the code, the
-       frame status and the search registers only in the slots where they
-       can change
+     - SystemVerilog frame sequencer on a 4-bit Johnson count, SAR trials
+       on the bottom-plate register, thermometer decoder, edge and range
+       checks, trim search. Four latch-based clock gates (the kit's dlclkp
+       in synthesis) clock the code, the frame status, the search's step
+       count and sum, and the trim only in the slots where they can change
 
 5. Characteristics
 ==================
@@ -946,22 +946,24 @@ written out as transistors.
 The supply power at tt is the analog core's VDD from the convert bench
 (section 5.2, IREF included, with olite_pump_dac and olite_bias from their
 extractions and the other blocks from their schematics) plus the
-controller's from the controller bench, on transistors in both. The controller bench runs olite_ctrl as
-synthesized by Yosys to sky130_fd_sc_hd cells against the kit's
-tt_025C_1v80 Liberty (``make gates``): 77 flip-flops, four clock gates and
-345 gates. synth/gates_spice.py adds what placement and clock-tree
-synthesis would add, which is estimated because the flow is not built. A
-clkbuf_8 drives clkbuf_4 leaves of at most 12 clock pins, each clock gate
-is sized by its flip-flops (dlclkp_1 to dlclkp_4), a buf_1 sits on every
-data port, and every net carries 2 fF of wire for each pin it reaches.
-Every output drives 20 fF (a 15 fF route and a gate at the far end), and
-the inputs come from sources through 50 Ω with 100 ps edges. The kit's cell
-netlists carry no junction areas, so the cells' diffusion capacitance is
-left out of the figure. The controller's VDD is measured over one frame of
-conversion at code 8, the loop's mean code near mid-scale, and over the
-first frame that the trim search counts, and the larger of the two is its
-figure. The table below gives the runs of 2026-12-22 at tt, without
-mismatch. The CI run of 20:24 on a clean clone gave the same figures.
+controller's from the controller bench, on transistors in both. The
+controller bench runs olite_ctrl as synthesized by Yosys to sky130_fd_sc_hd
+cells against the kit's tt_025C_1v80 Liberty (``make gates``): 58
+flip-flops, four clock gates and 310 gates. Every kit cell is simulated as
+extracted by Magic from the kit's own layout, with junction areas and the
+cells' internal wiring, every capacitor kept (synth/kit_cells.py).
+synth/gates_spice.py adds what placement, clock-tree synthesis and the
+repair of max_capacitance would add, which is estimated because the flow is
+not built. A clkbuf_8 drives clkbuf_4 leaves of at most 12 clock pins, each
+clock gate is sized by its flip-flops (dlclkp_1 to dlclkp_4), a data net of
+more than 12 pins is split into buf_2 leaves of at most 12, a buf_1 sits on
+every data port, and every net carries 2 fF of wire for each pin it
+reaches. Every output drives 20 fF (a 15 fF route and a gate at the far
+end), and the inputs come from sources through 50 Ω with 100 ps edges. The
+controller's VDD is measured over one frame of conversion at code 8, the
+loop's mean code near mid-scale, and over the first frame that the trim
+search counts, and the larger of the two is its figure. The table below
+gives the runs at tt, without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -974,24 +976,32 @@ mismatch. The CI run of 20:24 on a clean clone gave the same figures.
    * - Analog core, VDD with IREF
      - 461.5
      - 461.5
-     - convert, 19:02
-   * - olite_ctrl with its clock tree and port buffers
-     - 429.3
-     - 448.3
-     - controller, 19:39
+     - convert, CI of 2026-12-22 20:24
+   * - olite_ctrl with its clock tree, leaf and port buffers
+     - 489.2
+     - 481.4
+     - controller, 2026-12-23 01:22
    * - Total, against 1000 µW
-     - 890.8
-     - 909.8
+     - 950.7
+     - 942.9
      -
 
 The goal power_total_uw of the sign-off configuration adds the power row
 and the controller_power row, which holds the controller to 500 µW. The
 search lasts 6 µs after start-up or CAL_REQ, so the conversion figure is
-the standing one. The same bench gave 664.9 µW in conversion and 673.4 µW
-in the search for the controller without clock gates (failure note 66). Of the 429.3 µW, the
-output loads take about 22 µW (the same deck run to 125 ns without them
-gave 407.2 µW). The core's figure comes from conversion in both columns,
+the standing one. The core's figure comes from conversion in both columns,
 because no bench measures its power in calibration routing.
+
+Four changes to the RTL brought the controller there from 664.4 µW in
+conversion and 703.3 µW in the search on the same bench (failure note 68).
+A 4-bit Johnson count replaces the 3-bit slot counter, so one bit changes
+in each clock and every slot is a 2-input decode, and FRAME is such a
+decode. The SAR trials are read back from the bottom-plate register, which
+holds them already. The DAC selects are the code's thermometer gated by
+SINK_EN, because CODE changes only in slot 6 while SINK_EN is low. The
+frame status is clocked in slots 2 and 7 only when a check can write it,
+the search's step count and sum have a clock gate apart from the trim's,
+and the sum's adder sees the code in slot 5 alone.
 
 6. Layout
 =========

@@ -359,3 +359,11 @@ cover that has not run yet says so.
      - high
      - The datasheet bounds ARM's arrival for the controller's flow.
      - ``make arm`` at ss_cold (datasheet section 3.1).
+   * - R36
+     - The controller bench ran the kit's plain cell netlists, without
+       junction areas or internal wiring, and understated the controller's
+       power by a third.
+     - high
+     - Kit cells extracted from their layouts, and an RTL that clocks and
+       toggles less.
+     - the controller bench and the power_total_uw goal.

@@ -42,8 +42,7 @@ module olite_ctrl (
     // State
     // -------------------------------------------------------------------------
 
-    logic [2:0]        slot;
-    logic [3:0]        sar;
+    logic [3:0]        phase;            // Johnson count of the slot
     logic              reset_frame;      // top plate held at VCM for a whole frame
     logic              restart_pending;  // reset frame begins at the next e0
     logic [1:0]        settle_count;     // frames after a top-plate reset, not counted
@@ -58,22 +57,29 @@ module olite_ctrl (
     logic [4:0]        step_count;
     logic signed [9:0] code_sum;         // sum of 2*code - 15
 
-    logic [2:0]        next_slot;
+    logic [7:0]        at;               // at[k]: this is slot k
+    logic [7:0]        to;               // to[k]: the next slot is k
     logic [3:0]        decided;
     logic              edges_ok;
     logic              out_of_range;
     logic signed [9:0] sum_next;
 
-    assign next_slot = slot + 3'd1;
+    // Slot k of the Johnson count, one pair of bits each
+    assign at = {~phase[2] &  phase[3], ~phase[1] &  phase[2], ~phase[0] &  phase[1],  phase[3] &  phase[0],
+                  phase[2] & ~phase[3],  phase[1] & ~phase[2],  phase[0] & ~phase[1], ~phase[3] & ~phase[0]};
+    assign to = {at[6:0], at[7]};
+
+    // A decode of two Johnson bits, of which one changes at a time, can't glitch
+    assign frame = at[0];
 
     // SAR decision: a trial is kept while TOP stays below REFP
     always_comb begin
-        decided = sar;
-        case (slot)
-            3'd2: decided[3] = ~cmp;
-            3'd3: decided[2] = ~cmp;
-            3'd4: decided[1] = ~cmp;
-            3'd5: decided[0] = ~cmp;
+        decided = bp[4:1];
+        unique case (1'b1)
+            at[2]: decided[3] = ~cmp;
+            at[3]: decided[2] = ~cmp;
+            at[4]: decided[1] = ~cmp;
+            at[5]: decided[0] = ~cmp;
             default: ;
         endcase
     end
@@ -81,7 +87,8 @@ module olite_ctrl (
     // STOP's own switch is open in calibration, so only START is checked then
     assign edges_ok     = start & (stop | cal) & ~up & ~dn;
     assign out_of_range = (check_high & cmp) | (check_low & ~cmp);
-    assign sum_next     = code_sum + $signed({5'd0, decided, 1'b0}) - 10'sd15;
+    // The adder sees the code in slot 5 alone, so the trials don't ripple through it
+    assign sum_next     = code_sum + $signed({5'd0, decided & {4{at[5]}}, 1'b0}) - 10'sd15;
 
     function automatic logic [14:0] thermometer(input logic [3:0] value);
         thermometer = 15'((32'd1 << value) - 32'd1);
@@ -96,23 +103,23 @@ module olite_ctrl (
 
     logic restarting;
     logic trim_loading;
-    logic dac_enable, result_enable, status_enable, search_enable;
-    logic dac_clk, result_clk, status_clk, search_clk;
+    logic counted, step_done;
+    logic result_enable, status_enable, step_enable, trim_enable;
+    logic result_clk, status_clk, step_clk, trim_clk;
 
     assign restarting   = restart_pending | cal_req;
     assign trim_loading = trim_load & ((trim != trim_in) | searching | cal | cal_busy);
 
-    assign dac_enable    = next_slot == 3'd1 || next_slot == 3'd7;
-    assign result_enable = next_slot == 3'd6 || next_slot == 3'd7;
-    assign status_enable = next_slot == 3'd0 || next_slot == 3'd2 || next_slot == 3'd7 || cal_req;
-    assign search_enable = (next_slot == 3'd0 && restarting) || trim_loading
-                        || (searching && (next_slot == 3'd2 || next_slot == 3'd6));
-
-    olite_clock_gate dac_gate (
-        .clk       (clk),
-        .enable    (dac_enable),
-        .gated_clk (dac_clk)
-    );
+    assign result_enable = to[6] || to[7];
+    assign status_enable = to[0] || cal_req
+                        || (to[2] && !reset_frame && (!edges_ok || edge_fault))
+                        || (to[7] && !reset_frame && (edge_fault || range_trip || code == 4'd0 || code == 4'd15));
+    assign counted     = !reset_frame && searching && !trim_load && !frame_bad && settle_count == 2'd0;
+    assign step_done   = step_count == 5'(STEP_FRAMES - 1);
+    assign step_enable = (to[0] && restarting)
+                      || (to[2] && searching && !reset_frame && !edges_ok)
+                      || (to[6] && counted);
+    assign trim_enable = (to[0] && restarting) || trim_loading || (to[6] && counted && step_done);
 
     olite_clock_gate result_gate (
         .clk       (clk),
@@ -126,10 +133,16 @@ module olite_ctrl (
         .gated_clk (status_clk)
     );
 
-    olite_clock_gate search_gate (
+    olite_clock_gate step_gate (
         .clk       (clk),
-        .enable    (search_enable),
-        .gated_clk (search_clk)
+        .enable    (step_enable),
+        .gated_clk (step_clk)
+    );
+
+    olite_clock_gate trim_gate (
+        .clk       (clk),
+        .enable    (trim_enable),
+        .gated_clk (trim_clk)
     );
 
     // -------------------------------------------------------------------------
@@ -138,53 +151,44 @@ module olite_ctrl (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            slot    <= 3'd7;
-            sar     <= 4'd0;
+            phase   <= 4'b1000;
             bp      <= 5'd0;
             comp_en <= 1'b0;
             arm     <= 1'b0;
-            frame   <= 1'b0;
         end else begin
-            slot <= next_slot;
+            phase <= {phase[2:0], ~phase[3]};
 
-            case (next_slot)
-                3'd0: begin
-                    frame   <= 1'b1;
+            unique case (1'b1)
+                to[0]: begin
                     bp      <= 5'd0;
                     comp_en <= 1'b0;
                 end
 
-                3'd1: begin
-                    frame <= 1'b0;
-                    arm   <= ~reset_frame;
+                to[1]: begin
+                    arm <= ~reset_frame;
                 end
 
                 // MSB trial
-                3'd2: begin
+                to[2]: begin
                     arm <= 1'b0;
                     if (!reset_frame) begin
-                        sar     <= 4'b1000;
                         bp      <= 5'b10000;
                         comp_en <= 1'b1;
                     end
                 end
 
-                3'd3, 3'd4, 3'd5: begin
-                    if (!reset_frame) begin
-                        sar <= decided | (4'b1000 >> (next_slot - 3'd2));
-                        bp  <= {decided | (4'b1000 >> (next_slot - 3'd2)), 1'b0};
-                    end
+                to[3], to[4], to[5]: begin
+                    if (!reset_frame)
+                        bp <= {decided | {1'b0, to[3], to[4], to[5]}, 1'b0};
                 end
 
-                3'd6: begin
+                to[6]: begin
                     bp      <= 5'd0;
                     comp_en <= 1'b0;
-                    if (!reset_frame)
-                        sar <= decided;
                 end
 
                 // Range check
-                3'd7: begin
+                to[7]: begin
                     if (!reset_frame && !edge_fault && !range_trip) begin
                         if (code == 4'd0) begin
                             comp_en <= 1'b1;
@@ -201,21 +205,21 @@ module olite_ctrl (
     end
 
     // -------------------------------------------------------------------------
-    // DAC selects, set in slot 7 and cleared in slot 1
+    // DAC selects, open from slot 7 to slot 1
     // -------------------------------------------------------------------------
+    // CODE changes in slot 6 alone, while SINK_EN is low, so the selects
+    // follow SINK_EN without a glitch and need no register of their own.
 
-    always_ff @(posedge dac_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            dac_en  <= 15'd0;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
             sink_en <= 1'b0;
-        end else if (next_slot == 3'd1) begin
-            dac_en  <= 15'd0;
+        else if (to[1])
             sink_en <= 1'b0;
-        end else if (!reset_frame && !edge_fault && !range_trip) begin
-            dac_en  <= thermometer(code);
+        else if (to[7] && !reset_frame && !edge_fault && !range_trip)
             sink_en <= 1'b1;
-        end
     end
+
+    assign dac_en = thermometer(code) & {15{sink_en}};
 
     // -------------------------------------------------------------------------
     // Code out in slot 6
@@ -225,7 +229,7 @@ module olite_ctrl (
         if (!rst_n) begin
             code  <= 4'd0;
             valid <= 1'b0;
-        end else if (next_slot == 3'd6) begin
+        end else if (to[6]) begin
             if (!reset_frame) begin
                 code  <= decided;
                 valid <= ~frame_bad & ~searching;
@@ -257,10 +261,10 @@ module olite_ctrl (
             if (cal_req)
                 restart_pending <= 1'b1;
 
-            case (next_slot)
+            unique case (1'b1)
 
                 // Range decision of the previous frame, top-plate reset
-                3'd0: begin
+                to[0]: begin
                     check_high <= 1'b0;
                     check_low  <= 1'b0;
                     frame_bad  <= next_bad;
@@ -295,7 +299,7 @@ module olite_ctrl (
                 end
 
                 // Edge check
-                3'd2: begin
+                to[2]: begin
                     if (!reset_frame) begin
                         edge_fault <= ~edges_ok;
                         if (!edges_ok) begin
@@ -308,7 +312,7 @@ module olite_ctrl (
                 // A reset top plate takes no DAC charge and no range check.
                 // Plates raised for the check would drop the clamped plate by
                 // 16 steps when they fall.
-                3'd7: begin
+                to[7]: begin
                     if (!reset_frame) begin
                         if (edge_fault || range_trip) begin
                             top_rst    <= 1'b1;
@@ -331,15 +335,53 @@ module olite_ctrl (
     // Trim search
     // -------------------------------------------------------------------------
 
-    always_ff @(posedge search_clk or negedge rst_n) begin
+    // Step count and code sum, written in every counted frame
+    always_ff @(posedge step_clk or negedge rst_n) begin
         if (!rst_n) begin
-            searching  <= 1'b0;
-            cal        <= 1'b0;
-            cal_busy   <= 1'b0;
-            trim       <= TRIM_CENTRE;
-            bit_index  <= 3'd4;
             step_count <= 5'd0;
             code_sum   <= 10'sd0;
+        end else begin
+            unique case (1'b1)
+                to[0]: begin
+                    if (restarting && !trim_load) begin
+                        step_count <= 5'd0;
+                        code_sum   <= 10'sd0;
+                    end
+                end
+
+                // An edge fault restarts the step
+                to[2]: begin
+                    if (!reset_frame && !edges_ok && searching) begin
+                        step_count <= 5'd0;
+                        code_sum   <= 10'sd0;
+                    end
+                end
+
+                to[6]: begin
+                    if (counted) begin
+                        if (step_done) begin
+                            step_count <= 5'd0;
+                            code_sum   <= 10'sd0;
+                        end else begin
+                            step_count <= step_count + 5'd1;
+                            code_sum   <= sum_next;
+                        end
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // Trim bits and search state, written once a step
+    always_ff @(posedge trim_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            searching <= 1'b0;
+            cal       <= 1'b0;
+            cal_busy  <= 1'b0;
+            trim      <= TRIM_CENTRE;
+            bit_index <= 3'd4;
         end else begin
             // Test trim
             if (trim_load) begin
@@ -349,47 +391,29 @@ module olite_ctrl (
                 cal_busy  <= 1'b0;
             end
 
-            case (next_slot)
-
-                3'd0: begin
+            unique case (1'b1)
+                to[0]: begin
                     if (restarting && !trim_load) begin
-                        searching  <= 1'b1;
-                        cal        <= 1'b1;
-                        cal_busy   <= 1'b1;
-                        trim       <= TRIM_CENTRE;
-                        bit_index  <= 3'd4;
-                        step_count <= 5'd0;
-                        code_sum   <= 10'sd0;
-                    end
-                end
-
-                // An edge fault restarts the step
-                3'd2: begin
-                    if (!reset_frame && !edges_ok && searching) begin
-                        step_count <= 5'd0;
-                        code_sum   <= 10'sd0;
+                        searching <= 1'b1;
+                        cal       <= 1'b1;
+                        cal_busy  <= 1'b1;
+                        trim      <= TRIM_CENTRE;
+                        bit_index <= 3'd4;
                     end
                 end
 
                 // One bit per STEP_FRAMES frames; a zero sum keeps the trial bit
-                3'd6: begin
-                    if (!reset_frame && searching && !trim_load && !frame_bad && settle_count == 2'd0) begin
-                        if (step_count == 5'(STEP_FRAMES - 1)) begin
-                            step_count <= 5'd0;
-                            code_sum   <= 10'sd0;
-                            if (sum_next > 0)
-                                trim[bit_index] <= 1'b0;
-                            if (bit_index == 3'd0) begin
-                                searching <= 1'b0;
-                                cal       <= 1'b0;
-                                cal_busy  <= 1'b0;
-                            end else begin
-                                bit_index              <= bit_index - 3'd1;
-                                trim[bit_index - 3'd1] <= 1'b1;
-                            end
+                to[6]: begin
+                    if (counted && step_done) begin
+                        if (sum_next > 0)
+                            trim[bit_index] <= 1'b0;
+                        if (bit_index == 3'd0) begin
+                            searching <= 1'b0;
+                            cal       <= 1'b0;
+                            cal_busy  <= 1'b0;
                         end else begin
-                            step_count <= step_count + 5'd1;
-                            code_sum   <= sum_next;
+                            bit_index              <= bit_index - 3'd1;
+                            trim[bit_index - 3'd1] <= 1'b1;
                         end
                     end
                 end

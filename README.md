@@ -41,8 +41,8 @@ between blocks.
 | function | mean-code error at most 0.75 LSB | 0.232 (tt), 0.321 (ss_cold), 0.540 LSB (ff_hot), met | convert, the same run at the three corners |
 | gain_error | at most 4% | 3.33 (tt), 2.69 (ss_cold), 4.52% (ff_hot), missed at ff_hot | convert, the same run |
 | power | at most 1000 µW at tt | 461 µW for the analog core's VDD, met | convert, tt, the same run |
-| power_total_uw (own goal) | the core and the controller together at most 1000 µW at tt | 461.5 + 703.3 = 1164.8 µW, missed (core with olite_pump_dac and olite_bias extracted, the controller as its synthesized netlist on kit cells extracted from their layouts) | convert (CI run of 2026-12-22 20:24) and controller (run of 2026-12-23 01:33), tt |
-| controller_power (own) | at most 500 µW at tt | 703.3 µW (trim search), 664.4 µW in conversion, missed | controller, tt, the same run |
+| power_total_uw (own goal) | the core and the controller together at most 1000 µW at tt | 461.5 + 489.2 = 950.7 µW, met (core with olite_pump_dac and olite_bias extracted, the controller as its synthesized netlist on kit cells extracted from their layouts) | convert (CI run of 2026-12-22 20:24) and controller (run of 2026-12-23 01:22), tt |
+| controller_power (own) | at most 500 µW at tt | 489.2 µW in conversion, 481.4 µW in the trim search, met | controller, tt, the same run |
 | trim_cover | at least 2 spare steps | 10.8 (tt), 7.4 (ss_cold), -0.6 steps (ff_hot) without mismatch; -4.1 to +12.7 steps with 8 mismatch samples at each corner, 8 of 24 below 2, missed | trim, `make range` of 2026-12-22 01:35, and the same CI run |
 | dac_unit_mismatch | sigma at most 0.5% | 0.156% at tt, met, on the extractions of both drawn blocks | dac_unit, 30 mismatch samples, the same CI run, both configurations |
 | offset_calibrated, sndr, sndr_stretch, offset_untrimmed | 10 ps, 58 dB, 66 dB, 40.6 ps | not built | model bench (not built) |
