@@ -1527,4 +1527,7 @@ The estimate fell to 229 µW in conversion and 272 µW in the search. The
 new RTL and the old gave equal outputs in every cycle over 400,000 cycles
 of random inputs at four seeds in Icarus. On the controller bench the
 controller took 489.2 µW in conversion and 481.4 µW in the search (run of
-2026-12-23 01:22), and the supply 950.7 µW.
+2026-12-23 01:22), and the supply 950.7 µW. With the new RTL in the whole
+loop, the convert bench at tt moved one mean code by 0.0001 and the gain
+from 0.966726 to 0.966729 (CI run of 2026-12-23 01:50), a change whose
+cause was not traced.
