@@ -22,9 +22,7 @@ CTHRESH_FF = 0
 
 # Conservative merging joins only devices of equal W and L, so every merged
 # device is a whole number of identical fingers.
-MAGIC_SCRIPT = """\
-gds read {gds}
-load {cell}
+EXTRACT_COMMANDS = """\
 select top cell
 extract path .
 extract all
@@ -32,8 +30,14 @@ ext2spice hierarchy off
 ext2spice format ngspice
 ext2spice scale off
 ext2spice subcircuit top on
-ext2spice merge conservative
 ext2spice cthresh {cthresh}
+"""
+
+MAGIC_SCRIPT = """\
+gds read {gds}
+load {cell}
+""" + EXTRACT_COMMANDS + """\
+ext2spice merge conservative
 ext2spice -p . -o {cell}.spice {cell}
 quit -noprompt
 """

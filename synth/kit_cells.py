@@ -18,6 +18,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+from extract import EXTRACT_COMMANDS, logical_lines  # noqa: E402
+
 PREFIX = "extracted_"
 KIT = "sky130_fd_sc_hd__"
 MAG_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/mag"
@@ -26,27 +29,10 @@ MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 MAGIC_SCRIPT = """\
 addpath {mag_dir}
 load {cell}
-select top cell
-extract path .
-extract all
-ext2spice hierarchy off
-ext2spice format ngspice
-ext2spice scale off
-ext2spice subcircuit top on
-ext2spice cthresh 0
+""" + EXTRACT_COMMANDS.format(cthresh=0) + """\
 ext2spice -p . -o {cell}.spice {cell}
 quit -noprompt
 """
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
 
 
 def kit_ports(kit_spice):
@@ -83,7 +69,7 @@ def extract(cell, ports, pdk_root, work):
     if status.returncode != 0 or not raw.is_file():
         raise SystemExit(f"kit_cells: Magic failed on {cell}, see {folder / 'magic.log'}")
 
-    body, found, devices, capacitors = [], None, 0, 0
+    body, found, devices, capacitors = [], None, 0, []
     for line in logical_lines(raw.read_text()):
         words = line.split()
         if not words or line.startswith("*"):
@@ -93,10 +79,11 @@ def extract(cell, ports, pdk_root, work):
             found = words[2:]
         elif keyword == ".ends":
             continue
-        elif keyword[0] in "xc":
-            devices += keyword[0] == "x"
-            capacitors += keyword[0] == "c"
-            body.append(re.sub(r"\s+\$.*", "", line))
+        elif keyword[0] == "x":
+            devices += 1
+            body.append(line)
+        elif keyword[0] == "c":
+            capacitors.append(re.sub(r"\s+\$.*", "", line).split()[1:])
         else:
             raise SystemExit(f"kit_cells: {cell}: unexpected line from Magic: {line}")
     if found is None or sorted(found) != sorted(ports):
@@ -104,7 +91,10 @@ def extract(cell, ports, pdk_root, work):
     if devices == 0:
         raise SystemExit(f"kit_cells: {cell}: Magic found no device")
 
-    header = f"* {cell}: {devices} devices, {capacitors} capacitors"
+    # Magic writes the capacitors in another order on every run, so they are
+    # sorted and renumbered to keep the library the same between builds.
+    body += [" ".join([f"C{index}"] + fields) for index, fields in enumerate(sorted(capacitors))]
+    header = f"* {cell}: {devices} devices, {len(capacitors)} capacitors"
     return [header, f".subckt {PREFIX}{cell} {' '.join(ports)}"] + body + [f".ends {PREFIX}{cell}", ""]
 
 
