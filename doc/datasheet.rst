@@ -963,8 +963,8 @@ end), and the inputs come from sources through 50 Ω with 100 ps edges. The
 controller's VDD is measured over one frame of conversion at code 8, the
 loop's mean code near mid-scale, and over the first frame that the trim
 search counts, and the larger of the two is its figure. The table below
-gives the runs at tt, without mismatch. The CI run of 2026-12-23 01:50 on
-a clean clone gave the same figures.
+gives the runs at tt, without mismatch. The CI runs of 2026-12-23 01:50
+and 03:04 on clean clones gave the same figures.
 
 .. list-table::
    :header-rows: 1

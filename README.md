@@ -79,15 +79,16 @@ run of the same deck on the present circuit (`make reference` of 2026-12-22
 simulated µs at the bench's setting, measured alone on the extracted core
 before the unit heads were redrawn.
 
-CI on a clean clone of commit acc061f (2026-12-23 01:50) took 2754 s of
-wall time on 8 cores, with nothing else running, and 283 CPU-minutes, over
-the 200 that a machine of 2 cores allows. The machine ran slower that day:
+CI on a clean clone of commit 594ad75 (2026-12-23 03:04) took 2533 s of
+wall time on 8 cores, with nothing else running, and 255 CPU-minutes, over
+the 200 that a machine of 2 cores allows (2754 s and 283 CPU-minutes for
+acc061f at 01:50). The machine ran slower that day:
 the retime bench alone took 178 s of CPU at tt on 2026-12-23 02:40 against
 70 s on 2026-12-22 01:10, and each convert run took 1647 to 1731 s of
 analysis in CI, with decks unchanged since the CI run of 653cbfa
 (2026-12-22 20:24), which took 1425 s and 139 CPU-minutes. The controller
-bench, now on kit cells extracted from their layouts, took 767 s of
-analysis in the run of 01:50 against 463 s on the plain netlists at 20:24.
+bench, now on kit cells extracted from their layouts, took 671 s of
+analysis in the run of 03:04 against 463 s on the plain netlists at 20:24.
 `.ci/run` prints both at its end, with each
 configuration's CPU time. The table below gives each bench's CPU time,
 measured with `/usr/bin/time` around `signoff sim` on 2026-12-22 01:10 at
@@ -103,7 +104,7 @@ simulations on the machine, and the count that CI runs.
 | retime | 3 corners | 70 s | 3.5 min |
 | quantizer | 3 corners | 51 s | 2.6 min |
 | dac_unit | 30 samples in each configuration and in the unit_length fault | 59 s for 30 samples | 3 min |
-| controller | tt | 767 s of analysis in the CI run of 2026-12-23 01:50, on kit cells extracted from their layouts | 13 min |
+| controller | tt | 671 s of analysis in the CI run of 2026-12-23 03:04, on kit cells extracted from their layouts | 11 min |
 
 Open rows and parts not built yet are listed, each with its reason, in
 `signoff/pending`.
